@@ -1,0 +1,53 @@
+* hall_plate.spice
+*******************************************************************************
+* hall_plate.spice    Bench model of the eight-contact Hall plate
+*******************************************************************************
+* The Hall term in lead k is (S*B/4)*(I(k-2) - I(k+2)), with I(k) the current
+* that contact k drives into the plate. It appears only across a sense pair
+* and is anti-reciprocal. r01 is raised by 2.8 Ohm so that state 0 reads
+* 5 mT of raw offset at 100 uA. In a mismatch run (MC_MM_SWITCH = 1) every
+* ring resistor takes its own seeded error of 0.025 %, a 5 mT spread.
+
+.subckt hall_plate c0 c1 c2 c3 c4 c5 c6 c7 bfield vss
++ sens=140 rring=4k roffset=2.8 sigma=2.5e-4
+
+* contact leads, current sense
+vi0 c0 h0 0
+vi1 c1 h1 0
+vi2 c2 h2 0
+vi3 c3 h3 0
+vi4 c4 h4 0
+vi5 c5 h5 0
+vi6 c6 h6 0
+vi7 c7 h7 0
+
+* Hall sources
+bh0 h0 n0 v = {sens/4} * v(bfield, vss) * (i(vi6) - i(vi2))
+bh1 h1 n1 v = {sens/4} * v(bfield, vss) * (i(vi7) - i(vi3))
+bh2 h2 n2 v = {sens/4} * v(bfield, vss) * (i(vi0) - i(vi4))
+bh3 h3 n3 v = {sens/4} * v(bfield, vss) * (i(vi1) - i(vi5))
+bh4 h4 n4 v = {sens/4} * v(bfield, vss) * (i(vi2) - i(vi6))
+bh5 h5 n5 v = {sens/4} * v(bfield, vss) * (i(vi3) - i(vi7))
+bh6 h6 n6 v = {sens/4} * v(bfield, vss) * (i(vi4) - i(vi0))
+bh7 h7 n7 v = {sens/4} * v(bfield, vss) * (i(vi5) - i(vi1))
+
+* ring
+r01 n0 n1 r = {(rring + roffset) * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r12 n1 n2 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r23 n2 n3 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r34 n3 n4 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r45 n4 n5 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r56 n5 n6 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r67 n6 n7 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+r70 n7 n0 r = {rring * (1 + MC_MM_SWITCH * agauss(0, sigma, 1))}
+
+* contact capacitance
+cc0 c0 vss 0.2p
+cc1 c1 vss 0.2p
+cc2 c2 vss 0.2p
+cc3 c3 vss 0.2p
+cc4 c4 vss 0.2p
+cc5 c5 vss 0.2p
+cc6 c6 vss 0.2p
+cc7 c7 vss 0.2p
+.ends hall_plate
