@@ -14,9 +14,11 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
 
-.PHONY: all netlists cosim chain noise offset stability test unit signoff clean
+.PHONY: all netlists chain noise offset spin-static plate unit test signoff clean
 
 all: netlists cosim
+
+-include cosim.mk
 
 #------------------------------------------------------------------------------
 # Netlists
@@ -32,6 +34,40 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlists: no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+#------------------------------------------------------------------------------
+# Benches
+#------------------------------------------------------------------------------
+
+chain: netlists cosim
+	tclsh tools/channel.tcl chain $(CORNER) $(VDD) $(TEMP) $(BFIELD)
+
+noise: netlists
+	tclsh tools/channel.tcl noise $(CORNER) $(VDD) $(TEMP)
+
+offset: netlists cosim
+	signoff sim $(CONFIG) offset --corner tt
+
+# bias-in switch drop and plate current at the slow, cold corner
+spin-static: netlists
+	tclsh tools/channel.tcl spin_static ss 1.62 -40
+
+plate:
+	cd bench && ngspice -b plate_spin.spice | grep ' = '
+
+#------------------------------------------------------------------------------
+# Tests and sign-off
+#------------------------------------------------------------------------------
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: netlists cosim
+	signoff run $(CONFIG)
+
+test: netlists cosim unit signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)

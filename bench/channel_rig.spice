@@ -1,0 +1,33 @@
+* channel_rig.spice
+*******************************************************************************
+* channel_rig.spice    Supply ramp, clock, reset, sequencer, plate and load
+*******************************************************************************
+* The deck that includes this sets trelease and the field source vbf.
+
+.include $ROOT/bench/hall_plate.spice
+.include $ROOT/bench/sequencer_ctl.spice
+.include $ROOT/spice/spin_matrix.spice
+.include $ROOT/spice/ccia.spice
+.include $ROOT/spice/averager.spice
+.include $ROOT/spice/pudspin.spice
+
+* supply ramp, reference, clock and reset
+vdd vdd 0 pwl(0 0 20u {vdd})
+iref vdd iref pwl(0 0 20u 10u)
+rref vdd iref 10meg
+vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {1u - 5n} 2u)
+rclk clk_src clk 1k
+vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vdd})
+
+xseq clk rst_n en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
++ chop reset s1e s1 s2 achop dump valid vdd 0 sequencer_ctl
+xplate c0 c1 c2 c3 c4 c5 c6 c7 bfield 0 hall_plate
+xdut vdd 0 iref c0 c1 c2 c3 c4 c5 c6 c7 outp outn
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
++ chop reset s1e s1 s2 achop dump pudspin
+
+* channel load
+cloadp outp 0 2p
+cloadn outn 0 2p

@@ -1,0 +1,43 @@
+* spin_static.spice
+*******************************************************************************
+* spin_static.spice    Plate bias path in state 0, switch drop and margin
+*******************************************************************************
+.include $ROOT/bench/hall_plate.spice
+.include $ROOT/spice/spin_matrix.spice
+.param vcm_scale=1
+
+vdd vdd 0 {vdd}
+iref 0 iref 10u
+rref iref 0 10meg
+vbf bfield 0 0
+
+xbias iref vbp_plate vbpc_plate ib_gain ib_avg vcm_gain vcm_avg vdd 0 bias_gen
+vlg ib_gain vdd 0
+vla ib_avg vdd 0
+xsrc vbp_plate vbpc_plate bias vdd plate_source
+xplate c0 c1 c2 c3 c4 c5 c6 c7 bfield 0 hall_plate
+xspin c0 c1 c2 c3 c4 c5 c6 c7 bias sense_p sense_n
++ on off off off off off off off  off off off off on off off off
++ off off on off off off off off  off off off off off off on off
++ off on on on on on on on  on on on on off on on on
++ on on off on on on on on  on on on on on on off on
++ vdd 0 spin_matrix
+von on 0 {vdd}
+voff off 0 0
+csp sense_p 0 10p
+csn sense_n 0 10p
+
+.control
+op
+let i_plate_ua = 1e6 * i(v.xplate.vi0)
+let drop_in_mv = 1000 * (v(bias) - v(c0))
+let drop_out_mv = 1000 * v(c4)
+let v_bias = v(bias)
+let v_cascode_gate = v(vbpc_plate)
+let v_sense = v(sense_p)
+let v_cm_gain = v(vcm_gain)
+let v_cm_avg = v(vcm_avg)
+let i_ref_branch_ua = -1e6 * i(vlg)
+print i_plate_ua drop_in_mv drop_out_mv v_bias v_cascode_gate v_sense v_cm_gain v_cm_avg i_ref_branch_ua
+.endc
+.end

@@ -1,0 +1,173 @@
+//==============================================================================
+// sequencer.sv    Spin, chop, sample and dump phase generator
+//==============================================================================
+
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  output logic [31:0] en,
+  output logic        chop,
+  output logic        reset,
+  output logic        s1e,
+  output logic        s1,
+  output logic        s2,
+  output logic        achop,
+  output logic        dump,
+  output logic        valid
+);
+
+  //----------------------------------------------------------------------------
+  // Switch pattern
+  //----------------------------------------------------------------------------
+
+  // en holds four roles of eight contacts: en[8*role + contact]
+  typedef struct packed {
+    logic [7:0] sense_n;
+    logic [7:0] sense_p;
+    logic [7:0] bias_out;
+    logic [7:0] bias_in;
+    logic       chop;
+    logic       s1e;
+    logic       s1;
+    logic       s2;
+    logic       achop;
+    logic       dump;
+    logic       valid;
+  } phases_t;
+
+  // State 0 bias, both sense roles on c2, Cs tracking, Ci dumped
+  localparam logic [2:0] RESET_SENSE = 3'd2;
+  localparam phases_t RESET_PHASES = {
+    8'b0000_0100,  // sense_n
+    8'b0000_0100,  // sense_p
+    8'b0001_0000,  // bias_out
+    8'b0000_0001,  // bias_in
+    1'b0,          // chop
+    1'b1,          // s1e
+    1'b1,          // s1
+    1'b0,          // s2
+    1'b0,          // achop
+    1'b1,          // dump
+    1'b0           // valid
+  };
+
+  function automatic logic [7:0] contact(input logic [2:0] index);
+    contact = 8'b1 << index;
+  endfunction
+
+  // Pattern at time t (us, 0 to 15) of half-period `half` of the cycle. In
+  // the first cycle after reset the previous half-period is the reset pattern.
+  function automatic phases_t pattern(input logic [5:0] half, input logic [3:0] t,
+                                      input logic first_cycle, input logic integrated);
+    phases_t    result;
+    logic [2:0] state, previous_state;
+    logic       from_reset, state_change;
+
+    state          = half[5:3];
+    state_change   = half[2:0] == 3'd0;
+    from_reset     = first_cycle && half == 6'd0;
+    previous_state = state_change && !from_reset ? state - 3'd1 : state;
+
+    // New bias makes at t = 1, old bias breaks at t = 2
+    result.bias_in  = (t >= 4'd1 ? contact(state) : 8'd0)
+                    | (t <  4'd2 ? contact(previous_state) : 8'd0);
+    result.bias_out = (t >= 4'd1 ? contact(state + 3'd4) : 8'd0)
+                    | (t <  4'd2 ? contact(previous_state + 3'd4) : 8'd0);
+
+    // Sense roles float from t = 1 to t = 2
+    if (t >= 4'd2) begin
+      result.sense_p = contact(state + 3'd2 + {half[0], 2'b00});
+      result.sense_n = contact(state + 3'd6 + {half[0], 2'b00});
+      result.chop    = half[0];
+    end else if (from_reset) begin
+      result.sense_p = t == 4'd0 ? contact(RESET_SENSE) : 8'd0;
+      result.sense_n = t == 4'd0 ? contact(RESET_SENSE) : 8'd0;
+      result.chop    = 1'b0;
+    end else begin
+      result.sense_p = t == 4'd0 ? contact(previous_state + 3'd2 + {~half[0], 2'b00}) : 8'd0;
+      result.sense_n = t == 4'd0 ? contact(previous_state + 3'd6 + {~half[0], 2'b00}) : 8'd0;
+      result.chop    = ~half[0];
+    end
+
+    // Sample, transfer and track
+    result.s1e = t >= 4'd4;
+    result.s1  = t == 4'd0 || t >= 4'd4;
+    result.s2  = t == 4'd2;
+
+    // achop toggles once a state, at t = 4 of its first half-period
+    result.achop = ~state[0] ^ (state_change && t < 4'd4);
+
+    // Output window and dump in the first half-period of a cycle
+    result.dump  = half == 6'd0 && t >= 4'd14;
+    result.valid = half == 6'd0 && integrated && t >= 4'd5 && t < 4'd14;
+
+    pattern = result;
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // Reset synchroniser
+  //----------------------------------------------------------------------------
+
+  logic [1:0] synchroniser;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) synchroniser <= 2'b00;
+    else        synchroniser <= {synchroniser[0], 1'b1};
+
+  assign rst_sync_n = synchroniser[1];
+
+  //----------------------------------------------------------------------------
+  // Cycle counter
+  //----------------------------------------------------------------------------
+
+  // count[2:0] clock in the half-period, [3] chop, [5:4] chop period, [8:6] state
+  logic [8:0] count, next_count;
+  logic       integrated, next_integrated;
+
+  // The first rising edge after the synchronised release is t = 0 of the cycle
+  assign next_count      = reset ? 9'd0 : count + 9'd1;
+  assign next_integrated = integrated || (!reset && next_count == 9'd0);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      reset      <= 1'b1;
+      count      <= 9'd0;
+      integrated <= 1'b0;
+    end else begin
+      reset      <= 1'b0;
+      count      <= next_count;
+      integrated <= next_integrated;
+    end
+
+  //----------------------------------------------------------------------------
+  // Dual-edge outputs
+  //----------------------------------------------------------------------------
+
+  // Each output is rising ^ falling, so even-t events come from the rising
+  // edge and odd-t events from the falling edge, and only one register of a
+  // pair changes at an edge, which keeps the XOR free of glitches.
+  phases_t rising, falling, phases;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) rising <= RESET_PHASES;
+    else             rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
+                                       !next_integrated, next_integrated) ^ falling;
+
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) falling <= '0;
+    else if (!reset) falling <= pattern(count[8:3], {count[2:0], 1'b1},
+                                        !integrated, integrated) ^ rising;
+
+  assign phases = rising ^ falling;
+
+  assign en    = {phases.sense_n, phases.sense_p, phases.bias_out, phases.bias_in};
+  assign chop  = phases.chop;
+  assign s1e   = phases.s1e;
+  assign s1    = phases.s1;
+  assign s2    = phases.s2;
+  assign achop = phases.achop;
+  assign dump  = phases.dump;
+  assign valid = phases.valid;
+
+endmodule

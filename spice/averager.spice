@@ -1,0 +1,53 @@
+* averager.spice
+*******************************************************************************
+* averager.spice    Switched-capacitor averager, gain 4 over 64 samples
+*******************************************************************************
+* Cs is 4 MIM units, Ci 64 units, so each transfer adds Cs/Ci = 1/16 of the
+* sample and a cycle of 64 transfers gives 4 times the mean. inp is sampled
+* on the capacitor of the n side because the integrator inverts.
+
+.subckt averager inp inn outp outn s1e s1e_b s1 s1_b s2 s2_b achop achop_b
++ dump dump_b ibias vcm vdd vss
+
+* sampling, bottom plate opened first by s1e
+xs1p inp san s1 s1_b vdd vss tgate_mid
+xs1n inn sap s1 s1_b vdd vss tgate_mid
+xcsp tap sap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
+xcsn tan san sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
+xs1ep tap vcm s1e s1e_b vdd vss tgate_mid
+xs1en tan vcm s1e s1e_b vdd vss tgate_mid
+
+* transfer: input plates shorted, top plates onto the virtual grounds
+xs2s sap san s2 s2_b vdd vss tgate_mid
+xs2p tap vgp s2 s2_b vdd vss tgate_mid
+xs2n tan vgn s2 s2_b vdd vss tgate_mid
+
+* integrating capacitors
+xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+
+* OTA with its chopper, toggled once a spin state
+xcip1 vgp ia_p achop_b achop vdd vss tgate_mid
+xcin1 vgn ia_n achop_b achop vdd vss tgate_mid
+xcix1 vgp ia_n achop achop_b vdd vss tgate_mid
+xcix2 vgn ia_p achop achop_b vdd vss tgate_mid
+xota ia_p ia_n oa_p oa_n vcm ibias s1 s1_b s2 s2_b vdd vss ota_avg
+xcop1 oa_n outp achop_b achop vdd vss tgate_mid
+xcon1 oa_p outn achop_b achop vdd vss tgate_mid
+xcox1 oa_p outp achop achop_b vdd vss tgate_mid
+xcox2 oa_n outn achop achop_b vdd vss tgate_mid
+
+* dump: OTA in unity feedback, output plates of Ci on vcm, offset stored
+xdyp yp outp dump_b dump vdd vss tgate_mid
+xdyn yn outn dump_b dump vdd vss tgate_mid
+xdvp yp vcm dump dump_b vdd vss tgate_mid
+xdvn yn vcm dump dump_b vdd vss tgate_mid
+xdfp outp vgp dump dump_b vdd vss tgate_mid
+xdfn outn vgn dump dump_b vdd vss tgate_mid
+
+* estimated wire loads
+cw_vgp vgp  vss 30f
+cw_vgn vgn  vss 30f
+cw_op  outp vss 60f
+cw_on  outn vss 60f
+.ends averager

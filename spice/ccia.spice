@@ -1,0 +1,49 @@
+* ccia.spice
+*******************************************************************************
+* ccia.spice    Capacitively coupled chopper amplifier, gain 200
+*******************************************************************************
+* MIM units are 5 um x 5 um (53 fF). Top plates face the virtual grounds,
+* bottom plates the sense lines and the outputs.
+
+.subckt ccia sense_p sense_n outp outn chop chop_b reset reset_b ibias vcm
++ vdd vss
+
+* input capacitors, 200 units a side
+xcin_p vga sense_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
+xcin_n vgb sense_n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
+
+* feedback capacitors, one unit a side
+xcf_a vga core_n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcf_b vgb core_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+
+* OTA
+xota vga vgb core_p core_n vcm ibias vdd vss ota_gain
+
+* pseudo-resistors, teraohms for the DC path across Cf
+xpra1 vga pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
+xpra2 core_n pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
+xprb1 vgb prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
+xprb2 core_p prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
+
+* reset: Cf shorted, virtual grounds and outputs on vcm, no loop closed
+xrfa vga core_n reset reset_b vdd vss tgate_small
+xrfb vgb core_p reset reset_b vdd vss tgate_small
+xrva vga vcm reset reset_b vdd vss tgate_small
+xrvb vgb vcm reset reset_b vdd vss tgate_small
+xrop core_p vcm reset reset_b vdd vss tgate_small
+xron core_n vcm reset reset_b vdd vss tgate_small
+
+* output chopper
+xchs1 core_p outp chop_b chop vdd vss tgate
+xchs2 core_n outn chop_b chop vdd vss tgate
+xchx1 core_p outn chop chop_b vdd vss tgate
+xchx2 core_n outp chop chop_b vdd vss tgate
+
+* estimated wire loads
+cw_vga   vga    vss 30f
+cw_vgb   vgb    vss 30f
+cw_corep core_p vss 40f
+cw_coren core_n vss 40f
+cw_outp  outp   vss 40f
+cw_outn  outn   vss 40f
+.ends ccia
