@@ -1,0 +1,32 @@
+=====================
+Pudspin design errors
+=====================
+
+Each entry gives a design error found in simulation, its cause and its fix.
+
+1. Bias-in switch drop at the slow, cold corner
+===============================================
+
+The first bias-in switch (low-threshold PMOS of 32 um by 0.35 um) dropped
+109 mV at 100 uA with its contact at 0.85 V (ss, 1.62 V, -40 C), against the
+50 mV that leaves the plate source its headroom. The gate overdrive there is
+only about 0.3 V. The PMOS was doubled to 64 um, which gives 51 mV at
+slow_cold and 15 mV at fast_hot (spin_static bench).
+
+2. Plate source cascode out of saturation
+=========================================
+
+With a PMOS unit of W/L = 10 the cascode gate of the plate source sat at
+0.19 V at slow_cold, because the one-fifth diode that makes it needed 1.4 V
+of gate drive. The cascode then had only 40 mV of margin at the 0.90 V plate
+top. The unit was made W/L = 40 (20 um by 0.5 um), which brings the cascode
+gate to 0.36 V at slow_cold and the margin to about 0.2 V.
+
+3. Plate current ratio set by finger width
+==========================================
+
+The plate source first had fingers half as wide as its reference unit, which
+made the 1:10 mirror read 102.6 uA at typical. It now uses ten fingers of the
+unit's own 20 um width. The NMOS mirrors of the reference were lengthened to
+8 um, because their different drain voltages had added 1 % to 4 %. The plate
+current now lies between 97.5 uA and 99.9 uA over the four corners.

@@ -1,0 +1,268 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ota_gain.sch    Core OTA of the chopper amplifier} -400 -400 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -300 0 0 {name=p_inp lab=inp}
+C {ipin.sym} -400 -280 0 0 {name=p_inn lab=inn}
+C {opin.sym} -400 -260 0 0 {name=p_outp lab=outp}
+C {opin.sym} -400 -240 0 0 {name=p_outn lab=outn}
+C {ipin.sym} -400 -220 0 0 {name=p_vcm lab=vcm}
+C {ipin.sym} -400 -200 0 0 {name=p_ibias lab=ibias}
+C {iopin.sym} -400 -180 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p_vss lab=vss}
+T {Bias from the 10 uA sunk out of ibias} 0 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB1 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 30 0 1 {name=lMB1d lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=lMB1g lab=ibias}
+C {lab_pin.sym} 20 -30 0 1 {name=lMB1s lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=lMB1b lab=vdd}
+T {10 uA reference diode, unit of every PMOS source} 60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MB2 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=lMB2d lab=vbn}
+C {lab_pin.sym} -20 300 0 0 {name=lMB2g lab=ibias}
+C {lab_pin.sym} 20 270 0 1 {name=lMB2s lab=vdd}
+C {lab_pin.sym} 20 300 0 1 {name=lMB2b lab=vdd}
+T {10 uA into the sink reference} 60 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MB3 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=lMB3d lab=vbn}
+C {lab_pin.sym} -20 600 0 0 {name=lMB3g lab=vbn}
+C {lab_pin.sym} 20 630 0 1 {name=lMB3s lab=sink_reference}
+C {lab_pin.sym} 20 600 0 1 {name=lMB3b lab=vss}
+T {sink unit, 10 uA} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=RB3 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 870 0 1 {name=lRB3p lab=sink_reference}
+C {lab_pin.sym} 0 930 0 1 {name=lRB3m lab=vss}
+C {lab_pin.sym} -20 900 0 0 {name=lRB3b lab=vss}
+T {unit degeneration, 0.25 V at 10 uA} 40 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MB4 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 30 0 1 {name=lMB4d lab=vbnc}
+C {lab_pin.sym} 480 0 0 0 {name=lMB4g lab=ibias}
+C {lab_pin.sym} 520 -30 0 1 {name=lMB4s lab=vdd}
+C {lab_pin.sym} 520 0 0 1 {name=lMB4b lab=vdd}
+T {10 uA into the NMOS cascode bias} 560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MB5 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 270 0 1 {name=lMB5d lab=vbnc}
+C {lab_pin.sym} 480 300 0 0 {name=lMB5g lab=vbnc}
+C {lab_pin.sym} 520 330 0 1 {name=lMB5s lab=cascode_n_reference}
+C {lab_pin.sym} 520 300 0 1 {name=lMB5b lab=vss}
+T {same density as the NMOS cascodes} 560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 600 0 0 {name=RB5 L=47.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 570 0 1 {name=lRB5p lab=cascode_n_reference}
+C {lab_pin.sym} 500 630 0 1 {name=lRB5m lab=vss}
+C {lab_pin.sym} 480 600 0 0 {name=lRB5b lab=vss}
+T {45 k: folding nodes near 0.45 V} 540 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MB6 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 270 0 1 {name=lMB6d lab=vbpc}
+C {lab_pin.sym} 980 300 0 0 {name=lMB6g lab=vbn}
+C {lab_pin.sym} 1020 330 0 1 {name=lMB6s lab=sink_replica}
+C {lab_pin.sym} 1020 300 0 1 {name=lMB6b lab=vss}
+T {sink unit, 10 uA} 1060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 600 0 0 {name=RB6 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 570 0 1 {name=lRB6p lab=sink_replica}
+C {lab_pin.sym} 1000 630 0 1 {name=lRB6m lab=vss}
+C {lab_pin.sym} 980 600 0 0 {name=lRB6b lab=vss}
+T {unit degeneration} 1040 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MB7 L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 30 0 1 {name=lMB7d lab=vbpc}
+C {lab_pin.sym} 980 0 0 0 {name=lMB7g lab=vbpc}
+C {lab_pin.sym} 1020 -30 0 1 {name=lMB7s lab=cascode_p_reference}
+C {lab_pin.sym} 1020 0 0 1 {name=lMB7b lab=vdd}
+T {same density as the PMOS cascodes} 1060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 -300 0 0 {name=RB7 L=31.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 -330 0 1 {name=lRB7p lab=vdd}
+C {lab_pin.sym} 1000 -270 0 1 {name=lRB7m lab=cascode_p_reference}
+C {lab_pin.sym} 980 -300 0 0 {name=lRB7b lab=vss}
+T {30 k: 0.3 V across the PMOS loads} 1040 -310 0 0 0.2 0.2 {}
+T {Folded cascode} 1500 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MT L=1 W=96 nf=24 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 1 {name=lMTd lab=tail}
+C {lab_pin.sym} 1480 0 0 0 {name=lMTg lab=ibias}
+C {lab_pin.sym} 1520 -30 0 1 {name=lMTs lab=vdd}
+C {lab_pin.sym} 1520 0 0 1 {name=lMTb lab=vdd}
+T {12 units, 120 uA} 1560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 300 0 0 {name=M1 L=0.5 W=240 nf=48 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 330 0 1 {name=lM1d lab=foldp}
+C {lab_pin.sym} 1480 300 0 0 {name=lM1g lab=inp}
+C {lab_pin.sym} 1520 270 0 1 {name=lM1s lab=tail}
+C {lab_pin.sym} 1520 300 0 1 {name=lM1b lab=tail}
+T {gm near 0.9 mS hot for noise, large area for offset} 1560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=M2 L=0.5 W=240 nf=48 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 330 0 1 {name=lM2d lab=foldn}
+C {lab_pin.sym} 1980 300 0 0 {name=lM2g lab=inn}
+C {lab_pin.sym} 2020 270 0 1 {name=lM2s lab=tail}
+C {lab_pin.sym} 2020 300 0 1 {name=lM2b lab=tail}
+T {matched to M1} 2060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS1 L=1 W=24 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=lMS1d lab=foldp}
+C {lab_pin.sym} 1480 600 0 0 {name=lMS1g lab=vbn}
+C {lab_pin.sym} 1520 630 0 1 {name=lMS1s lab=sink_p}
+C {lab_pin.sym} 1520 600 0 1 {name=lMS1b lab=vss}
+T {6 sink units, 60 uA} 1560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 900 0 0 {name=RS1 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=6}
+C {lab_pin.sym} 1500 870 0 1 {name=lRS1p lab=sink_p}
+C {lab_pin.sym} 1500 930 0 1 {name=lRS1m lab=vss}
+C {lab_pin.sym} 1480 900 0 0 {name=lRS1b lab=vss}
+T {6 units in parallel} 1540 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MS2 L=1 W=24 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=lMS2d lab=foldn}
+C {lab_pin.sym} 1980 600 0 0 {name=lMS2g lab=vbn}
+C {lab_pin.sym} 2020 630 0 1 {name=lMS2s lab=sink_n}
+C {lab_pin.sym} 2020 600 0 1 {name=lMS2b lab=vss}
+T {6 sink units, 60 uA} 2060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RS2 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=6}
+C {lab_pin.sym} 2000 870 0 1 {name=lRS2p lab=sink_n}
+C {lab_pin.sym} 2000 930 0 1 {name=lRS2m lab=vss}
+C {lab_pin.sym} 1980 900 0 0 {name=lRS2b lab=vss}
+T {6 units in parallel} 2040 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 600 0 0 {name=MQ1 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 570 0 1 {name=lMQ1d lab=foldp}
+C {lab_pin.sym} 2480 600 0 0 {name=lMQ1g lab=cmx}
+C {lab_pin.sym} 2520 630 0 1 {name=lMQ1s lab=control_p}
+C {lab_pin.sym} 2520 600 0 1 {name=lMQ1b lab=vss}
+T {CMFB share of the sink, 10 uA} 2560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 900 0 0 {name=RQ1 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2500 870 0 1 {name=lRQ1p lab=control_p}
+C {lab_pin.sym} 2500 930 0 1 {name=lRQ1m lab=vss}
+C {lab_pin.sym} 2480 900 0 0 {name=lRQ1b lab=vss}
+T {unit degeneration} 2540 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MQ2 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 570 0 1 {name=lMQ2d lab=foldn}
+C {lab_pin.sym} 2980 600 0 0 {name=lMQ2g lab=cmx}
+C {lab_pin.sym} 3020 630 0 1 {name=lMQ2s lab=control_n}
+C {lab_pin.sym} 3020 600 0 1 {name=lMQ2b lab=vss}
+T {CMFB share of the sink, 10 uA} 3060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 900 0 0 {name=RQ2 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 870 0 1 {name=lRQ2p lab=control_n}
+C {lab_pin.sym} 3000 930 0 1 {name=lRQ2m lab=vss}
+C {lab_pin.sym} 2980 900 0 0 {name=lRQ2b lab=vss}
+T {unit degeneration} 3040 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 300 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 270 0 1 {name=lMC1d lab=gatep}
+C {lab_pin.sym} 2480 300 0 0 {name=lMC1g lab=vbnc}
+C {lab_pin.sym} 2520 330 0 1 {name=lMC1s lab=foldp}
+C {lab_pin.sym} 2520 300 0 1 {name=lMC1b lab=vss}
+T {10 uA cascode} 2560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MC2 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 1 {name=lMC2d lab=gaten}
+C {lab_pin.sym} 2980 300 0 0 {name=lMC2g lab=vbnc}
+C {lab_pin.sym} 3020 330 0 1 {name=lMC2s lab=foldn}
+C {lab_pin.sym} 3020 300 0 1 {name=lMC2b lab=vss}
+T {10 uA cascode} 3060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MPC1 L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 30 0 1 {name=lMPC1d lab=gatep}
+C {lab_pin.sym} 2480 0 0 0 {name=lMPC1g lab=vbpc}
+C {lab_pin.sym} 2520 -30 0 1 {name=lMPC1s lab=loadp}
+C {lab_pin.sym} 2520 0 0 1 {name=lMPC1b lab=vdd}
+T {10 uA cascode} 2560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=MPC2 L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 30 0 1 {name=lMPC2d lab=gaten}
+C {lab_pin.sym} 2980 0 0 0 {name=lMPC2g lab=vbpc}
+C {lab_pin.sym} 3020 -30 0 1 {name=lMPC2s lab=loadn}
+C {lab_pin.sym} 3020 0 0 1 {name=lMPC2b lab=vdd}
+T {10 uA cascode} 3060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -300 0 0 {name=ML1 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 -270 0 1 {name=lML1d lab=loadp}
+C {lab_pin.sym} 2480 -300 0 0 {name=lML1g lab=ibias}
+C {lab_pin.sym} 2520 -330 0 1 {name=lML1s lab=vdd}
+C {lab_pin.sym} 2520 -300 0 1 {name=lML1b lab=vdd}
+T {unit, 10 uA} 2560 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -300 0 0 {name=ML2 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -270 0 1 {name=lML2d lab=loadn}
+C {lab_pin.sym} 2980 -300 0 0 {name=lML2g lab=ibias}
+C {lab_pin.sym} 3020 -330 0 1 {name=lML2s lab=vdd}
+C {lab_pin.sym} 3020 -300 0 1 {name=lML2b lab=vdd}
+T {unit, 10 uA} 3060 -310 0 0 0.2 0.2 {}
+T {Output stages and compensation} 3500 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 0 0 0 {name=MO1 L=1 W=20 nf=5 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 30 0 1 {name=lMO1d lab=outp}
+C {lab_pin.sym} 3480 0 0 0 {name=lMO1g lab=ibias}
+C {lab_pin.sym} 3520 -30 0 1 {name=lMO1s lab=vdd}
+C {lab_pin.sym} 3520 0 0 1 {name=lMO1b lab=vdd}
+T {2.5 units, 25 uA} 3560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MO2 L=1 W=20 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 270 0 1 {name=lMO2d lab=outp}
+C {lab_pin.sym} 3480 300 0 0 {name=lMO2g lab=gatep}
+C {lab_pin.sym} 3520 330 0 1 {name=lMO2s lab=vss}
+C {lab_pin.sym} 3520 300 0 1 {name=lMO2b lab=vss}
+T {low saturation voltage for the 70 mV swing} 3560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=MO3 L=1 W=20 nf=5 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 30 0 1 {name=lMO3d lab=outn}
+C {lab_pin.sym} 3980 0 0 0 {name=lMO3g lab=ibias}
+C {lab_pin.sym} 4020 -30 0 1 {name=lMO3s lab=vdd}
+C {lab_pin.sym} 4020 0 0 1 {name=lMO3b lab=vdd}
+T {2.5 units, 25 uA} 4060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=MO4 L=1 W=20 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 270 0 1 {name=lMO4d lab=outn}
+C {lab_pin.sym} 3980 300 0 0 {name=lMO4g lab=gaten}
+C {lab_pin.sym} 4020 330 0 1 {name=lMO4s lab=vss}
+C {lab_pin.sym} 4020 300 0 1 {name=lMO4b lab=vss}
+T {matched to MO2} 4060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4500 0 0 0 {name=RZ1 L=4.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4500 -30 0 1 {name=lRZ1p lab=gatep}
+C {lab_pin.sym} 4500 30 0 1 {name=lRZ1m lab=miller_p}
+C {lab_pin.sym} 4480 0 0 0 {name=lRZ1b lab=vss}
+T {above 1/gm2: zero moved to the left half plane} 4540 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 300 0 0 {name=CC1 model=cap_mim_m3_1 W=29 L=29 MF=4 spiceprefix=X}
+C {lab_pin.sym} 4500 270 0 1 {name=lCC1a lab=miller_p}
+C {lab_pin.sym} 4500 330 0 1 {name=lCC1b lab=outp}
+T {sets beta times GBW near 100 kHz} 4540 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5000 0 0 0 {name=RZ2 L=4.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 -30 0 1 {name=lRZ2p lab=gaten}
+C {lab_pin.sym} 5000 30 0 1 {name=lRZ2m lab=miller_n}
+C {lab_pin.sym} 4980 0 0 0 {name=lRZ2b lab=vss}
+T {matched to RZ1} 5040 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 300 0 0 {name=CC2 model=cap_mim_m3_1 W=29 L=29 MF=4 spiceprefix=X}
+C {lab_pin.sym} 5000 270 0 1 {name=lCC2a lab=miller_n}
+C {lab_pin.sym} 5000 330 0 1 {name=lCC2b lab=outn}
+T {matched to CC1} 5040 290 0 0 0.2 0.2 {}
+T {Common-mode feedback} 5500 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 0 0 0 {name=MF1 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5520 30 0 1 {name=lMF1d lab=cmfb_a}
+C {lab_pin.sym} 5480 0 0 0 {name=lMF1g lab=ibias}
+C {lab_pin.sym} 5520 -30 0 1 {name=lMF1s lab=vdd}
+C {lab_pin.sym} 5520 0 0 1 {name=lMF1b lab=vdd}
+T {unit, 10 uA} 5560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 0 0 0 {name=MF2 L=1 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 30 0 1 {name=lMF2d lab=cmfb_b}
+C {lab_pin.sym} 5980 0 0 0 {name=lMF2g lab=ibias}
+C {lab_pin.sym} 6020 -30 0 1 {name=lMF2s lab=vdd}
+C {lab_pin.sym} 6020 0 0 1 {name=lMF2b lab=vdd}
+T {unit, 10 uA} 6060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 300 0 0 {name=MF3 L=1 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5520 330 0 1 {name=lMF3d lab=cmx}
+C {lab_pin.sym} 5480 300 0 0 {name=lMF3g lab=outp}
+C {lab_pin.sym} 5520 270 0 1 {name=lMF3s lab=cmfb_a}
+C {lab_pin.sym} 5520 300 0 1 {name=lMF3b lab=cmfb_a}
+T {sense side of pair a} 5560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 300 0 0 {name=MF4 L=1 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6020 330 0 1 {name=lMF4d lab=vss}
+C {lab_pin.sym} 5980 300 0 0 {name=lMF4g lab=vcm}
+C {lab_pin.sym} 6020 270 0 1 {name=lMF4s lab=cmfb_a}
+C {lab_pin.sym} 6020 300 0 1 {name=lMF4b lab=cmfb_a}
+T {reference side of pair a} 6060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6500 300 0 0 {name=MF5 L=1 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 6520 330 0 1 {name=lMF5d lab=cmx}
+C {lab_pin.sym} 6480 300 0 0 {name=lMF5g lab=outn}
+C {lab_pin.sym} 6520 270 0 1 {name=lMF5s lab=cmfb_b}
+C {lab_pin.sym} 6520 300 0 1 {name=lMF5b lab=cmfb_b}
+T {sense side of pair b} 6560 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7000 300 0 0 {name=MF6 L=1 W=10 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7020 330 0 1 {name=lMF6d lab=vss}
+C {lab_pin.sym} 6980 300 0 0 {name=lMF6g lab=vcm}
+C {lab_pin.sym} 7020 270 0 1 {name=lMF6s lab=cmfb_b}
+C {lab_pin.sym} 7020 300 0 1 {name=lMF6b lab=cmfb_b}
+T {reference side of pair b} 7060 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 600 0 0 {name=MF7 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5520 570 0 1 {name=lMF7d lab=cmx}
+C {lab_pin.sym} 5480 600 0 0 {name=lMF7g lab=cmx}
+C {lab_pin.sym} 5520 630 0 1 {name=lMF7s lab=cmfb_reference}
+C {lab_pin.sym} 5520 600 0 1 {name=lMF7b lab=vss}
+T {sink unit diode, mirrors into MQ1 and MQ2} 5560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5500 900 0 0 {name=RF7 L=25.9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 5500 870 0 1 {name=lRF7p lab=cmfb_reference}
+C {lab_pin.sym} 5500 930 0 1 {name=lRF7m lab=vss}
+C {lab_pin.sym} 5480 900 0 0 {name=lRF7b lab=vss}
+T {unit degeneration} 5540 890 0 0 0.2 0.2 {}
