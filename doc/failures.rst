@@ -30,3 +30,23 @@ made the 1:10 mirror read 102.6 uA at typical. It now uses ten fingers of the
 unit's own 20 um width. The NMOS mirrors of the reference were lengthened to
 8 um, because their different drain voltages had added 1 % to 4 %. The plate
 current now lies between 97.5 uA and 99.9 uA over the four corners.
+
+4. Core reset pulled vcm_gain to the rail
+=========================================
+
+The first reset tied both virtual grounds and both core outputs to vcm_gain.
+The continuous-time CMFB of ota_gain then compared its outputs with its own
+reference and had no error to act on, so the output stage, the stronger
+source, pulled vcm_gain from 0.5 V to 1.6 V and the OTA stayed there after
+release. Reset now ties the virtual grounds to vcm_gain and shorts the two
+outputs to each other. The CMFB sees the real output common mode, and no
+differential loop is closed.
+
+5. Unity feedback latches ota_gain high
+=======================================
+
+A reset that only shorted each Cf (unity feedback, to store the OTA offset)
+brought the inputs and outputs to VDD during the supply ramp. With its inputs
+high the PMOS pair is off, the folding sinks need 70 uA that the CMFB-driven
+loads cannot give, and the outputs stay high. The virtual grounds are
+therefore held at vcm_gain throughout reset, which keeps the pair on.

@@ -2,26 +2,29 @@
 // sequencer_cosim.sv    Sequencer with vector ports for d_cosim
 //==============================================================================
 
-// ivlng advances in units of the time unit, so it must be set here.
+// ivlng steps VVP in whole time units, so the unit must be set here.
 `timescale 1ns / 1ns
 
+// ivlng carries each port in one 32-bit word and hangs on a wider port, so
+// the 40 outputs are split in two vectors. Icarus keeps the declared order.
 module sequencer_cosim (
-  input  logic [1:0]  in,
-  output logic [39:0] out
+  input  logic [1:0]  in,        // {rst_n, clk}
+  output logic [31:0] en,
+  output logic [7:0]  control    // {valid, dump, achop, s2, s1, s1e, reset, chop}
 );
 
   sequencer dut (
     .clk   (in[0]),
     .rst_n (in[1]),
-    .en    (out[31:0]),
-    .chop  (out[32]),
-    .reset (out[33]),
-    .s1e   (out[34]),
-    .s1    (out[35]),
-    .s2    (out[36]),
-    .achop (out[37]),
-    .dump  (out[38]),
-    .valid (out[39])
+    .en    (en),
+    .chop  (control[0]),
+    .reset (control[1]),
+    .s1e   (control[2]),
+    .s1    (control[3]),
+    .s2    (control[4]),
+    .achop (control[5]),
+    .dump  (control[6]),
+    .valid (control[7])
   );
 
 endmodule

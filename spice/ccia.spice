@@ -25,13 +25,12 @@ xpra2 core_n pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.
 xprb1 vgb prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
 xprb2 core_p prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
 
-* reset: Cf shorted, virtual grounds and outputs on vcm, no loop closed
-xrfa vga core_n reset reset_b vdd vss tgate_small
-xrfb vgb core_p reset reset_b vdd vss tgate_small
+* reset: virtual grounds on vcm and outputs shorted, no loop closed. The
+* outputs are not tied to vcm, because the CMFB would then see its own
+* reference and the OTA could pull vcm_gain to a rail.
 xrva vga vcm reset reset_b vdd vss tgate_small
 xrvb vgb vcm reset reset_b vdd vss tgate_small
-xrop core_p vcm reset reset_b vdd vss tgate_small
-xron core_n vcm reset reset_b vdd vss tgate_small
+xros core_p core_n reset reset_b vdd vss tgate_small
 
 * output chopper
 xchs1 core_p outp chop_b chop vdd vss tgate
