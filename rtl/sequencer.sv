@@ -105,19 +105,6 @@ module sequencer (
   endfunction
 
   //----------------------------------------------------------------------------
-  // Reset synchroniser
-  //----------------------------------------------------------------------------
-
-  logic [1:0] synchroniser;
-  logic       rst_sync_n;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) synchroniser <= 2'b00;
-    else        synchroniser <= {synchroniser[0], 1'b1};
-
-  assign rst_sync_n = synchroniser[1];
-
-  //----------------------------------------------------------------------------
   // Cycle counter
   //----------------------------------------------------------------------------
 
@@ -125,12 +112,13 @@ module sequencer (
   logic [8:0] count, next_count;
   logic       integrated, next_integrated;
 
-  // The first rising edge after the synchronised release is t = 0 of the cycle
+  // The first rising edge after rst_n rises is t = 0 of the first cycle.
+  // rst_n is not synchronised here, so it must rise away from a rising edge.
   assign next_count      = reset ? 9'd0 : count + 9'd1;
   assign next_integrated = integrated || (!reset && next_count == 9'd0);
 
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       reset      <= 1'b1;
       count      <= 9'd0;
       integrated <= 1'b0;
@@ -149,13 +137,13 @@ module sequencer (
   // pair changes at an edge, which keeps the XOR free of glitches.
   phases_t rising, falling, phases;
 
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) rising <= RESET_PHASES;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rising <= RESET_PHASES;
     else             rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
                                        !next_integrated, next_integrated) ^ falling;
 
-  always_ff @(negedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) falling <= '0;
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) falling <= '0;
     else if (!reset) falling <= pattern(count[8:3], {count[2:0], 1'b1},
                                         !integrated, integrated) ^ rising;
 

@@ -23,6 +23,10 @@ test missing {a figure that was not printed fails} -body {
     figures::require [figures::parse "a = 1\n"] a b
 } -returnCodes error -result {figure b was not printed}
 
+test not_finite {nan and inf are no figures} -body {
+    list [catch {figures::parse "a = nan\n"}] [catch {figures::parse "a = -inf\n"}]
+} -result {1 1}
+
 test empty {empty output has no figures} -body {
     figures::require [figures::parse ""] a
 } -returnCodes error -result {figure a was not printed}

@@ -5,14 +5,15 @@
 namespace eval figures {}
 
 # Every "name = number" line of a simulator's output, as a dict. A line of
-# that shape whose value is no number is an error, never a skipped figure.
+# that shape whose value is no finite number is an error, never a skipped
+# figure.
 proc figures::parse {text} {
     set found [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "figure $name has no numeric value: '$value'"
         }
         dict set found $name $value

@@ -1,0 +1,90 @@
+Sequencer co-simulation driving break-before-make gate drivers
+*==============================================================================
+* sequencer_demo.spice    Sequencer RTL through drivers, first cycle
+*==============================================================================
+
+.option num_threads=1
+.include $ROOT/bench/sequencer_ctl.spice
+.include $ROOT/build/xschem/driver.spice
+.include $ROOT/build/xschem/tgate.spice
+
+*------------------------------------------------------------------------------
+* Supply, clock and reset
+*------------------------------------------------------------------------------
+
+vdd     vdd       0  {vdd}
+vclock  clock_src 0  pulse(0 {vdd} 1u 5n 5n 995n 2u)
+rclock  clock_src clk 1k
+vreset  rst_n     0  pwl(0 0 10.3u 0 10.305u {vdd})
+
+*------------------------------------------------------------------------------
+* Sequencer
+*------------------------------------------------------------------------------
+
+xctl clk rst_n
++ en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30
++ en31 chop reset s1e s1 s2 achop dump valid vdd 0 sequencer_ctl
+
+*------------------------------------------------------------------------------
+* Drivers and loads
+*------------------------------------------------------------------------------
+
+* Bias-in c0 and c1: the gate load of the low-threshold switch as capacitors
+xdrive_en0  en0  en0_gate  en0_gate_b  vdd 0 driver
+cen0        en0_gate   0 30f
+cen0_b      en0_gate_b 0 150f
+xdrive_en1  en1  en1_gate  en1_gate_b  vdd 0 driver
+cen1        en1_gate   0 30f
+cen1_b      en1_gate_b 0 150f
+
+* Sense switches: sense_p c3 and c6, sense_n c2
+vsense      sense_src 0 0.4
+rsense_p    sense_p   0 100k
+rsense_n    sense_n   0 100k
+xdrive_en19 en19 en19_gate en19_gate_b vdd 0 driver
+xswitch_en19 sense_src sense_p en19_gate en19_gate_b vdd 0 tgate
+xdrive_en22 en22 en22_gate en22_gate_b vdd 0 driver
+xswitch_en22 sense_src sense_p en22_gate en22_gate_b vdd 0 tgate
+xdrive_en26 en26 en26_gate en26_gate_b vdd 0 driver
+xswitch_en26 sense_src sense_n en26_gate en26_gate_b vdd 0 tgate
+
+*------------------------------------------------------------------------------
+* Run
+*------------------------------------------------------------------------------
+
+* Release at 10.3 us, so t = 0 of the first cycle is the clock edge at 11 us.
+* The first state change opens sense_p c6 and closes bias-in c1 at 140 us,
+* then opens bias-in c0 and closes sense_p c3 at 141 us. The first output
+* window is 1040 us to 1049 us.
+.tran 1n 1.2m 0 0.2u
+
+.control
+run
+let level = vecmax(v(vdd))
+let half  = level / 2
+
+meas tran reset_fall     when v(reset)=half fall=1
+meas tran valid_rise     when v(valid)=half rise=1
+meas tran valid_fall     when v(valid)=half fall=1
+meas tran valid_area     integ v(valid) from=0 to=1.2m
+meas tran sense_c2_reset find v(en26_gate) at=5u
+meas tran sense_open     when v(en22_gate)=half fall=1 td=139.5u
+meas tran bias_make      when v(en1_gate)=half rise=1 td=139.5u
+meas tran bias_break     when v(en0_gate)=half fall=1 td=140.5u
+meas tran sense_make     when v(en19_gate)=half rise=1 td=140.5u
+meas tran supply         avg i(vdd) from=11u to=1035u
+
+let reset_fall_us    = reset_fall * 1e6
+let valid_rise_us    = valid_rise * 1e6
+let valid_width_us   = (valid_fall - valid_rise) * 1e6
+let valid_pulses     = valid_area / (level * 9e-6)
+let sense_c2_reset_v = sense_c2_reset
+let bbm_make_ns      = (bias_make - sense_open) * 1e9
+let bbm_break_ns     = (sense_make - bias_break) * 1e9
+let drivers_ua       = -supply * 1e6
+print reset_fall_us valid_rise_us valid_width_us valid_pulses sense_c2_reset_v
+print bbm_make_ns bbm_break_ns drivers_ua
+.endc
+
+.end

@@ -1,0 +1,159 @@
+//==============================================================================
+// sequencer_tb.sv    Phase log and invariant checks of the sequencer
+//==============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam time PERIOD   = 2000;     // 500 kHz
+  localparam time RELEASE  = 10300;
+  localparam time HALF     = 16000;
+  localparam time CYCLE    = 64 * HALF;
+  localparam int  CYCLES   = 2;
+
+  // Rising edges are at PERIOD/2 + k PERIOD
+  localparam time FIRST_EDGE = ((RELEASE - PERIOD / 2) / PERIOD + 1) * PERIOD + PERIOD / 2;
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic [31:0] en;
+  logic        chop, reset, s1e, s1, s2, achop, dump, valid;
+
+  sequencer dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // rst_n starts unknown, so that its fall is an edge for every register
+  initial begin
+    #10 rst_n = 1'b0;
+    #(RELEASE - 10) rst_n = 1'b1;
+  end
+
+  // Icarus mishandles $isunknown on a concatenation, so the lines are one vector
+  wire [39:0] lines = {valid, dump, achop, s2, s1, s1e, reset, chop, en};
+
+  //----------------------------------------------------------------------------
+  // Event log
+  //----------------------------------------------------------------------------
+
+  time cycle_start = 0;
+  always @(negedge reset) if (rst_n) cycle_start = $time;
+
+  function automatic string line_name(input int index);
+    case (index)
+      32:      return "chop";
+      33:      return "reset";
+      34:      return "s1e";
+      35:      return "s1";
+      36:      return "s2";
+      37:      return "achop";
+      38:      return "dump";
+      39:      return "valid";
+      default: case (index / 8)
+                 0:       return $sformatf("bias_in c%0d", index % 8);
+                 1:       return $sformatf("bias_out c%0d", index % 8);
+                 2:       return $sformatf("sense_p c%0d", index % 8);
+                 default: return $sformatf("sense_n c%0d", index % 8);
+               endcase
+    endcase
+  endfunction
+
+  // chop, reset, achop and valid are levels, the rest are switches
+  function automatic string event_name(input int index, input bit value);
+    if (index == 32 || index == 33 || index == 37 || index == 39) return value ? "rises" : "falls";
+    return value ? "closes" : "opens";
+  endfunction
+
+  // Only the release, the first state change and the first cycle boundary
+  function automatic bit logged(input time now);
+    time since = now - cycle_start;
+    if (cycle_start == 0) return now >= RELEASE;
+    return since < 6000
+        || (since >= 8 * HALF - 1000 && since < 8 * HALF + 6000)
+        || (since >= CYCLE - 1000 && since < CYCLE + HALF + 1000);
+  endfunction
+
+  initial begin
+    logic [39:0] last;
+    string       closed;
+
+    #(RELEASE - 1);
+    closed = "";
+    for (int index = 0; index < 40; index++)
+      if (lines[index] && index != 33) closed = {closed, closed == "" ? "" : ", ", line_name(index)};
+    $display("In reset: reset high, closed: %s", closed);
+    $display("   time us  cycle  half    t  line         event");
+
+    last = lines;
+    forever begin
+      @(lines);
+      #0;
+      if (logged($time))
+        for (int index = 0; index < 40; index++)
+          if (lines[index] !== last[index])
+            $display("%10.3f  %5d %5d %4d  %-12s %s", $time / 1000.0,
+                     ($time - cycle_start) / CYCLE, (($time - cycle_start) % CYCLE) / HALF,
+                     (($time - cycle_start) % HALF) / 1000, line_name(index),
+                     event_name(index, lines[index]));
+      last = lines;
+    end
+  end
+
+  //----------------------------------------------------------------------------
+  // Invariants, sampled between edges
+  //----------------------------------------------------------------------------
+
+  int checks = 0, failures = 0, valid_pulses = 0;
+  time first_valid = 0;
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      failures++;
+      if (failures <= 10) $display("FAIL at %0.3f us: %s", $time / 1000.0, message);
+    end
+  endtask
+
+  always @(posedge valid) begin
+    valid_pulses++;
+    if (first_valid == 0) first_valid = $time;
+  end
+
+  initial begin
+    #(PERIOD / 4);
+    forever begin
+      logic [7:0] bias_in, bias_out, sense_p, sense_n;
+      {sense_n, sense_p, bias_out, bias_in} = en;
+
+      check(!$isunknown(lines), "unknown output");
+      check($countones(bias_in) >= 1 && $countones(bias_in) <= 2
+            && $countones(bias_out) == $countones(bias_in),
+            "bias pair open, or bias roles not in pairs");
+      check($countones(bias_in) == 1 || (sense_p == 0 && sense_n == 0),
+            "sense role on while two bias pairs are on");
+      check($countones(sense_p) <= 1 && $countones(sense_n) <= 1, "two contacts on one sense role");
+      if (!rst_n)
+        check(en == 32'h0404_1001 && reset && dump && !valid && !chop,
+              "reset pattern: state 0 bias, both sense roles on c2, dump closed");
+      #(PERIOD / 2);
+    end
+  end
+
+  //----------------------------------------------------------------------------
+  // End of run
+  //----------------------------------------------------------------------------
+
+  initial begin
+    #(RELEASE + CYCLES * CYCLE + HALF);
+    check(cycle_start == FIRST_EDGE, "cycle does not start at the first rising edge after release");
+    check(valid_pulses == CYCLES, $sformatf("%0d valid pulses, %0d expected", valid_pulses, CYCLES));
+    check(first_valid == cycle_start + CYCLE + 5000, "first valid window not at t = 5 of the second cycle");
+    $display("cycle start %0.3f us, first valid %0.3f us, valid pulses %0d",
+             cycle_start / 1000.0, first_valid / 1000.0, valid_pulses);
+    $display("%0d checks, %0d failures", checks, failures);
+    if (failures != 0) $fatal(1, "sequencer_tb failed");
+    $finish;
+  end
+
+endmodule
