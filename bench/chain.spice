@@ -12,51 +12,56 @@
 * field, +B for the first cycle, -B for the second
 vbf bfield 0 pwl(0 {bfield} {tflip} {bfield} {tflip + 0.5u} {-bfield})
 
-.save v(outp) v(outn) v(valid) v(reset) v(bfield) i(vdd)
-+ v(xdut.xccia.core_p) v(xdut.xccia.core_n)
+.save v(outp) v(outn) v(valid) v(reset) v(bfield) v(vdd) i(vdd)
++ v(xdut.xccia.core_p) v(xdut.xccia.core_n) v(xdut.vcm_gain)
 
-.tran 20n {tstop}
+.tran 0.1u {tstop} 0 1u
 
 .control
 run
+let vout = v(outp) - v(outn)
+let core = v(xdut.xccia.core_p) - v(xdut.xccia.core_n)
+let valid_level = v(valid)
+let field = v(bfield)
+let supply = i(vdd)
+
 * output windows from the valid line
-meas tran tv1 when v(valid)=0.9 rise=1
-meas tran tv1e when v(valid)=0.9 fall=1
-meas tran tv2 when v(valid)=0.9 rise=2
-meas tran tv2e when v(valid)=0.9 fall=2
+meas tran tv1 when valid_level=0.9 rise=1
+meas tran tv1e when valid_level=0.9 fall=1
+meas tran tv2 when valid_level=0.9 rise=2
+meas tran tv2e when valid_level=0.9 fall=2
 let a1 = tv1 + 1u
 let b1 = tv1e - 1u
 let a2 = tv2 + 1u
 let b2 = tv2e - 1u
-meas tran vout_pos_v avg v(outp,outn) from=$&a1 to=$&b1
-meas tran vout_neg_v avg v(outp,outn) from=$&a2 to=$&b2
-meas tran field_pos find v(bfield) at=$&a1
-meas tran field_neg find v(bfield) at=$&a2
+meas tran vout_pos_v avg vout from=$&a1 to=$&b1
+meas tran vout_neg_v avg vout from=$&a2 to=$&b2
+meas tran field_pos find field at=$&a1
+meas tran field_neg find field at=$&a2
 let sensitivity_v_per_t = (vout_pos_v - vout_neg_v) / (field_pos - field_neg)
 print sensitivity_v_per_t
 
-* power over the second cycle, supply settled
-let p1 = tv1
-let p2 = tv2
-meas tran idd_avg avg i(vdd) from=$&p1 to=$&p2
-let power_mw = -1000 * idd_avg * v(vdd)[length(v(vdd)) - 1]
+* power over the first cycle after the first output window
+meas tran idd_avg avg supply from=$&a1 to=$&a2
+meas tran vdd_level find v(vdd) at=$&a1
+let power_mw = -1000 * idd_avg * vdd_level
 print power_mw
 
 * core output: reset release, first-cycle swing, state changes
 meas tran trel when v(reset)=0.9 fall=1
 let r1 = trel + 2u
-meas tran core_release_v find v(xdut.xccia.core_p,xdut.xccia.core_n) at=$&r1
-let c1 = trel
-let c2 = tv1
-meas tran core_p_max max v(xdut.xccia.core_p) from=$&c1 to=$&c2
-meas tran core_p_min min v(xdut.xccia.core_p) from=$&c1 to=$&c2
-meas tran core_n_max max v(xdut.xccia.core_n) from=$&c1 to=$&c2
-meas tran core_n_min min v(xdut.xccia.core_n) from=$&c1 to=$&c2
-let core_swing_side_v = max(core_p_max - core_p_min, core_n_max - core_n_min)
+meas tran core_release_v find core at=$&r1
+meas tran core_p_max max v(xdut.xccia.core_p) from=$&trel to=$&tv1
+meas tran core_p_min min v(xdut.xccia.core_p) from=$&trel to=$&tv1
+meas tran core_n_max max v(xdut.xccia.core_n) from=$&trel to=$&tv1
+meas tran core_n_min min v(xdut.xccia.core_n) from=$&trel to=$&tv1
+meas tran core_cm find v(xdut.vcm_gain) at=$&trel
+let core_swing_side_v = max(max(core_p_max - core_cm, core_cm - core_p_min), max(core_n_max - core_cm, core_cm - core_n_min))
 print core_swing_side_v
-meas tran core_diff_max max v(xdut.xccia.core_p,xdut.xccia.core_n) from=$&c1 to=$&p2
-meas tran core_diff_min min v(xdut.xccia.core_p,xdut.xccia.core_n) from=$&c1 to=$&p2
+meas tran core_diff_max max core from=$&trel to=$&tv2
+meas tran core_diff_min min core from=$&trel to=$&tv2
 let core_peak_diff_v = max(abs(core_diff_max), abs(core_diff_min))
 print core_peak_diff_v
+write chain.raw vout core valid_level field supply v(vdd) v(reset) v(xdut.xccia.core_p) v(xdut.xccia.core_n) v(xdut.vcm_gain)
 .endc
 .end

@@ -11,12 +11,18 @@
 .include $ROOT/spice/averager.spice
 .include $ROOT/spice/pudspin.spice
 
+* BSIM4 bypass: a quarter less CPU, devices that did not move are not
+* evaluated again
+.option bypass=1
+
 * supply ramp, reference, clock and reset
 vdd vdd 0 pwl(0 0 20u {vdd})
 iref vdd iref pwl(0 0 20u 10u)
 rref vdd iref 10meg
-vclk clk_src 0 pulse(0 {vdd} 0 5n 5n {1u - 5n} 2u)
-rclk clk_src clk 1k
+vosc osc 0 1
+aclk osc clk clock_500k
+.model clock_500k d_osc(cntl_array=[0 1] freq_array=[500k 500k] duty_cycle=0.5
++ init_phase=0 rise_delay=2n fall_delay=2n)
 vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease + 5n} {vdd})
 
 xseq clk rst_n en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15

@@ -9,7 +9,7 @@
 vbf bfield 0 0
 
 .save v(outp) v(outn) v(valid)
-.tran 20n {tstop}
+.tran 0.1u {tstop} 0 1u
 
 .control
 run

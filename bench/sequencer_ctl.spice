@@ -10,9 +10,10 @@
 * Inputs
 *------------------------------------------------------------------------------
 
-* One threshold at mid-supply: a band of unknown between two levels would turn
-* each clock edge into 0-x-1, which Verilog counts as two rising edges.
-ainputs [rst_n clk] [rst_n_d clk_d] input_bridge
+* clk is a digital node: the 500 kHz clock reaches nothing but this logic,
+* and an analog clock would only add breakpoints. One threshold at
+* mid-supply for rst_n: a band of unknown would turn an edge into 0-x-1.
+ainputs [rst_n] [rst_n_d] input_bridge
 .model input_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2}
 + rise_delay=1n fall_delay=1n)
 
@@ -20,18 +21,14 @@ ainputs [rst_n clk] [rst_n_d clk_d] input_bridge
 * Sequencer
 *------------------------------------------------------------------------------
 
-* ivlng maps the first node of a list to the most significant bit of the
-* first port: in = {rst_n, clk}, en[31:0], control = {valid ... chop}.
-* VVP cannot step back, and with .tran steps above about 1 us ngspice can
-* hand it a clock edge late or merge two edges, so keep the maximum step of a
-* deck that uses this cell at 0.2 us or less.
-asequencer [rst_n_d clk_d] [en31_d en30_d en29_d en28_d en27_d en26_d en25_d
-+ en24_d en23_d en22_d en21_d en20_d en19_d en18_d en17_d en16_d en15_d en14_d
-+ en13_d en12_d en11_d en10_d en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d
-+ en1_d en0_d valid_d dump_d achop_d s2_d s1_d s1e_d reset_d chop_d]
-+ sequencer_rtl
-.model sequencer_rtl d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/sequencer.vvp"]
+* The Verilator model takes its ports in the order of vlnggen's headers,
+* most significant bit first: in = {rst_n, clk}, then control = {valid ...
+* chop} ahead of en[31:0].
+asequencer [rst_n_d clk] [valid_d dump_d achop_d s2_d s1_d s1e_d reset_d chop_d
++ en31_d en30_d en29_d en28_d en27_d en26_d en25_d en24_d en23_d en22_d en21_d
++ en20_d en19_d en18_d en17_d en16_d en15_d en14_d en13_d en12_d en11_d en10_d
++ en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] sequencer_rtl
+.model sequencer_rtl d_cosim simulation="$ROOT/build/cosim/sequencer_cosim.so"
 
 *------------------------------------------------------------------------------
 * Outputs

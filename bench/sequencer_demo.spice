@@ -13,8 +13,10 @@ Sequencer co-simulation driving break-before-make gate drivers
 *------------------------------------------------------------------------------
 
 vdd     vdd       0  {vdd}
-vclock  clock_src 0  pulse(0 {vdd} 1u 5n 5n 995n 2u)
-rclock  clock_src clk 1k
+vosc    osc       0  1
+aclock  osc       clk  clock_500k
+.model clock_500k d_osc(cntl_array=[0 1] freq_array=[500k 500k] duty_cycle=0.5
++ init_phase=0 rise_delay=2n fall_delay=2n)
 vreset  rst_n     0  pwl(0 0 10.3u 0 10.305u {vdd})
 
 *------------------------------------------------------------------------------
@@ -38,10 +40,12 @@ xdrive_en1  en1  en1_gate  en1_gate_b  vdd 0 driver
 cen1        en1_gate   0 30f
 cen1_b      en1_gate_b 0 150f
 
-* Sense switches: sense_p c3 and c6, sense_n c2
+* Sense switches: sense_p c2, c3 and c6, sense_n c2
 vsense      sense_src 0 0.4
 rsense_p    sense_p   0 100k
 rsense_n    sense_n   0 100k
+xdrive_en18 en18 en18_gate en18_gate_b vdd 0 driver
+xswitch_en18 sense_src sense_p en18_gate en18_gate_b vdd 0 tgate
 xdrive_en19 en19 en19_gate en19_gate_b vdd 0 driver
 xswitch_en19 sense_src sense_p en19_gate en19_gate_b vdd 0 tgate
 xdrive_en22 en22 en22_gate en22_gate_b vdd 0 driver
@@ -57,6 +61,8 @@ xswitch_en26 sense_src sense_n en26_gate en26_gate_b vdd 0 tgate
 * The first state change opens sense_p c6 and closes bias-in c1 at 140 us,
 * then opens bias-in c0 and closes sense_p c3 at 141 us. The first output
 * window is 1040 us to 1049 us.
+.save v(vdd) v(reset) v(valid) i(vdd) v(en0_gate) v(en1_gate) v(en18_gate)
++ v(en19_gate) v(en22_gate) v(en26_gate)
 .tran 1n 1.2m 0 0.2u
 
 .control
@@ -68,7 +74,8 @@ meas tran reset_fall     when v(reset)=half fall=1
 meas tran valid_rise     when v(valid)=half rise=1
 meas tran valid_fall     when v(valid)=half fall=1
 meas tran valid_area     integ v(valid) from=0 to=1.2m
-meas tran sense_c2_reset find v(en26_gate) at=5u
+meas tran sense_p_c2     find v(en18_gate) at=5u
+meas tran sense_n_c2     find v(en26_gate) at=5u
 meas tran sense_open     when v(en22_gate)=half fall=1 td=139.5u
 meas tran bias_make      when v(en1_gate)=half rise=1 td=139.5u
 meas tran bias_break     when v(en0_gate)=half fall=1 td=140.5u
@@ -79,11 +86,13 @@ let reset_fall_us    = reset_fall * 1e6
 let valid_rise_us    = valid_rise * 1e6
 let valid_width_us   = (valid_fall - valid_rise) * 1e6
 let valid_pulses     = valid_area / (level * 9e-6)
-let sense_c2_reset_v = sense_c2_reset
+let reset_sense_p_v  = sense_p_c2
+let reset_sense_n_v  = sense_n_c2
 let bbm_make_ns      = (bias_make - sense_open) * 1e9
 let bbm_break_ns     = (sense_make - bias_break) * 1e9
 let drivers_ua       = -supply * 1e6
-print reset_fall_us valid_rise_us valid_width_us valid_pulses sense_c2_reset_v
+print reset_fall_us valid_rise_us valid_width_us valid_pulses
+print reset_sense_p_v reset_sense_n_v
 print bbm_make_ns bbm_break_ns drivers_ua
 .endc
 

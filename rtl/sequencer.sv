@@ -38,10 +38,10 @@ module sequencer (
   // State 0 bias, both sense roles on c2, Cs tracking, Ci dumped
   localparam logic [2:0] RESET_SENSE = 3'd2;
   localparam phases_t RESET_PHASES = {
-    8'b0000_0100,  // sense_n
-    8'b0000_0100,  // sense_p
-    8'b0001_0000,  // bias_out
-    8'b0000_0001,  // bias_in
+    8'b0000_0100,  // sense_n c2
+    8'b0000_0100,  // sense_p c2
+    8'b0001_0000,  // bias_out c4
+    8'b0000_0001,  // bias_in c0
     1'b0,          // chop
     1'b1,          // s1e
     1'b1,          // s1
@@ -55,18 +55,19 @@ module sequencer (
     contact = 8'b1 << index;
   endfunction
 
-  // Pattern at time t (us, 0 to 15) of half-period `half` of the cycle. In
-  // the first cycle after reset the previous half-period is the reset pattern.
+  // Pattern at time t (us, 0 to 15) of half-period `half` of the cycle. Until
+  // a whole cycle has been integrated, the half-period before the first one
+  // is the reset pattern.
   function automatic phases_t pattern(input logic [5:0] half, input logic [3:0] t,
-                                      input logic first_cycle, input logic integrated);
+                                      input logic integrated);
     phases_t    result;
     logic [2:0] state, previous_state;
-    logic       from_reset, state_change;
+    logic       from_reset, state_start;
 
     state          = half[5:3];
-    state_change   = half[2:0] == 3'd0;
-    from_reset     = first_cycle && half == 6'd0;
-    previous_state = state_change && !from_reset ? state - 3'd1 : state;
+    state_start    = half[2:0] == 3'd0;
+    from_reset     = !integrated && half == 6'd0;
+    previous_state = state_start && !from_reset ? state - 3'd1 : state;
 
     // New bias makes at t = 1, old bias breaks at t = 2
     result.bias_in  = (t >= 4'd1 ? contact(state) : 8'd0)
@@ -95,7 +96,7 @@ module sequencer (
     result.s2  = t == 4'd2;
 
     // achop toggles once a state, at t = 4 of its first half-period
-    result.achop = ~state[0] ^ (state_change && t < 4'd4);
+    result.achop = ~state[0] ^ (state_start && t < 4'd4);
 
     // Output window and dump in the first half-period of a cycle
     result.dump  = half == 6'd0 && t >= 4'd14;
@@ -139,13 +140,13 @@ module sequencer (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rising <= RESET_PHASES;
-    else             rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
-                                       !next_integrated, next_integrated) ^ falling;
+    else        rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
+                                  next_integrated) ^ falling;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) falling <= '0;
+    if (!rst_n)      falling <= '0;
     else if (!reset) falling <= pattern(count[8:3], {count[2:0], 1'b1},
-                                        !integrated, integrated) ^ rising;
+                                        integrated) ^ rising;
 
   assign phases = rising ^ falling;
 
