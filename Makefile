@@ -65,9 +65,10 @@ unit:
 signoff: netlists cosim
 	signoff run $(CONFIG)
 
-test: netlists cosim unit signoff
+test: netlists cosim unit
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

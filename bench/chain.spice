@@ -36,8 +36,11 @@ let a2 = tv2 + 1u
 let b2 = tv2e - 1u
 meas tran vout_pos_v avg vout from=$&a1 to=$&b1
 meas tran vout_neg_v avg vout from=$&a2 to=$&b2
-meas tran field_pos find field at=$&a1
-meas tran field_neg find field at=$&a2
+* field in the middle of the cycle that each window reads
+let m1 = tv1 - 512u
+let m2 = tv2 - 512u
+meas tran field_pos find field at=$&m1
+meas tran field_neg find field at=$&m2
 let sensitivity_v_per_t = (vout_pos_v - vout_neg_v) / (field_pos - field_neg)
 print sensitivity_v_per_t
 

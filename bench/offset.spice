@@ -8,19 +8,29 @@
 .param tstop=1100u
 vbf bfield 0 0
 
-.save v(outp) v(outn) v(valid)
+.save v(outp) v(outn) v(valid) v(reset) v(xdut.xccia.core_p) v(xdut.xccia.core_n)
 .tran 0.1u {tstop} 0 1u
 
 .control
 run
-meas tran tv1 when v(valid)=0.9 rise=1
-meas tran tv1e when v(valid)=0.9 fall=1
+let vout = v(outp) - v(outn)
+let core = v(xdut.xccia.core_p) - v(xdut.xccia.core_n)
+let valid_level = v(valid)
+meas tran tv1 when valid_level=0.9 rise=1
+meas tran tv1e when valid_level=0.9 fall=1
 let a1 = tv1 + 1u
 let b1 = tv1e - 1u
-meas tran vout_zero_v avg v(outp,outn) from=$&a1 to=$&b1
+meas tran vout_zero_v avg vout from=$&a1 to=$&b1
+
 * referred to the field by the nominal 11.2 V/T
 let offset_mt = 1000 * vout_zero_v / 11.2
 let offset_abs_mt = abs(offset_mt)
 print offset_mt offset_abs_mt
+
+* core output after release, where the OTA offset appears times 1/beta
+meas tran trel when v(reset)=0.9 fall=1
+let r1 = trel + 2u
+meas tran core_release_v find core at=$&r1
+meas tran core_late_v avg core from=$&a1 to=$&b1
 .endc
 .end

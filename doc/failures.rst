@@ -50,3 +50,31 @@ brought the inputs and outputs to VDD during the supply ramp. With its inputs
 high the PMOS pair is off, the folding sinks need 70 uA that the CMFB-driven
 loads cannot give, and the outputs stay high. The virtual grounds are
 therefore held at vcm_gain throughout reset, which keeps the pair on.
+
+6. Channel output of the wrong sign
+===================================
+
+The averager first sampled inp on the capacitor of its n side, on the
+reasoning that the integrator inverts. The OTA chopper already maps each
+virtual ground to the output that falls when it rises, so the integrator as
+wired does not invert the differential input, and the chain read −0.456 V at
++40 mT. Each input is now sampled on the capacitor of its own side.
+
+7. Averager transfer switch closed in the noise bench
+=====================================================
+
+The static phase of the first noise bench had s2 closed together with s1.
+The two sampling switches and the transfer switch then shorted the core
+outputs through about 1.7 kOhm, the core gain fell to 77 and the estimate
+read 10 dB too low. The static phase is now s1 and s1e closed, s2 open.
+
+8. CPU time of the chain
+========================
+
+The first chain took 3.6 CPU-minutes for its first 200 us. Three causes were
+found: every edge of the analog 500 kHz clock was a breakpoint that reset
+the time step, the drivers had 18 transistors each, and the Icarus shim of
+d_cosim stops with a time reversal when ngspice rejects a step. The clock is
+now a digital source (it reaches only the sequencer's logic model), the
+driver has 10 transistors, BSIM4 bypass is on, and the sequencer runs as a
+Verilator model, which has no time of its own.

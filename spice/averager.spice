@@ -3,15 +3,14 @@
 * averager.spice    Switched-capacitor averager, gain 4 over 64 samples
 *******************************************************************************
 * Cs is 4 MIM units, Ci 64 units, so each transfer adds Cs/Ci = 1/16 of the
-* sample and a cycle of 64 transfers gives 4 times the mean. inp is sampled
-* on the capacitor of the n side because the integrator inverts.
+* sample and a cycle of 64 transfers gives 4 times the mean.
 
 .subckt averager inp inn outp outn s1e s1e_b s1 s1_b s2 s2_b achop achop_b
 + dump dump_b ibias vcm vdd vss
 
 * sampling, bottom plate opened first by s1e
-xs1p inp san s1 s1_b vdd vss tgate_mid
-xs1n inn sap s1 s1_b vdd vss tgate_mid
+xs1p inp sap s1 s1_b vdd vss tgate_mid
+xs1n inn san s1 s1_b vdd vss tgate_mid
 xcsp tap sap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xcsn tan san sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xs1ep tap vcm s1e s1e_b vdd vss tgate_mid
