@@ -22,7 +22,7 @@ $(COSIM_DIR)/sequencer_cosim.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	cp rtl/sequencer_cosim.sv $(COSIM_DIR)/vlnggen/sequencer_cosim.v
 	cp rtl/sequencer.sv $(COSIM_DIR)/vlnggen/sequencer.v
 	cd $(COSIM_DIR)/vlnggen && ngspice -- vlnggen -sv sequencer_cosim.v sequencer.v
-	cp $(COSIM_DIR)/vlnggen/sequencer_cosim.so $@
+	cp $(COSIM_DIR)/vlnggen/sequencer_cosim.so $@.new && mv $@.new $@
 
 $(COSIM_DIR)/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p $(@D)

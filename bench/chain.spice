@@ -5,9 +5,13 @@
 .include $ROOT/bench/channel_rig.spice
 
 .param bfield=0.04
+
+* Clock edges rise at odd microseconds, so release at 60.5 us starts the
+* settling at 61 us and the first cycle at 125 us. The field flips 1.5 us
+* into the second cycle, while every sense role is open.
 .param trelease=60.5u
-.param tflip=1086.5u
-.param tstop=2130u
+.param tflip=1150.5u
+.param tstop=2195u
 
 * field, +B for the first cycle, -B for the second
 vbf bfield 0 pwl(0 {bfield} {tflip} {bfield} {tflip + 0.5u} {-bfield})

@@ -5,7 +5,7 @@
 .include $ROOT/bench/channel_rig.spice
 
 .param trelease=60.5u
-.param tstop=1100u
+.param tstop=1170u
 vbf bfield 0 0
 
 .save v(outp) v(outn) v(valid) v(reset) v(xdut.xccia.core_p) v(xdut.xccia.core_n)

@@ -4,7 +4,8 @@
 
 .subckt sequencer_ctl clk rst_n en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10
 + en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25
-+ en26 en27 en28 en29 en30 en31 chop reset s1e s1 s2 achop dump valid vdd vss
++ en26 en27 en28 en29 en30 en31 chop reset s1e s1 s2 achop dump bridge1 bridge2
++ valid vdd vss
 
 *------------------------------------------------------------------------------
 * Inputs
@@ -22,9 +23,9 @@ ainputs [rst_n] [rst_n_d] input_bridge
 *------------------------------------------------------------------------------
 
 * The Verilator model takes its ports in the order of vlnggen's headers,
-* most significant bit first: in = {rst_n, clk}, then control = {valid ...
+* most significant bit first: in = {rst_n, clk}, then control = {bridge2 ...
 * chop} ahead of en[31:0].
-asequencer [rst_n_d clk] [valid_d dump_d achop_d s2_d s1_d s1e_d reset_d chop_d
+asequencer [rst_n_d clk] [bridge2_d bridge1_d valid_d dump_d achop_d s2_d s1_d s1e_d reset_d chop_d
 + en31_d en30_d en29_d en28_d en27_d en26_d en25_d en24_d en23_d en22_d en21_d
 + en20_d en19_d en18_d en17_d en16_d en15_d en14_d en13_d en12_d en11_d en10_d
 + en9_d en8_d en7_d en6_d en5_d en4_d en3_d en2_d en1_d en0_d] sequencer_rtl
@@ -37,10 +38,10 @@ asequencer [rst_n_d clk] [valid_d dump_d achop_d s2_d s1_d s1e_d reset_d chop_d
 aoutputs [en0_d en1_d en2_d en3_d en4_d en5_d en6_d en7_d en8_d en9_d en10_d
 + en11_d en12_d en13_d en14_d en15_d en16_d en17_d en18_d en19_d en20_d en21_d
 + en22_d en23_d en24_d en25_d en26_d en27_d en28_d en29_d en30_d en31_d chop_d
-+ reset_d s1e_d s1_d s2_d achop_d dump_d valid_d] [en0 en1 en2 en3 en4 en5
-+ en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21
-+ en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 chop reset s1e s1 s2 achop
-+ dump valid] output_bridge
++ reset_d s1e_d s1_d s2_d achop_d dump_d bridge1_d bridge2_d valid_d] [en0 en1
++ en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18
++ en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31 chop reset
++ s1e s1 s2 achop dump bridge1 bridge2 valid] output_bridge
 .model output_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=2n t_fall=2n)
 

@@ -3,7 +3,8 @@ Pudspin design review table
 ==========================
 
 The plan was reviewed before design by reviewers who had no part in it and
-worked concrete cases through it. The table lists each fault they showed, its
+worked concrete cases through it. A second reading of the plan and the
+specification added the cases R2-1 and R2-2. The table lists each fault, its
 severity, the fix taken into the design, and the bench figure that now shows
 it. Figures named here are printed by the benches of signoff/pudspin.toml.
 
@@ -39,8 +40,10 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - In reset the core sat in unity feedback, where its margin was 19
        degrees or less.
      - Major
-     - No differential loop is closed in reset. A nulling resistor sits in
-       series with each Miller capacitor.
+     - No differential loop is closed in reset: the virtual grounds sit on
+       vcm_gain and the two core outputs are shorted to each other, so the
+       CMFB keeps control. A nulling resistor sits in series with each
+       Miller capacitor.
      - chain: core_release_v, the differential core output 2 us after
        release. stability_gain: pm_dm_deg at every corner.
    * - DR-4
@@ -80,3 +83,22 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - Major
      - The chain is a ramp, a reset and two cycles.
      - The CPU time of one chain run is measured and kept in the README.
+   * - R2-1
+     - Reset does not store the core OTA offset. After release the OTA needs
+       its offset between its inputs, which moves the output by 231 times
+       that offset (0.69 V for 3 mV) until the pseudo-resistors return it,
+       which takes far longer than a run. The offset bench has no field and
+       the chain bench no mismatch, so no row sees the clipping.
+     - Major
+     - Not fixed yet. The offset bench prints core_release_v, the core
+       output 2 us after release in each mismatch sample.
+     - offset: core_release_v. Listed as open.
+   * - R2-2
+     - The sensitivity row is held on the schematic core, while the
+       specification holds it with the extracted core. Array wiring of 3 fF
+       across Cf would cost 5.7 %.
+     - Major
+     - Not built yet: the core is not drawn. Once it is, the chain bench
+       must take the freshly extracted ccia at all four corners and fail
+       without it, and the schematic keeps its wire loads.
+     - Listed as open.

@@ -13,6 +13,8 @@ module sequencer (
   output logic        s2,
   output logic        achop,
   output logic        dump,
+  output logic        bridge1,
+  output logic        bridge2,
   output logic        valid
 );
 
@@ -32,6 +34,8 @@ module sequencer (
     logic       s2;
     logic       achop;
     logic       dump;
+    logic       bridge1;
+    logic       bridge2;
     logic       valid;
   } phases_t;
 
@@ -48,8 +52,26 @@ module sequencer (
     1'b0,          // s2
     1'b0,          // achop
     1'b1,          // dump
+    1'b0,          // bridge1
+    1'b0,          // bridge2
     1'b0           // valid
   };
+
+  // Settling after reset: four half-periods in the reset pattern, while the
+  // bridge capacitors carry the core output back to its own virtual ground
+  // once a half-period, which stores the core offset on Cin.
+  localparam logic [8:0] SETTLE_END = 9'd31;
+
+  function automatic phases_t settle_pattern(input logic [3:0] t);
+    phases_t result;
+    result         = RESET_PHASES;
+    result.s1e     = t >= 4'd4;
+    result.s1      = t == 4'd0 || t >= 4'd4;
+    result.s2      = t == 4'd2;
+    result.bridge1 = t >= 4'd4;
+    result.bridge2 = t == 4'd2;
+    settle_pattern = result;
+  endfunction
 
   function automatic logic [7:0] contact(input logic [2:0] index);
     contact = 8'b1 << index;
@@ -102,6 +124,9 @@ module sequencer (
     result.dump  = half == 6'd0 && t >= 4'd14;
     result.valid = half == 6'd0 && integrated && t >= 4'd5 && t < 4'd14;
 
+    result.bridge1 = 1'b0;
+    result.bridge2 = 1'b0;
+
     pattern = result;
   endfunction
 
@@ -112,19 +137,24 @@ module sequencer (
   // count[2:0] clock in the half-period, [3] chop, [5:4] chop period, [8:6] state
   logic [8:0] count, next_count;
   logic       integrated, next_integrated;
+  logic       settling, next_settling;
 
-  // The first rising edge after rst_n rises is t = 0 of the first cycle.
-  // rst_n is not synchronised here, so it must rise away from a rising edge.
-  assign next_count      = reset ? 9'd0 : count + 9'd1;
-  assign next_integrated = integrated || (!reset && next_count == 9'd0);
+  // The first rising edge after rst_n rises starts the settling; the first
+  // rising edge after it is t = 0 of the first cycle. rst_n is not
+  // synchronised here, so it must rise away from a rising edge.
+  assign next_settling   = reset || (settling && count != SETTLE_END);
+  assign next_count      = reset || (settling && count == SETTLE_END) ? 9'd0 : count + 9'd1;
+  assign next_integrated = integrated || (!reset && !settling && next_count == 9'd0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       reset      <= 1'b1;
+      settling   <= 1'b0;
       count      <= 9'd0;
       integrated <= 1'b0;
     end else begin
       reset      <= 1'b0;
+      settling   <= next_settling;
       count      <= next_count;
       integrated <= next_integrated;
     end
@@ -140,11 +170,14 @@ module sequencer (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) rising <= RESET_PHASES;
+    else if (next_settling)
+                rising <= settle_pattern({next_count[2:0], 1'b0}) ^ falling;
     else        rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
                                   next_integrated) ^ falling;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)      falling <= '0;
+    else if (settling) falling <= settle_pattern({count[2:0], 1'b1}) ^ rising;
     else if (!reset) falling <= pattern(count[8:3], {count[2:0], 1'b1},
                                         integrated) ^ rising;
 
@@ -157,6 +190,8 @@ module sequencer (
   assign s2    = phases.s2;
   assign achop = phases.achop;
   assign dump  = phases.dump;
+  assign bridge1 = phases.bridge1;
+  assign bridge2 = phases.bridge2;
   assign valid = phases.valid;
 
 endmodule

@@ -2,15 +2,14 @@
 // sequencer_cosim.sv    Sequencer with vector ports for d_cosim
 //==============================================================================
 
-// ivlng steps VVP in whole time units, so the unit must be set here.
 `timescale 1ns / 1ns
 
-// ivlng carries each port in one 32-bit word and hangs on a wider port, so
-// the 40 outputs are split in two vectors. Icarus keeps the declared order.
+// The d_cosim shims carry each port in one 32-bit word and hang on a wider
+// port, so the 42 outputs are split in two vectors.
 module sequencer_cosim (
   input  logic [1:0]  in,        // {rst_n, clk}
   output logic [31:0] en,
-  output logic [7:0]  control    // {valid, dump, achop, s2, s1, s1e, reset, chop}
+  output logic [9:0]  control    // {bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset, chop}
 );
 
   sequencer dut (
@@ -24,7 +23,9 @@ module sequencer_cosim (
     .s2    (control[4]),
     .achop (control[5]),
     .dump  (control[6]),
-    .valid (control[7])
+    .valid (control[7]),
+    .bridge1 (control[8]),
+    .bridge2 (control[9])
   );
 
 endmodule

@@ -5,8 +5,8 @@
 * MIM units are 5 um x 5 um (53 fF). Top plates face the virtual grounds,
 * bottom plates the sense lines and the outputs.
 
-.subckt ccia sense_p sense_n outp outn chop chop_b reset reset_b ibias vcm
-+ vdd vss
+.subckt ccia sense_p sense_n outp outn chop chop_b reset reset_b bridge1
++ bridge1_b bridge2 bridge2_b ibias vcm vdd vss
 
 * input capacitors, 200 units a side
 xcin_p vga sense_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
@@ -31,6 +31,17 @@ xprb2 core_p prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.
 xrva vga vcm reset reset_b vdd vss tgate_small
 xrvb vgb vcm reset reset_b vdd vss tgate_small
 xros core_p core_n reset reset_b vdd vss tgate_small
+
+* offset-storing bridge after reset: one unit, charged from the output of
+* its side during bridge1 and dumped into the virtual ground during bridge2.
+* Equal to Cf, so each transfer takes the output to its offset-only value,
+* and switched at the 62.5 kHz sample rate it is about 300 MOhm across Cf.
+xbra1 core_n bra bridge1 bridge1_b vdd vss tgate_small
+xbra2 bra vga bridge2 bridge2_b vdd vss tgate_small
+xcbra bra vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xbrb1 core_p brb bridge1 bridge1_b vdd vss tgate_small
+xbrb2 brb vgb bridge2 bridge2_b vdd vss tgate_small
+xcbrb brb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 
 * output chopper
 xchs1 core_p outp chop_b chop vdd vss tgate

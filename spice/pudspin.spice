@@ -8,7 +8,7 @@
 .subckt pudspin vdd vss iref c0 c1 c2 c3 c4 c5 c6 c7 outp outn
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ chop reset s1e s1 s2 achop dump
++ chop reset s1e s1 s2 achop dump bridge1 bridge2
 
 * bias
 xbias iref vbp_plate vbpc_plate ib_gain ib_avg vcm_gain vcm_avg vdd vss bias_gen
@@ -23,8 +23,8 @@ xspin c0 c1 c2 c3 c4 c5 c6 c7 bias sense_p sense_n
 + vdd vss spin_matrix
 
 * core
-xccia sense_p sense_n core_p core_n gchop gchop_b greset greset_b ib_gain vcm_gain
-+ vdd vss ccia
+xccia sense_p sense_n core_p core_n gchop gchop_b greset greset_b gbridge1 gbridge1_b
++ gbridge2 gbridge2_b ib_gain vcm_gain vdd vss ccia
 
 * averager
 xavg core_p core_n outp outn gs1e gs1e_b gs1 gs1_b gs2 gs2_b gachop gachop_b
@@ -70,6 +70,8 @@ xd_s1 s1 gs1 gs1_b vdd vss driver
 xd_s2 s2 gs2 gs2_b vdd vss driver
 xd_achop achop gachop gachop_b vdd vss driver
 xd_dump dump gdump gdump_b vdd vss driver
+xd_bridge1 bridge1 gbridge1 gbridge1_b vdd vss driver
+xd_bridge2 bridge2 gbridge2 gbridge2_b vdd vss driver
 
 * estimated wire loads, core to averager
 cw_corep core_p vss 80f

@@ -11,6 +11,7 @@ module sequencer_tb;
   localparam time HALF     = 16000;
   localparam time CYCLE    = 64 * HALF;
   localparam int  CYCLES   = 2;
+  localparam time SETTLE   = 4 * HALF;
 
   // Rising edges are at PERIOD/2 + k PERIOD
   localparam time FIRST_EDGE = ((RELEASE - PERIOD / 2) / PERIOD + 1) * PERIOD + PERIOD / 2;
@@ -18,7 +19,7 @@ module sequencer_tb;
   logic        clk = 1'b0;
   logic        rst_n;
   logic [31:0] en;
-  logic        chop, reset, s1e, s1, s2, achop, dump, valid;
+  logic        chop, reset, s1e, s1, s2, achop, dump, bridge1, bridge2, valid;
 
   sequencer dut (.*);
 
@@ -31,14 +32,15 @@ module sequencer_tb;
   end
 
   // Icarus mishandles $isunknown on a concatenation, so the lines are one vector
-  wire [39:0] lines = {valid, dump, achop, s2, s1, s1e, reset, chop, en};
+  wire [41:0] lines = {bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset, chop, en};
 
   //----------------------------------------------------------------------------
   // Event log
   //----------------------------------------------------------------------------
 
   time cycle_start = 0;
-  always @(negedge reset) if (rst_n) cycle_start = $time;
+  // The first cycle starts after four half-periods of settling
+  always @(negedge reset) if (rst_n) cycle_start = $time + SETTLE;
 
   function automatic string line_name(input int index);
     case (index)
@@ -50,6 +52,8 @@ module sequencer_tb;
       37:      return "achop";
       38:      return "dump";
       39:      return "valid";
+      40:      return "bridge1";
+      41:      return "bridge2";
       default: case (index / 8)
                  0:       return $sformatf("bias_in c%0d", index % 8);
                  1:       return $sformatf("bias_out c%0d", index % 8);
@@ -75,12 +79,12 @@ module sequencer_tb;
   endfunction
 
   initial begin
-    logic [39:0] last;
+    logic [41:0] last;
     string       closed;
 
     #(RELEASE - 1);
     closed = "";
-    for (int index = 0; index < 40; index++)
+    for (int index = 0; index < 42; index++)
       if (lines[index] && index != 33) closed = {closed, closed == "" ? "" : ", ", line_name(index)};
     $display("In reset: reset high, closed: %s", closed);
     $display("   time us  cycle  half    t  line         event");
@@ -90,7 +94,7 @@ module sequencer_tb;
       @(lines);
       #0;
       if (logged($time))
-        for (int index = 0; index < 40; index++)
+        for (int index = 0; index < 42; index++)
           if (lines[index] !== last[index])
             $display("%10.3f  %5d %5d %4d  %-12s %s", $time / 1000.0,
                      ($time - cycle_start) / CYCLE, (($time - cycle_start) % CYCLE) / HALF,
@@ -145,8 +149,8 @@ module sequencer_tb;
   //----------------------------------------------------------------------------
 
   initial begin
-    #(RELEASE + CYCLES * CYCLE + HALF);
-    check(cycle_start == FIRST_EDGE, "cycle does not start at the first rising edge after release");
+    #(RELEASE + SETTLE + CYCLES * CYCLE + HALF);
+    check(cycle_start == FIRST_EDGE + SETTLE, "cycle does not start four half-periods after the first rising edge after release");
     check(valid_pulses == CYCLES, $sformatf("%0d valid pulses, %0d expected", valid_pulses, CYCLES));
     check(first_valid == cycle_start + CYCLE + 5000, "first valid window not at t = 5 of the second cycle");
     $display("cycle start %0.3f us, first valid %0.3f us, valid pulses %0d",
