@@ -13,13 +13,15 @@ xs1p inp sap s1 s1_b vdd vss tgate_mid
 xs1n inn san s1 s1_b vdd vss tgate_mid
 xcsp tap sap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xcsn tan san sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
-xs1ep tap vcm s1e s1e_b vdd vss tgate_mid
-xs1en tan vcm s1e s1e_b vdd vss tgate_mid
+* The switches on the top plates are the smallest, because the mismatch of
+* their charge is integrated 64 times a cycle.
+xs1ep tap vcm s1e s1e_b vdd vss tgate_sample
+xs1en tan vcm s1e s1e_b vdd vss tgate_sample
 
 * transfer: input plates shorted, top plates onto the virtual grounds
 xs2s sap san s2 s2_b vdd vss tgate_mid
-xs2p tap vgp s2 s2_b vdd vss tgate_mid
-xs2n tan vgn s2 s2_b vdd vss tgate_mid
+xs2p tap vgp s2 s2_b vdd vss tgate_sample
+xs2n tan vgn s2 s2_b vdd vss tgate_sample
 
 * integrating capacitors
 xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
