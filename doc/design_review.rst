@@ -90,9 +90,16 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        which takes far longer than a run. The offset bench has no field and
        the chain bench no mismatch, so no row sees the clipping.
      - Major
-     - Not fixed yet. The offset bench prints core_release_v, the core
-       output 2 us after release in each mismatch sample.
-     - offset: core_release_v. Listed as open.
+     - Four half-periods of settling follow reset. In each, a bridge
+       capacitor of one unit (equal to Cf) takes the output of its side
+       during s1 and is dumped into the virtual ground during s2, a
+       switched-capacitor resistor of about 300 MOhm across Cf that takes
+       the output to its offset-only value in one transfer. The sense roles
+       stay on c2, so the core starts the first cycle at zero input.
+     - offset: core_release_v (2 us after release, before settling) and
+       core_late_v (in the output window). Before the fix the mismatch run
+       read core_late_v up to -1.0 V and an offset of 0.56 mT; after it,
+       at most 24 mV. No sample at +-40 mT with a large offset is run yet.
    * - R2-2
      - The sensitivity row is held on the schematic core, while the
        specification holds it with the extracted core. Array wiring of 3 fF

@@ -78,3 +78,15 @@ d_cosim stops with a time reversal when ngspice rejects a step. The clock is
 now a digital source (it reaches only the sequencer's logic model), the
 driver has 10 transistors, BSIM4 bypass is on, and the sequencer runs as a
 Verilator model, which has no time of its own.
+
+9. Core output after reset at 231 times the OTA offset
+======================================================
+
+Reset holds the virtual grounds at vcm_gain, so after release the core OTA
+must put its own offset between its inputs through Cf, which moves its
+output by 1/beta = 231 times that offset. Only the pseudo-resistors return
+it, far more slowly than a cycle. In the first mismatch run the core output
+in the output window reached -1.0 V and the residual offset 0.56 mT. Four
+half-periods of settling now follow reset, in which a bridge capacitor equal
+to Cf carries each core output back to its own virtual ground once a
+half-period. The same samples then read at most 24 mV at the core output.

@@ -23,7 +23,38 @@ iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ─�
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: every analog block as
+transistors with estimated wire loads, the sequencer as its RTL. The core is
+not drawn yet, so no figure comes from an extracted layout, and the model
+rows have no model yet. Each figure names the run that made it: `signoff
+sim signoff/pudspin.toml BENCH --corner CORNER` on the configuration of this
+commit's parent design, and `make test` for the whole run.
+
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4563 V | tt | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.37 V/T | tt | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | SENS_SC | slow_cold | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | SENS_FH | fast_hot | chain |
+| Power | at most 2.0 mW | 0.871 mW | tt | chain |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | OFFSET | tt | offset |
+| Dynamic range of one averaged output (estimate) | at least 52 dB | 52.4 dB | slow_hot | noise |
+| Phase margin, core, differential loop | at least 55° | 91.9° to 93.0° | all four | stability_gain |
+| Phase margin, core, common-mode loop | at least 55° | 88.3° to 92.9° | all four | stability_gain |
+| Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.9° | all four | stability_avg |
+| Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg |
+| INL over ±40 mT | at most 0.05 % FS | not built | | model |
+| Model against transistors, sensitivity | at most 2 % | not built | | model |
+
+The chain also prints the figures of the design review: the largest
+differential core output over both cycles is 0.227 V (core_peak_diff_v),
+the largest swing of one core output from vcm_gain in the first cycle is
+75 mV (core_swing_side_v), and the core output 2 µs after reset release is
+0.3 mV (core_release_v), all at tt. The core DC gain a0_db is 91.2 dB at
+slow_hot and 101.9 dB at slow_cold. The noise estimate adds the core output
+noise above half the chop frequency, aliased into each of 64 samples, and
+the kT/C of Cs from both phases. ngspice has no periodic noise analysis, so
+this figure is an estimate.
 
 ## 2 Set-up
 
@@ -76,4 +107,35 @@ message before anything is simulated.
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design errors |
 
-COST_SECTION
+## 5 Measured cost
+
+One ngspice run has one thread. The table compares the measured CPU time
+with the budget of the architecture (section 4.8, CPU time).
+
+| Run | Budget | Measured |
+|---|---|---|
+| chain, ramp, reset, settling and two cycles (2.2 ms), tt | 4 CPU-min | CHAIN_TT |
+| chain, slow_cold | 4 CPU-min | CHAIN_SC |
+| offset, one mismatch sample (1.2 ms) | 2.5 CPU-min | OFFSET_CPU |
+
+A chain run takes about four times its budget. The time step is set by the
+logic: the sequencer's clock posts an event at every edge, two a
+microsecond, and each event is a time point of the analog solution after
+which ngspice grows its step again from a small value. The drivers' 2 ns
+input edges and 10 ns turn-on delay add points at every switching event. The
+digital clock, the ten-transistor driver, BSIM4 bypass and the Verilator
+model brought the run from about 38 to about 16 CPU-minutes.
+
+## 6 Deviations from the plan
+
+- The 500 kHz clock is a digital source with 2 ns edges, not an analog one
+  through 1 kOhm: it reaches only the sequencer's logic model, where an
+  analog edge added a breakpoint at every edge and nothing else.
+- The sequencer runs in d_cosim as a Verilator model built by ngspice's
+  vlnggen script. The Icarus shim stopped with a time reversal whenever
+  ngspice rejected a time step. Icarus still runs the phase log.
+- The co-simulated wrapper has one input vector and two output vectors,
+  because the shims carry at most 32 bits a port.
+- Core reset shorts the two core outputs to each other instead of tying them
+  to vcm_gain, and four half-periods of settling follow it (doc/failures.rst).
+
