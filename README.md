@@ -2,8 +2,8 @@
 
 Pudspin is a spinning-current Hall channel for a power-management chip, in
 SKY130 at 1.8 V. It senses the field of the lead-frame conductor that carries
-a buck regulator's input current and delivers 11.2 V/T differential over
-±40 mT, with a residual offset under 0.3 mT and no trim. An eight-contact Hall
+a buck regulator's input current, and its specification asks for 11.2 V/T
+differential over ±40 mT with a residual offset under 0.3 mT and no trim. An eight-contact Hall
 plate is biased with 100 µA and spun through eight states by 32 transmission
 gates. A capacitively coupled chopper amplifier (the core, gain 200)
 amplifies the chopped Hall voltage, and a switched-capacitor averager
@@ -15,7 +15,7 @@ Effect Sensor with Integrated Submicrovolt Offset Instrumentation Amplifier"
 
 ```
 clk 500 kHz ──► sequencer (SV) ──► drivers ─────┬──────────────┬────────────────────┐
-                                                │ en[31:0]     │ chop, reset        │ s1e s1 s2 achop dump
+                                                │ en[31:0]     │ chop reset bridge  │ s1e s1 s2 achop dump
 iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ──► ccia (core) ──────► averager ──► outp, outn
                                    100 µA        │ c0..c7      Cin:Cf 200:1        Cs:Ci 1:16    valid
                                            hall_plate (bench model)
@@ -26,9 +26,9 @@ iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ─�
 Every figure below comes from the schematic: every analog block as
 transistors with estimated wire loads, the sequencer as its RTL. The core is
 not drawn yet, so no figure comes from an extracted layout, and the model
-rows have no model yet. Each figure names the run that made it: `signoff
-sim signoff/pudspin.toml BENCH --corner CORNER` on the configuration of this
-commit's parent design, and `make test` for the whole run.
+rows have no model yet. Each figure names the bench that made it, run
+by `make test` (the whole sign-off run, `signoff run signoff/pudspin.toml`)
+on this design.
 
 | Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
