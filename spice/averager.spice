@@ -11,8 +11,8 @@
 * sampling, bottom plate opened first by s1e
 xs1p inp sap s1 s1_b vdd vss tgate_mid
 xs1n inn san s1 s1_b vdd vss tgate_mid
-xcsp tap sap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
-xcsn tan san sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
+xcsp tap sap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4 $ 212 fF, kT/C under the plate noise
+xcsn tan san sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4 $ 212 fF, kT/C under the plate noise
 * The switches on the top plates are the smallest, because the mismatch of
 * their charge is integrated 64 times a cycle.
 xs1ep tap vcm s1e s1e_b vdd vss tgate_sample
@@ -24,8 +24,8 @@ xs2p tap vgp s2 s2_b vdd vss tgate_sample
 xs2n tan vgn s2 s2_b vdd vss tgate_sample
 
 * integrating capacitors
-xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
-xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64 $ 16 Cs: gain 4 over 64 samples
+xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64 $ 16 Cs: gain 4 over 64 samples
 
 * OTA with its chopper, toggled once a spin state
 xcip1 vgp ia_p achop_b achop vdd vss tgate_mid

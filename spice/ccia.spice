@@ -9,17 +9,18 @@
 + bridge1_b bridge2 bridge2_b ibias vcm vdd vss
 
 * input capacitors, 200 units a side
-xcin_p vga sense_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
-xcin_n vgb sense_n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
+xcin_p vga sense_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200 $ gain 200 over Cf
+xcin_n vgb sense_n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200 $ gain 200 over Cf
 
 * feedback capacitors, one unit a side
-xcf_a vga core_n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xcf_b vgb core_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcf_a vga core_n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ one unit, 53 fF
+xcf_b vgb core_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ one unit, 53 fF
 
 * OTA
 xota vga vgb core_p core_n vcm ibias vdd vss ota_gain
 
-* pseudo-resistors, teraohms for the DC path across Cf
+* pseudo-resistors, teraohms for the DC path across Cf: the smallest device,
+* 1 um long, off at zero gate-source voltage
 xpra1 vga pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
 xpra2 core_n pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
 xprb1 vgb prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 m=1
@@ -38,10 +39,10 @@ xros core_p core_n reset reset_b vdd vss tgate_small
 * and switched at the 62.5 kHz sample rate it is about 300 MOhm across Cf.
 xbra1 core_n bra bridge1 bridge1_b vdd vss tgate_small
 xbra2 bra vga bridge2 bridge2_b vdd vss tgate_small
-xcbra bra vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcbra bra vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
 xbrb1 core_p brb bridge1 bridge1_b vdd vss tgate_small
 xbrb2 brb vgb bridge2 bridge2_b vdd vss tgate_small
-xcbrb brb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcbrb brb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
 
 * output chopper
 xchs1 core_p outp chop_b chop vdd vss tgate
