@@ -90,3 +90,15 @@ in the output window reached -1.0 V and the residual offset 0.56 mT. Four
 half-periods of settling now follow reset, in which a bridge capacitor equal
 to Cf carries each core output back to its own virtual ground once a
 half-period. The same samples then read at most 24 mV at the core output.
+
+10. Residual offset from the averager's top-plate switches
+==========================================================
+
+With the settling in place the first six mismatch samples still read up to
+0.41 mT. The switches on the top plates of Cs (s1e to vcm_avg and s2 to the
+virtual grounds) were low-threshold gates of 2 um and 4 um. The mismatch of
+the charge they inject reaches Ci at every transfer, 64 times a cycle, and
+neither chopper reverses it. They are now the smallest low-threshold devices
+(tgate_sample), which is ample for 212 fF in 1 us. The 16 samples then read
+at most 0.298 mT against the 0.3 mT of the specification, so the margin is
+small. The stretch figure of 0.1 mT is missed by 4 of the 16 samples.

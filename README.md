@@ -34,10 +34,11 @@ on this design.
 |---|---|---|---|---|
 | Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4563 V | tt | chain |
 | Sensitivity | 10.64 V/T to 11.76 V/T | 11.37 V/T | tt | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | SENS_SC | slow_cold | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | SENS_FH | fast_hot | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.05 V/T | slow_cold | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.36 V/T | fast_hot | chain |
 | Power | at most 2.0 mW | 0.871 mW | tt | chain |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | OFFSET | tt | offset |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.298 mT | tt | offset |
+| Residual offset, stretch | at most 0.1 mT | 0.298 mT, missed (4 samples over) | tt | offset |
 | Dynamic range of one averaged output (estimate) | at least 52 dB | 52.4 dB | slow_hot | noise |
 | Phase margin, core, differential loop | at least 55° | 91.9° to 93.0° | all four | stability_gain |
 | Phase margin, core, common-mode loop | at least 55° | 88.3° to 92.9° | all four | stability_gain |
@@ -114,11 +115,12 @@ with the budget of the architecture (section 4.8, CPU time).
 
 | Run | Budget | Measured |
 |---|---|---|
-| chain, ramp, reset, settling and two cycles (2.2 ms), tt | 4 CPU-min | CHAIN_TT |
-| chain, slow_cold | 4 CPU-min | CHAIN_SC |
-| offset, one mismatch sample (1.2 ms) | 2.5 CPU-min | OFFSET_CPU |
+| chain, ramp, reset, settling and two cycles (2.2 ms), tt | 4 CPU-min | 16.3 CPU-min |
+| chain, slow_cold | 4 CPU-min | 18.7 CPU-min |
+| offset, one mismatch sample (1.2 ms) | 2.5 CPU-min | 9.0 CPU-min (143 for 16) |
 
-A chain run takes about four times its budget. The time step is set by the
+A chain run takes about four times its budget, and an offset sample about
+3.6 times its own. The time step is set by the
 logic: the sequencer's clock posts an event at every edge, two a
 microsecond, and each event is a time point of the analog solution after
 which ngspice grows its step again from a small value. The drivers' 2 ns
