@@ -26,7 +26,7 @@ vreset  rst_n     0  pwl(0 0 10.3u 0 10.305u {vdd})
 xctl clk rst_n
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30
-+ en31 chop reset s1e s1 s2 achop dump valid vdd 0 sequencer_ctl
++ en31 chop reset s1e s1 s2 achop dump bridge1 bridge2 valid vdd 0 sequencer_ctl
 
 *------------------------------------------------------------------------------
 * Drivers and loads
@@ -57,10 +57,11 @@ xswitch_en26 sense_src sense_n en26_gate en26_gate_b vdd 0 tgate
 * Run
 *------------------------------------------------------------------------------
 
-* Release at 10.3 us, so t = 0 of the first cycle is the clock edge at 11 us.
-* The first state change opens sense_p c6 and closes bias-in c1 at 140 us,
-* then opens bias-in c0 and closes sense_p c3 at 141 us. The first output
-* window is 1040 us to 1049 us.
+* Release at 10.3 us, so settling starts at the clock edge at 11 us and
+* t = 0 of the first cycle is 64 us later, at 75 us. The first state change
+* opens sense_p c6 and closes bias-in c1 at 204 us, then opens bias-in c0
+* and closes sense_p c3 at 205 us. The first output window is 1104 us to
+* 1113 us.
 .save v(vdd) v(reset) v(valid) i(vdd) v(en0_gate) v(en1_gate) v(en18_gate)
 + v(en19_gate) v(en22_gate) v(en26_gate)
 .tran 1n 1.2m 0 0.2u
@@ -76,11 +77,11 @@ meas tran valid_fall     when v(valid)=half fall=1
 meas tran valid_area     integ v(valid) from=0 to=1.2m
 meas tran sense_p_c2     find v(en18_gate) at=5u
 meas tran sense_n_c2     find v(en26_gate) at=5u
-meas tran sense_open     when v(en22_gate)=half fall=1 td=139.5u
-meas tran bias_make      when v(en1_gate)=half rise=1 td=139.5u
-meas tran bias_break     when v(en0_gate)=half fall=1 td=140.5u
-meas tran sense_make     when v(en19_gate)=half rise=1 td=140.5u
-meas tran supply         avg i(vdd) from=11u to=1035u
+meas tran sense_open     when v(en22_gate)=half fall=1 td=203.5u
+meas tran bias_make      when v(en1_gate)=half rise=1 td=203.5u
+meas tran bias_break     when v(en0_gate)=half fall=1 td=204.5u
+meas tran sense_make     when v(en19_gate)=half rise=1 td=204.5u
+meas tran supply         avg i(vdd) from=75u to=1099u
 
 let reset_fall_us    = reset_fall * 1e6
 let valid_rise_us    = valid_rise * 1e6
