@@ -2,8 +2,8 @@
 Pudspin design review table
 ==========================
 
-The plan was reviewed before design by reviewers who had no part in it and
-worked concrete cases through it. A second reading of the plan and the
+The architecture was reviewed before design by reviewers who had no part in it and
+worked concrete cases through it. A second reading of the architecture and the
 specification added the cases R2-1 and R2-2. The table lists each fault, its
 severity, the fix taken into the design, and the bench figure that now shows
 it. Figures named here are printed by the benches of signoff/pudspin.toml.
@@ -76,8 +76,10 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - The finite-gain budget assumed 90 dB at every corner, but the gain
        rises by about 8 dB cold.
      - Minor
-     - The Cin unit count is centred on the middle of the corner spread.
-     - stability_gain: a0_db at every corner.
+     - A0 is measured at every corner. Cin stays at 200 units, because the
+       chain's sensitivity already lies between -1.4 % and +1.6 % of
+       11.2 V/T at the corners run, with no correction needed.
+     - stability_gain: a0_db at every corner; chain: sensitivity_v_per_t.
    * - DR-9
      - The CPU time of the chain was unproven.
      - Major

@@ -128,7 +128,7 @@ input edges and 10 ns turn-on delay add points at every switching event. The
 digital clock, the ten-transistor driver, BSIM4 bypass and the Verilator
 model brought the run from about 38 to about 16 CPU-minutes.
 
-## 6 Deviations from the plan
+## 6 Deviations from the architecture
 
 - The 500 kHz clock is a digital source with 2 ns edges, not an analog one
   through 1 kOhm: it reaches only the sequencer's logic model, where an
