@@ -30,11 +30,12 @@ rows have no model yet. Each figure names the bench that made it, run
 by `make test` (the whole sign-off run, `signoff run signoff/pudspin.toml`)
 on this design.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4563 V | tt | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.37 V/T | tt | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.05 V/T | slow_cold | chain |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4526 V | tt | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.34 V/T | tt | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.04 V/T | slow_cold | chain |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.18 V/T | slow_hot | chain |
 | Sensitivity | 10.64 V/T to 11.76 V/T | 11.36 V/T | fast_hot | chain |
 | Power | at most 2.0 mW | 0.871 mW | tt | chain |
 | Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.298 mT | tt | offset |
@@ -46,16 +47,19 @@ on this design.
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg |
 | INL over ±40 mT | at most 0.05 % FS | not built | | model |
 | Model against transistors, sensitivity | at most 2 % | not built | | model |
+| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | sequencer, reset_test, flow |
 
-The chain also prints the figures of the design review: the largest
-differential core output over both cycles is 0.227 V (core_peak_diff_v),
-the largest swing of one core output from vcm_gain in the first cycle is
-75 mV (core_swing_side_v), and the core output 2 µs after reset release is
-0.3 mV (core_release_v), all at tt. The core DC gain a0_db is 91.2 dB at
-slow_hot and 101.9 dB at slow_cold. The noise estimate adds the core output
-noise above half the chop frequency, aliased into each of 64 samples, and
-the kT/C of Cs from both phases. ngspice has no periodic noise analysis, so
-this figure is an estimate.
+The chain also prints the figures of the design review. The largest
+differential core output over both cycles (core_peak_diff_v) is 0.215 V at
+tt and 0.338 V at fast_hot. The largest swing of one core output from
+vcm_gain in the first cycle (core_swing_side_v) is 102 mV at tt and 180 mV
+at fast_hot, above the ±70 mV of the architecture's headroom estimate. The
+core output 2 µs after reset release (core_release_v) is under 0.2 mV at
+every corner. The core DC gain a0_db is 91.2 dB at slow_hot, 91.6 dB at
+fast_hot, 98.0 dB at tt and 101.9 dB at slow_cold. The noise estimate adds
+the core output noise above half the chop frequency, aliased into each of 64
+samples, and the kT/C of Cs from both phases. ngspice has no periodic noise
+analysis, so this figure is an estimate.
 
 ## 2 Set-up
 
