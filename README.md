@@ -124,7 +124,9 @@ with the budget of the architecture (section 4.8, CPU time).
 | offset, one mismatch sample (1.2 ms) | 2.5 CPU-min | 9.0 CPU-min (143 for 16) |
 
 A chain run takes about four times its budget, and an offset sample about
-3.6 times its own. The time step is set by the
+3.6 times its own. The whole `make test` took 40 minutes on 8 cores (220
+CPU-minutes), of which 12 were the planted fault's chain run after the
+benches; the specification aims at 30. The time step is set by the
 logic: the sequencer's clock posts an event at every edge, two a
 microsecond, and each event is a time point of the analog solution after
 which ngspice grows its step again from a small value. The drivers' 2 ns
