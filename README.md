@@ -1,7 +1,7 @@
 # Pudspin
 
 Pudspin is a spinning-current Hall channel for a power-management chip, in
-SKY130 at 1.8 V. It senses the field of the lead-frame conductor that carries
+SKY130 at 1.8 V. It senses the field of the package conductor that carries
 a buck regulator's input current, and its specification asks for 11.2 V/T
 differential over ±40 mT with a residual offset under 0.3 mT and no trim. An eight-contact Hall
 plate is biased with 100 µA and spun through eight states by 32 transmission
