@@ -18,7 +18,7 @@ CORNERS  := tt ss ff sf fs
 
 all: netlists cosim
 
--include cosim.mk
+include cosim.mk
 
 #------------------------------------------------------------------------------
 # Netlists

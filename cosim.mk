@@ -24,10 +24,6 @@ $(COSIM_DIR)/sequencer_cosim.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	cd $(COSIM_DIR)/vlnggen && ngspice -- vlnggen -sv sequencer_cosim.v sequencer.v
 	cp $(COSIM_DIR)/vlnggen/sequencer_cosim.so $@.new && mv $@.new $@
 
-$(COSIM_DIR)/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
-
 #------------------------------------------------------------------------------
 # Phase log
 #------------------------------------------------------------------------------

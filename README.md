@@ -1,17 +1,17 @@
 # Pudspin
 
 Pudspin is a spinning-current Hall channel for a power-management chip, in
-SKY130 at 1.8 V. It senses the field of the package conductor that carries
-a buck regulator's input current, and its specification asks for 11.2 V/T
-differential over ±40 mT with a residual offset under 0.3 mT and no trim. An eight-contact Hall
-plate is biased with 100 µA and spun through eight states by 32 transmission
-gates. A capacitively coupled chopper amplifier (the core, gain 200)
-amplifies the chopped Hall voltage, and a switched-capacitor averager
-integrates the 64 samples of one spinning cycle with a gain of 4 and dumps at
-976.6 Hz. A bias generator and a SystemVerilog sequencer complete the channel.
-The architecture is that of Bakker and Huijsing, "A CMOS Spinning-Current Hall
-Effect Sensor with Integrated Submicrovolt Offset Instrumentation Amplifier"
-(1999), carried from 5 V to 1.8 V.
+SKY130 at 1.8 V. It senses the field of the package conductor that carries a
+buck regulator's input current, and its specification asks for 11.2 V/T
+differential over ±40 mT with a residual offset under 0.3 mT and no trim. An
+eight-contact Hall plate is biased with 100 µA and spun through eight states
+by 32 transmission gates. A capacitively coupled chopper amplifier (the
+core, gain 200) amplifies the chopped Hall voltage, and a switched-capacitor
+averager integrates the 64 samples of one spinning cycle with a gain of 4
+and dumps at 976.6 Hz. A bias generator and a SystemVerilog sequencer
+complete the channel. The architecture is that of Bakker and Huijsing, "A
+CMOS Spinning-Current Hall Effect Sensor with Integrated Submicrovolt Offset
+Instrumentation Amplifier" (1999), carried from 5 V to 1.8 V.
 
 ```
 clk 500 kHz ──► sequencer (SV) ──► drivers ─────┬──────────────┬────────────────────┐
