@@ -19,6 +19,7 @@ CORNERS  := tt ss ff sf fs
 all: netlists cosim
 
 include cosim.mk
+include layout.mk
 
 #------------------------------------------------------------------------------
 # Netlists

@@ -28,12 +28,15 @@ $(COSIM_DIR)/sequencer_cosim.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 # Phase log
 #------------------------------------------------------------------------------
 
-$(COSIM_DIR)/sequencer_tb.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# rst_n released half a clock from any edge, and exactly on a rising edge
+RELEASES := 10300 11000
 
-sequencer-log: $(COSIM_DIR)/sequencer_tb.vvp
-	vvp -n $<
+$(COSIM_DIR)/sequencer_tb_%.vvp: tests/sequencer_tb.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Psequencer_tb.RELEASE=$* -o $@ $^
+
+sequencer-log: $(RELEASES:%=$(COSIM_DIR)/sequencer_tb_%.vvp)
+	for run in $^; do vvp -n $$run || exit 1; done
 
 #------------------------------------------------------------------------------
 # Demonstration deck by hand

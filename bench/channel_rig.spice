@@ -11,9 +11,9 @@
 .include $ROOT/spice/averager.spice
 .include $ROOT/spice/pudspin.spice
 
-* BSIM4 bypass: a quarter less CPU, devices that did not move are not
-* evaluated again
-.option bypass=1
+* BSIM4 bypass skips devices whose voltages barely moved, which breaks
+* charge conservation on the virtual grounds of the core: keep it off
+.option bypass=0
 
 * supply ramp, reference, clock and reset
 vdd vdd 0 pwl(0 0 20u {vdd})

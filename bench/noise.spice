@@ -3,11 +3,12 @@
 * noise.spice    Front-end noise in one static phase, DR estimate
 *******************************************************************************
 * ngspice has no periodic noise analysis, so the noise of one averaged
-* output is an estimate. The deck prints the core output noise integrated
-* from half the chop frequency upward (below it the chopper removes it),
-* the gain from field to core output and the temperature. The post script
-* tools/noise_estimate.tcl folds that into each sample, adds the kT/C of Cs
-* and averages 64 samples.
+* output is an estimate. The deck writes the field-to-core gain curve, the
+* core output noise spectrum from 10 Hz up and the integrated noise of every
+* contributor. The post script tools/noise_estimate.tcl takes the white part
+* of it and the flicker part above half the chop frequency (chopping removes
+* the flicker noise below), refers it by the settled gain, adds the kT/C of
+* Cs and averages 64 samples.
 
 .include $ROOT/bench/hall_plate.spice
 .include $ROOT/spice/spin_matrix.spice
@@ -44,17 +45,32 @@ op
 let kelvin = 273.15 + v(tk)
 print kelvin
 
-ac dec 40 100 100meg
+ac dec 40 10 100meg
 let gain = mag(v(xdut.core_p, xdut.core_n))
-meas ac gain_v_per_t find gain at=31.25k
-meas ac fc_hz when gain=0.7071*gain_v_per_t fall=last
+meas ac gain_31k_v_per_t find gain at=31.25k
+meas ac gain_peak max gain
+meas ac fc_hz when gain=0.7071*gain_peak fall=last
+wrdata noise_gain.txt gain
+
+* White noise is sampled from DC up, so the band starts well below the
+* 62.5 kHz sample rate. Per-contributor totals need one point a summary.
+* This analysis runs first, so that its plots are noise1 and noise2.
+noise v(xdut.core_p, xdut.core_n) vbf dec 20 10 100meg 1
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+setplot noise2
+print all > noise_contributors.txt
+let onoise_total_v = onoise_total
+print onoise_total_v
+
+* flicker noise above half the chop frequency is not cancelled between
+* neighbouring samples
+noise v(xdut.core_p, xdut.core_n) vbf dec 20 15.625k 100meg 1
+setplot noise4
+print all > noise_contributors_high.txt
 
 noise v(xdut.core_p, xdut.core_n) vbf lin 1 31.25k 31.25k
 let density_nt = 1e9 * inoise_spectrum
 print density_nt
-
-noise v(xdut.core_p, xdut.core_n) vbf dec 40 15.625k 100meg
-let onoise_total_v = onoise_total
-print onoise_total_v
 .endc
 .end

@@ -139,15 +139,23 @@ module sequencer (
   logic       integrated, next_integrated;
   logic       settling, next_settling;
 
-  // The first rising edge after rst_n rises starts the settling; the first
-  // rising edge after it is t = 0 of the first cycle. rst_n is not
-  // synchronised here, so it must rise away from a rising edge.
+  // rst_n comes from power-on logic with no known phase to the clock. It is
+  // asserted at once and released through two flops, so a release inside a
+  // flop's recovery window costs at most one clock and never the settling.
+  logic release_meta, rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rst_sync_n, release_meta} <= 2'b00;
+    else        {rst_sync_n, release_meta} <= {release_meta, 1'b1};
+
+  // The first rising edge after rst_sync_n rises starts the settling; the
+  // first rising edge after it is t = 0 of the first cycle.
   assign next_settling   = reset || (settling && count != SETTLE_END);
   assign next_count      = reset || (settling && count == SETTLE_END) ? 9'd0 : count + 9'd1;
   assign next_integrated = integrated || (!reset && !settling && next_count == 9'd0);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
       reset      <= 1'b1;
       settling   <= 1'b0;
       count      <= 9'd0;
@@ -168,15 +176,15 @@ module sequencer (
   // pair changes at an edge, which keeps the XOR free of glitches.
   phases_t rising, falling, phases;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) rising <= RESET_PHASES;
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) rising <= RESET_PHASES;
     else if (next_settling)
                 rising <= settle_pattern({next_count[2:0], 1'b0}) ^ falling;
     else        rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
                                   next_integrated) ^ falling;
 
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)      falling <= '0;
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) falling <= '0;
     else if (settling) falling <= settle_pattern({count[2:0], 1'b1}) ^ rising;
     else if (!reset) falling <= pattern(count[8:3], {count[2:0], 1'b1},
                                         integrated) ^ rising;

@@ -5,8 +5,8 @@
 * Cs is 4 MIM units, Ci 64 units, so each transfer adds Cs/Ci = 1/16 of the
 * sample and a cycle of 64 transfers gives 4 times the mean.
 
-.subckt averager inp inn outp outn s1e s1e_b s1 s1_b s2 s2_b achop achop_b
-+ dump dump_b ibias vcm vdd vss
+.subckt averager inp inn outp outn s1e s1e_b s1 s1_b s2 s2_b achop_s achop_s_b
++ achop_x achop_x_b dump dump_b hold hold_b ibias vcm vdd vss
 
 * sampling, bottom plate opened first by s1e
 xs1p inp sap s1 s1_b vdd vss tgate_mid
@@ -27,20 +27,21 @@ xs2n tan vgn s2 s2_b vdd vss tgate_sample
 xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64 $ 16 Cs: gain 4 over 64 samples
 xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64 $ 16 Cs: gain 4 over 64 samples
 
-* OTA with its chopper, toggled once a spin state
-xcip1 vgp ia_p achop_b achop vdd vss tgate_mid
-xcin1 vgn ia_n achop_b achop vdd vss tgate_mid
-xcix1 vgp ia_n achop achop_b vdd vss tgate_mid
-xcix2 vgn ia_p achop achop_b vdd vss tgate_mid
+* OTA with its chopper, toggled once a spin state. The straight and crossed
+* pairs have drivers of their own, so they never short the two sides.
+xcip1 vgp ia_p achop_s achop_s_b vdd vss tgate_mid
+xcin1 vgn ia_n achop_s achop_s_b vdd vss tgate_mid
+xcix1 vgp ia_n achop_x achop_x_b vdd vss tgate_mid
+xcix2 vgn ia_p achop_x achop_x_b vdd vss tgate_mid
 xota ia_p ia_n oa_p oa_n vcm ibias s1 s1_b s2 s2_b vdd vss ota_avg
-xcop1 oa_n outp achop_b achop vdd vss tgate_mid
-xcon1 oa_p outn achop_b achop vdd vss tgate_mid
-xcox1 oa_p outp achop achop_b vdd vss tgate_mid
-xcox2 oa_n outn achop achop_b vdd vss tgate_mid
+xcop1 oa_n outp achop_s achop_s_b vdd vss tgate_mid
+xcon1 oa_p outn achop_s achop_s_b vdd vss tgate_mid
+xcox1 oa_p outp achop_x achop_x_b vdd vss tgate_mid
+xcox2 oa_n outn achop_x achop_x_b vdd vss tgate_mid
 
 * dump: OTA in unity feedback, output plates of Ci on vcm, offset stored
-xdyp yp outp dump_b dump vdd vss tgate_mid
-xdyn yn outn dump_b dump vdd vss tgate_mid
+xdyp yp outp hold hold_b vdd vss tgate_mid
+xdyn yn outn hold hold_b vdd vss tgate_mid
 xdvp yp vcm dump dump_b vdd vss tgate_mid
 xdvn yn vcm dump dump_b vdd vss tgate_mid
 xdfp outp vgp dump dump_b vdd vss tgate_mid

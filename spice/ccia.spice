@@ -5,8 +5,8 @@
 * MIM units are 5 um x 5 um (53 fF). Top plates face the virtual grounds,
 * bottom plates the sense lines and the outputs.
 
-.subckt ccia sense_p sense_n outp outn chop chop_b reset reset_b bridge1
-+ bridge1_b bridge2 bridge2_b ibias vcm vdd vss
+.subckt ccia sense_p sense_n outp outn chop_s chop_s_b chop_x chop_x_b reset
++ reset_b bridge1 bridge1_b bridge2 bridge2_b ibias vcm vdd vss
 
 * input capacitors, 200 units a side
 xcin_p vga sense_p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200 $ gain 200 over Cf
@@ -44,11 +44,12 @@ xbrb1 core_p brb bridge1 bridge1_b vdd vss tgate_small
 xbrb2 brb vgb bridge2 bridge2_b vdd vss tgate_small
 xcbrb brb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
 
-* output chopper
-xchs1 core_p outp chop_b chop vdd vss tgate
-xchs2 core_n outn chop_b chop vdd vss tgate
-xchx1 core_p outn chop chop_b vdd vss tgate
-xchx2 core_n outp chop chop_b vdd vss tgate
+* output chopper, straight and crossed pairs on drivers of their own
+* that never overlap
+xchs1 core_p outp chop_s chop_s_b vdd vss tgate
+xchs2 core_n outn chop_s chop_s_b vdd vss tgate
+xchx1 core_p outn chop_x chop_x_b vdd vss tgate
+xchx2 core_n outp chop_x chop_x_b vdd vss tgate
 
 * estimated wire loads
 cw_vga   vga    vss 30f

@@ -23,12 +23,12 @@ xspin c0 c1 c2 c3 c4 c5 c6 c7 bias sense_p sense_n
 + vdd vss spin_matrix
 
 * core
-xccia sense_p sense_n core_p core_n gchop gchop_b greset greset_b gbridge1 gbridge1_b
-+ gbridge2 gbridge2_b ib_gain vcm_gain vdd vss ccia
+xccia sense_p sense_n core_p core_n gchop_s gchop_s_b gchop_x gchop_x_b greset greset_b
++ gbridge1 gbridge1_b gbridge2 gbridge2_b ib_gain vcm_gain vdd vss ccia
 
 * averager
-xavg core_p core_n outp outn gs1e gs1e_b gs1 gs1_b gs2 gs2_b gachop gachop_b
-+ gdump gdump_b ib_avg vcm_avg vdd vss averager
+xavg core_p core_n outp outn gs1e gs1e_b gs1 gs1_b gs2 gs2_b gachop_s gachop_s_b
++ gachop_x gachop_x_b gdump gdump_b ghold ghold_b ib_avg vcm_avg vdd vss averager
 
 * drivers
 xd0 en0 g0 g_b0 vdd vss driver
@@ -63,15 +63,25 @@ xd28 en28 g28 g_b28 vdd vss driver
 xd29 en29 g29 g_b29 vdd vss driver
 xd30 en30 g30 g_b30 vdd vss driver
 xd31 en31 g31 g_b31 vdd vss driver
-xd_chop chop gchop gchop_b vdd vss driver
 xd_reset reset greset greset_b vdd vss driver
 xd_s1e s1e gs1e gs1e_b vdd vss driver
 xd_s1 s1 gs1 gs1_b vdd vss driver
 xd_s2 s2 gs2 gs2_b vdd vss driver
-xd_achop achop gachop gachop_b vdd vss driver
-xd_dump dump gdump gdump_b vdd vss driver
 xd_bridge1 bridge1 gbridge1 gbridge1_b vdd vss driver
 xd_bridge2 bridge2 gbridge2 gbridge2_b vdd vss driver
+
+* two-phase pairs: each phase has its own driver, and the inverted phase
+* turns off at once while the other turns on 10 ns late, so the pair never
+* shorts the nodes it swaps
+xi_chop chop chop_n vdd vss inverter
+xd_chop_x chop gchop_x gchop_x_b vdd vss driver
+xd_chop_s chop_n gchop_s gchop_s_b vdd vss driver
+xi_achop achop achop_n vdd vss inverter
+xd_achop_x achop gachop_x gachop_x_b vdd vss driver
+xd_achop_s achop_n gachop_s gachop_s_b vdd vss driver
+xi_dump dump hold vdd vss inverter
+xd_dump dump gdump gdump_b vdd vss driver
+xd_hold hold ghold ghold_b vdd vss driver
 
 * estimated wire loads, core to averager
 cw_corep core_p vss 80f

@@ -4,17 +4,19 @@
 
 `timescale 1ns / 1ps
 
-module sequencer_tb;
+module sequencer_tb #(parameter time RELEASE = 10300);
 
   localparam time PERIOD   = 2000;     // 500 kHz
-  localparam time RELEASE  = 10300;
   localparam time HALF     = 16000;
   localparam time CYCLE    = 64 * HALF;
   localparam int  CYCLES   = 2;
   localparam time SETTLE   = 4 * HALF;
 
-  // Rising edges are at PERIOD/2 + k PERIOD
+  // Rising edges are at PERIOD/2 + k PERIOD. A release on an edge may be
+  // taken by that edge or by the next one.
   localparam time FIRST_EDGE = ((RELEASE - PERIOD / 2) / PERIOD + 1) * PERIOD + PERIOD / 2;
+  localparam bit  ON_EDGE    = (RELEASE - PERIOD / 2) % PERIOD == 0;
+  localparam time EARLIEST   = (ON_EDGE ? FIRST_EDGE - PERIOD : FIRST_EDGE) + 2 * PERIOD + SETTLE;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -124,6 +126,10 @@ module sequencer_tb;
     if (first_valid == 0) first_valid = $time;
   end
 
+  // Transfers of the settle phase, from the fall of reset to the first cycle
+  int settle_transfers = 0;
+  always @(posedge bridge2) if (cycle_start != 0 && $time < cycle_start) settle_transfers++;
+
   initial begin
     #(PERIOD / 4);
     forever begin
@@ -150,11 +156,16 @@ module sequencer_tb;
 
   initial begin
     #(RELEASE + SETTLE + CYCLES * CYCLE + HALF);
-    check(cycle_start == FIRST_EDGE + SETTLE, "cycle does not start four half-periods after the first rising edge after release");
+    // two synchroniser flops, then the settling
+    check(cycle_start == EARLIEST || (ON_EDGE && cycle_start == EARLIEST + PERIOD),
+          "cycle does not start four half-periods after the synchronised release");
+    check(settle_transfers == 4, $sformatf("%0d bridge transfers in the settle phase, 4 expected",
+                                           settle_transfers));
     check(valid_pulses == CYCLES, $sformatf("%0d valid pulses, %0d expected", valid_pulses, CYCLES));
     check(first_valid == cycle_start + CYCLE + 5000, "first valid window not at t = 5 of the second cycle");
-    $display("cycle start %0.3f us, first valid %0.3f us, valid pulses %0d",
-             cycle_start / 1000.0, first_valid / 1000.0, valid_pulses);
+    $display("release %0.3f us, cycle start %0.3f us, settle transfers %0d, first valid %0.3f us, valid pulses %0d",
+             RELEASE / 1000.0, cycle_start / 1000.0, settle_transfers, first_valid / 1000.0,
+             valid_pulses);
     $display("%0d checks, %0d failures", checks, failures);
     if (failures != 0) $fatal(1, "sequencer_tb failed");
     $finish;
