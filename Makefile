@@ -13,8 +13,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
+CORNER_NAME ?= tt
 
-.PHONY: all netlists chain noise offset spin-static plate unit test signoff clean
+.PHONY: all netlists chain noise offset spin-static plate numerics mismatch unit test signoff clean
 
 all: netlists cosim
 
@@ -55,6 +56,23 @@ spin-static: netlists
 
 plate:
 	cd bench && ngspice -b plate_spin.spice | grep ' = '
+
+# the chain again at reltol=1e-4, which must agree within 0.1 % on
+# sensitivity and 0.02 mT on offset
+numerics: netlists cosim
+	@mkdir -p $(BUILD)/numerics
+	sed 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' $(CONFIG) > $(BUILD)/numerics/tight.toml
+	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight.toml
+	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default.log & \
+	signoff sim $(BUILD)/numerics/tight.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/tight.log; \
+	wait
+	cat $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
+	tclsh tools/numerics.tcl $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
+
+# whole-chain spread over 16 fixed-seed mismatch samples
+mismatch: netlists cosim
+	signoff sim $(CONFIG) chain --corner tt --samples 16
+	signoff sim $(CONFIG) chain --corner fast_hot --samples 16
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

@@ -98,12 +98,12 @@ let core_baseline_drift_mv = 1000 * (baseline_end - baseline_start)
 print core_baseline_drift_mv
 
 * output step at each averager chopper toggle of the second cycle, t = 4 of
-* a state's first half-period, where no transfer is under way
+* a state's first half-period, read 10 us later, before the next transfer
 let achop_step_mv = 0
 let state = 1
 while state < 8
   let ta = c2 + state * 128u + 4u - 0.1u
-  let tb = ta + 1u
+  let tb = ta + 10u
   meas tran va find vout at=$&ta
   meas tran vb find vout at=$&tb
   let achop_step_mv = max(achop_step_mv, 1000 * abs(vb - va))

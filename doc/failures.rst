@@ -76,8 +76,10 @@ found: every edge of the analog 500 kHz clock was a breakpoint that reset
 the time step, the drivers had 18 transistors each, and the Icarus shim of
 d_cosim stops with a time reversal when ngspice rejects a step. The clock is
 now a digital source (it reaches only the sequencer's logic model), the
-driver has 10 transistors, BSIM4 bypass is on, and the sequencer runs as a
-Verilator model, which has no time of its own.
+driver has 10 transistors, and the sequencer runs as a Verilator model,
+which has no time of its own. BSIM4 bypass was also turned on at first and
+credited with part of the saving. It saved no CPU time that a later run
+could show and broke the chain's figures (entry 11), so it is off.
 
 9. Core output after reset at 231 times the OTA offset
 ======================================================
@@ -102,3 +104,34 @@ neither chopper reverses it. They are now the smallest low-threshold devices
 (tgate_sample), which is ample for 212 fF in 1 us. The 16 samples then read
 at most 0.298 mT against the 0.3 mT of the specification, so the margin is
 small. The stretch figure of 0.1 mT is missed by 4 of the 16 samples.
+
+11. BSIM4 bypass moved every transient figure
+=============================================
+
+The channel rig set ``.option bypass=1``. BSIM4 bypass skips the evaluation
+of a device whose terminal voltages barely moved, which breaks charge
+conservation on nodes with no DC path, such as the virtual grounds of the
+core, held only by the pseudo-resistors. With it the core's baseline climbed
+by 0.08 V over the chain at tt and 0.20 V at fast_hot, and the +-40 mT chain
+read -0.10 mT and -0.25 mT of offset with nominal devices and 11.343 V/T at
+tt. Bypass is now off in every bench. Without it the same chain at tt reads
+11.226 V/T and 0.005 mT (13.6 CPU-minutes). The chain now prints its own
+offset (offset_mt) and the drift of the core baseline over the second cycle
+(core_baseline_drift_mv), and ``make numerics`` repeats the chain at
+reltol=1e-4 to show that the tolerances do not set the figures.
+
+12. Noise estimate dropped the plate noise below 15.6 kHz
+=========================================================
+
+The first dynamic-range estimate integrated the core output noise from
+15.625 kHz upward, on the reasoning that chopping removes what lies below.
+That holds for the flicker noise of the core, but the white noise of the
+plate and the switches is sampled from DC upward, and 0.5 dB of it was
+dropped. The same estimate referred the noise to the field by the gain at
+31.25 kHz (2.64 V/T at slow_hot), where the core has not settled, instead
+of the settled gain (2.79 V/T), which made it 0.5 dB high. The two errors
+nearly cancelled at the bandwidth of the time. The estimate now takes the
+white part of every contributor from 10 Hz and the flicker part from
+15.625 kHz, and refers both by the flat-band gain. It reads 52.5 dB at
+slow_hot, with 40 % of the sample variance from ota_gain, half of that
+flicker noise above 15.6 kHz.
