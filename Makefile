@@ -7,7 +7,8 @@ VDD    ?= 1.8
 TEMP   ?= 27
 BFIELD ?= 0.04
 
-CONFIG   := signoff/pudspin.toml
+CONFIG      := signoff/pudspin.toml
+CORE_CONFIG := signoff/ccia.toml
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -15,7 +16,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
 CORNER_NAME ?= tt
 
-.PHONY: all netlists chain noise offset spin-static plate numerics mismatch unit test signoff clean
+.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch unit test signoff clean
 
 all: netlists cosim
 
@@ -69,6 +70,14 @@ numerics: netlists cosim
 	cat $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
 	tclsh tools/numerics.tcl $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
 
+# the chain on the freshly drawn and extracted core; signoff sim reports a
+# missing layout but exits 0, so the figures are looked for
+pex-chain: core-layout netlists cosim
+	@mkdir -p $(BUILD)
+	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) | tee $(BUILD)/pex-chain.log
+	@grep -q '^chain .*sensitivity_v_per_t=' $(BUILD)/pex-chain.log || \
+	  { echo "pex-chain: no chain figures on the extracted core" >&2; exit 1; }
+
 # whole-chain spread over 16 fixed-seed mismatch samples
 mismatch: netlists cosim
 	signoff sim $(CONFIG) chain --corner tt --samples 16
@@ -81,13 +90,19 @@ mismatch: netlists cosim
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists cosim
+signoff: netlists cosim core-layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
-test: netlists cosim unit
+# Both configurations run even when the first fails, and either failing
+# fails the target.
+test: netlists cosim core-layout unit
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -48,8 +48,8 @@ print kelvin
 ac dec 40 10 100meg
 let gain = mag(v(xdut.core_p, xdut.core_n))
 meas ac gain_31k_v_per_t find gain at=31.25k
-meas ac gain_peak max gain
-meas ac fc_hz when gain=0.7071*gain_peak fall=last
+meas ac gain_flat find gain at=2k
+meas ac fc_hz when gain=0.7071*gain_flat fall=last
 wrdata noise_gain.txt gain
 
 * White noise is sampled from DC up, so the band starts well below the

@@ -51,11 +51,4 @@ xchs2 core_n outn chop_s chop_s_b vdd vss tgate
 xchx1 core_p outn chop_x chop_x_b vdd vss tgate
 xchx2 core_n outp chop_x chop_x_b vdd vss tgate
 
-* estimated wire loads
-cw_vga   vga    vss 30f
-cw_vgb   vgb    vss 30f
-cw_corep core_p vss 40f
-cw_coren core_n vss 40f
-cw_outp  outp   vss 40f
-cw_outn  outn   vss 40f
 .ends ccia

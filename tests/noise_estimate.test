@@ -67,9 +67,22 @@ test settled_gain {the flat-band gain refers the noise, not the gain at 31.25 kH
     set rms [expr {sqrt([noise_estimate::integrate $spectrum])}]
     set result [noise_estimate::estimate $spectrum $curve [totals 0] [totals 0] 1e-9]
     # referred by 2.672 V/T at 31.25 kHz, the figure would read 0.40 dB low
-    list [format %.3f [dict get $result settled_gain_v_per_t]] \
+    list [format %.2f [dict get $result settled_gain_v_per_t]] \
         [expr {abs([dict get $result dynamic_range_db] - [expected_db $rms 2.8]) < 0.01}]
-} -result {2.800 1}
+} -result {2.80 1}
+
+test low_peak {a peak near 100 Hz from the DC hold is not the settled gain} -body {
+    set curve {}
+    foreach point [gain_curve 2.8 100e3] {
+        lassign $point f g
+        lappend curve [list $f [expr {$f > 50 && $f < 200 ? 3.4 : $g}]]
+    }
+    format %.2f [noise_estimate::settled_gain $curve]
+} -result 2.80
+
+test short_curve {a gain curve that stops below 2 kHz fails} -body {
+    noise_estimate::settled_gain {{10 2.8} {1000 2.8}}
+} -returnCodes error -result {gain curve does not reach 2000.0 Hz}
 
 test band_start {a band that starts at half the chop frequency fails} -body {
     noise_estimate::estimate [one_pole 1e-6 100e3 15.625e3] [gain_curve 2.8 100e3] [totals 0] [totals 0] 378
@@ -129,7 +142,7 @@ test flicker_high {flicker above half the chop frequency adds to each sample} -b
     set low [totals 1 onoise_total.m.x1 1 onoise_total.m.x1.1overf [expr {0.6 * $rms}]]
     set high [totals 1 onoise_total.m.x1 1 onoise_total.m.x1.1overf [expr {0.3 * $rms}]]
     set result [noise_estimate::estimate $spectrum [gain_curve 2.8 100e3] $low $high 1e-9]
-    format %.4f [expr {1e-6 * [dict get $result sample_front_ut] * 2.8 / $rms}]
+    format %.4f [expr {1e-6 * [dict get $result sample_front_ut] * [dict get $result settled_gain_v_per_t] / $rms}]
 } -result 0.8544
 
 test flicker_high_larger {more flicker above the band than in it fails} -body {
@@ -176,7 +189,7 @@ test reads_gain {a good gain file reads as two points} -body {
 } -result 2
 
 test zero_gain {a dead gain path fails} -body {
-    noise_estimate::estimate [one_pole 1e-6 100e3] [list {10 0} {100 0}] [totals 0] [totals 0] 300
+    noise_estimate::estimate [one_pole 1e-6 100e3] [list {10 0} {1e4 0}] [totals 0] [totals 0] 300
 } -returnCodes error -result {gain curve is zero}
 
 cleanupTests

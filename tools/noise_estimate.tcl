@@ -13,6 +13,7 @@ namespace eval noise_estimate {
     # white noise below the 62.5 kHz sample rate is sampled too
     variable band_start_max_hz 100.0
     variable table_rows 10
+    variable flat_hz    2000.0
 }
 
 #------------------------------------------------------------------------------
@@ -90,17 +91,25 @@ proc noise_estimate::integrate {spectrum} {
     return $total
 }
 
-# Settled gain from field to core output: the flat band of the gain curve,
-# not its value at the chop frequency, where settling is not complete.
+# Settled gain from field to core output: the flat band at 2 kHz, a decade
+# from both corners. The value at the chop frequency lacks the settling,
+# and the static deck's DC hold of the virtual grounds can peak near 100 Hz.
 proc noise_estimate::settled_gain {curve} {
-    set peak 0.0
-    foreach point $curve {
-        set peak [expr {max($peak, [lindex $point 1])}]
+    variable flat_hz
+    lassign [lindex $curve 0] f0 g0
+    foreach point [lrange $curve 1 end] {
+        lassign $point f1 g1
+        if {$f0 <= $flat_hz && $f1 >= $flat_hz} {
+            set gain [expr {$g0 + ($g1 - $g0) * ($flat_hz - $f0) / ($f1 - $f0)}]
+            if {$gain <= 0} {
+                error "gain curve is zero"
+            }
+            return $gain
+        }
+        set f0 $f1
+        set g0 $g1
     }
-    if {$peak <= 0} {
-        error "gain curve is zero"
-    }
-    return $peak
+    error "gain curve does not reach $flat_hz Hz"
 }
 
 # Flicker part of each contributor, and the white part by difference.
