@@ -7,8 +7,8 @@
 .param vcm_scale=1
 
 vdd vdd 0 {vdd}
-iref 0 iref 10u
-rref iref 0 10meg
+iref vdd iref 10u
+rref vdd iref 10meg
 vbf bfield 0 0
 
 xbias iref vbp_plate vbpc_plate ib_gain ib_avg vcm_gain vcm_avg vdd 0 bias_gen
@@ -38,6 +38,9 @@ let v_sense = v(sense_p)
 let v_cm_gain = v(vcm_gain)
 let v_cm_avg = v(vcm_avg)
 let i_ref_branch_ua = -1e6 * i(vlg)
+let margin_source_mv = 1000 * (v(vdd) - v(xsrc.x) - abs(@m.xsrc.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin_cascode_mv = 1000 * (v(xsrc.x) - v(bias) - abs(@m.xsrc.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print i_plate_ua drop_in_mv drop_out_mv v_bias v_cascode_gate v_sense v_cm_gain v_cm_avg i_ref_branch_ua
+print margin_source_mv margin_cascode_mv
 .endc
 .end

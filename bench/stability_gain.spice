@@ -1,6 +1,6 @@
 stability_gain: loop gain of ota_gain in the core feedback network
 *******************************************************************************
-* stability_gain.spice    Loop margins, A0 and supply current of ota_gain
+* stability_gain.spice    Start-up, loop margins, A0 and f_c of ota_gain
 *******************************************************************************
 
 .param vcm  = {0.2778*vdd}
@@ -67,13 +67,67 @@ cloadp outp 0 300f
 cloadn outn 0 300f
 
 *------------------------------------------------------------------------------
+* Start-up copy, core network in reset
+*------------------------------------------------------------------------------
+
+* x2 comes up from a supply ramp with the reset of the core: virtual grounds
+* on vcm and outputs shorted, so the CMFB alone sets the output level. Reset
+* opens at 40 us and the pseudo-resistors then hold the virtual grounds.
+vdd2   vdd2   0 pwl 0 0 20u {vdd}
+vcm2   vcm2   0 pwl 0 0 20u {vcm}
+ib2    ibias2 0 pwl 0 0 20u 10u
+rib2   ibias2 0 10meg
+vrst   rst    0 pwl 0 0 20u {vdd} 40u {vdd} 40.005u 0
+brstb  rstn   0 v = v(vdd2) - v(rst)
+vplate2 plate2 0 pwl 0 0 20u {vsense}
+
+x2 vga vgb corep coren vcm2 ibias2 vdd2 0 ota_gain
+
+* Cin and Cf
+xcin2p vga sense2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
+xcin2n vgb sense2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=200 m=200
+xcf2a  vga coren   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcf2b  vgb corep   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* switch and half of the plate, output load
+rsw2p  sense2p plate2 4.3k
+rsw2n  sense2n plate2 4.3k
+cl2p   corep 0 300f
+cl2n   coren 0 300f
+
+* pseudo-resistors as in the core
+xpra1 vga   pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpra2 coren pra pra pra sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb1 vgb   prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprb2 corep prb prb prb sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reset switches
+xrva  vga   vcm2  rst rstn vdd2 0 tgate_small
+xrvb  vgb   vcm2  rst rstn vdd2 0 tgate_small
+xros  corep coren rst rstn vdd2 0 tgate_small
+
+*------------------------------------------------------------------------------
 * Analyses
 *------------------------------------------------------------------------------
 
 .control
 set noaskquit
+
+* start-up, read at the end of reset and 20 us after it
+tran 50n 60u
+meas tran ocm_reset   find v(corep) at=39u
+meas tran vcm_reset   find v(vcm2) at=39u
+meas tran outp_run    find v(corep) at=60u
+meas tran outn_run    find v(coren) at=60u
+meas tran vcm_run     find v(vcm2) at=60u
+let startup_ocm_error_mv = 1000*abs(ocm_reset - vcm_reset)
+let startup_run_ocm_error_mv = 1000*abs((outp_run + outn_run)/2 - vcm_run)
+let startup_run_diff_mv = 1000*(outp_run - outn_run)
+print startup_ocm_error_mv startup_run_ocm_error_mv startup_run_diff_mv
+
+* operating point
 op
 let idd = -i(vdd)*1e6
+let cmerr = 1000*((v(ampp) + v(ampn))/2 - v(vcm))
 
 * differential loop, voltage injection
 alter vbreakp acmag = 1
@@ -122,11 +176,13 @@ let pm_cm_deg = (phase_cm le 0)*(180 + phase_cm) + (phase_cm gt 0)*(phase_cm - 1
 let a0_db     = ac1.gain_low
 let fc_khz    = ac2.fc_dm/1e3
 let idd_ua    = op1.idd
+let cm_error_mv = op1.cmerr
 print pm_dm_deg
 print pm_cm_deg
 print a0_db
 print fc_khz
 print idd_ua
+print cm_error_mv
 .endc
 
 .end

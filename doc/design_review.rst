@@ -4,7 +4,8 @@ Pudspin design review table
 
 The architecture was reviewed before design by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the architecture and the
-specification added the cases R2-1 and R2-2. The table lists each fault, its
+specification added the cases R2-1 and R2-2, and a review of the first
+circuit added R3-1 to R3-9. The table lists each fault, its
 severity, the fix taken into the design, and the bench figure that now shows
 it. Figures named here are printed by the benches of signoff/pudspin.toml.
 
@@ -107,7 +108,11 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        specification holds it with the extracted core. Array wiring of 3 fF
        across Cf would cost 5.7 %.
      - Major
-     - Not built yet: the core is not drawn. Once it is, the chain bench
-       must take the freshly extracted ccia at all four corners and fail
-       without it, and the schematic keeps its wire loads.
-     - Listed as open.
+     - The core is drawn (layout/ccia.tcl) and signoff/pudspin.toml lists
+       it with its layout, so every channel bench simulates its Magic
+       extraction (capacitance only) at every corner, and fails when the
+       layout is missing. The schematic lost its estimated wire loads,
+       because LVS refuses ideal elements; the extraction carries the real
+       ones.
+     - make pex-chain; signoff/ccia.toml: drc, lvs, pex and core_settling
+       at every corner.

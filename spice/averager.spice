@@ -5,8 +5,8 @@
 * Cs is 4 MIM units, Ci 64 units, so each transfer adds Cs/Ci = 1/16 of the
 * sample and a cycle of 64 transfers gives 4 times the mean.
 
-.subckt averager inp inn outp outn s1e s1e_b s1 s1_b s2 s2_b achop_s achop_s_b
-+ achop_x achop_x_b dump dump_b hold hold_b ibias vcm vdd vss
+.subckt averager inp inn outp outn s1e s1e_b s1ed s1ed_b s1 s1_b s2 s2_b achop_s
++ achop_s_b achop_x achop_x_b dump dump_b hold hold_b ibias vcm vdd vss
 
 * sampling, bottom plate opened first by s1e
 xs1p inp sap s1 s1_b vdd vss tgate_mid
@@ -14,9 +14,13 @@ xs1n inn san s1 s1_b vdd vss tgate_mid
 xcsp tap sap sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4 $ 212 fF, kT/C under the plate noise
 xcsn tan san sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4 $ 212 fF, kT/C under the plate noise
 * The switches on the top plates are the smallest, because the mismatch of
-* their charge is integrated 64 times a cycle.
+* their charge is integrated 64 times a cycle. The two to vcm open first,
+* while the switch across the top plates still joins them, so their charge
+* lands as common mode; s1ed opens 10 ns later and splits its own charge
+* evenly between the two equal plates.
 xs1ep tap vcm s1e s1e_b vdd vss tgate_sample
 xs1en tan vcm s1e s1e_b vdd vss tgate_sample
+xs1ed tap tan s1ed s1ed_b vdd vss tgate_sample
 
 * transfer: input plates shorted, top plates onto the virtual grounds
 xs2s sap san s2 s2_b vdd vss tgate_mid

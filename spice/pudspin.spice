@@ -27,8 +27,9 @@ xccia sense_p sense_n core_p core_n gchop_s gchop_s_b gchop_x gchop_x_b greset g
 + gbridge1 gbridge1_b gbridge2 gbridge2_b ib_gain vcm_gain vdd vss ccia
 
 * averager
-xavg core_p core_n outp outn gs1e gs1e_b gs1 gs1_b gs2 gs2_b gachop_s gachop_s_b
-+ gachop_x gachop_x_b gdump gdump_b ghold ghold_b ib_avg vcm_avg vdd vss averager
+xavg core_p core_n outp outn gs1e gs1e_b gs1ed gs1ed_b gs1 gs1_b gs2 gs2_b gachop_s
++ gachop_s_b gachop_x gachop_x_b gdump gdump_b ghold ghold_b ib_avg vcm_avg vdd vss
++ averager
 
 * drivers
 xd0 en0 g0 g_b0 vdd vss driver
@@ -65,6 +66,12 @@ xd30 en30 g30 g_b30 vdd vss driver
 xd31 en31 g31 g_b31 vdd vss driver
 xd_reset reset greset greset_b vdd vss driver
 xd_s1e s1e gs1e gs1e_b vdd vss driver
+
+* The switch across the Cs top plates opens 10 ns after the two to vcm: its
+* driver sees s1e inverted, and its outputs are taken the other way round,
+* so its delayed edge is the turn-off.
+xi_s1e s1e s1e_n vdd vss inverter
+xd_s1ed s1e_n gs1ed_b gs1ed vdd vss driver
 xd_s1 s1 gs1 gs1_b vdd vss driver
 xd_s2 s2 gs2 gs2_b vdd vss driver
 xd_bridge1 bridge1 gbridge1 gbridge1_b vdd vss driver

@@ -33,24 +33,24 @@ xbo6 c6 vss en14 en_b14 vdd vss tgate
 xbo7 c7 vss en15 en_b15 vdd vss tgate
 
 * sense_p
-xsp0 c0 sense_p en16 en_b16 vdd vss tgate
-xsp1 c1 sense_p en17 en_b17 vdd vss tgate
-xsp2 c2 sense_p en18 en_b18 vdd vss tgate
-xsp3 c3 sense_p en19 en_b19 vdd vss tgate
-xsp4 c4 sense_p en20 en_b20 vdd vss tgate
-xsp5 c5 sense_p en21 en_b21 vdd vss tgate
-xsp6 c6 sense_p en22 en_b22 vdd vss tgate
-xsp7 c7 sense_p en23 en_b23 vdd vss tgate
+xsp0 c0 sense_p en16 en_b16 vdd vss tgate_sense
+xsp1 c1 sense_p en17 en_b17 vdd vss tgate_sense
+xsp2 c2 sense_p en18 en_b18 vdd vss tgate_sense
+xsp3 c3 sense_p en19 en_b19 vdd vss tgate_sense
+xsp4 c4 sense_p en20 en_b20 vdd vss tgate_sense
+xsp5 c5 sense_p en21 en_b21 vdd vss tgate_sense
+xsp6 c6 sense_p en22 en_b22 vdd vss tgate_sense
+xsp7 c7 sense_p en23 en_b23 vdd vss tgate_sense
 
 * sense_n
-xsn0 c0 sense_n en24 en_b24 vdd vss tgate
-xsn1 c1 sense_n en25 en_b25 vdd vss tgate
-xsn2 c2 sense_n en26 en_b26 vdd vss tgate
-xsn3 c3 sense_n en27 en_b27 vdd vss tgate
-xsn4 c4 sense_n en28 en_b28 vdd vss tgate
-xsn5 c5 sense_n en29 en_b29 vdd vss tgate
-xsn6 c6 sense_n en30 en_b30 vdd vss tgate
-xsn7 c7 sense_n en31 en_b31 vdd vss tgate
+xsn0 c0 sense_n en24 en_b24 vdd vss tgate_sense
+xsn1 c1 sense_n en25 en_b25 vdd vss tgate_sense
+xsn2 c2 sense_n en26 en_b26 vdd vss tgate_sense
+xsn3 c3 sense_n en27 en_b27 vdd vss tgate_sense
+xsn4 c4 sense_n en28 en_b28 vdd vss tgate_sense
+xsn5 c5 sense_n en29 en_b29 vdd vss tgate_sense
+xsn6 c6 sense_n en30 en_b30 vdd vss tgate_sense
+xsn7 c7 sense_n en31 en_b31 vdd vss tgate_sense
 
 * estimated wire loads
 cw_bias   bias    vss 60f

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tgate.sch    Sense and bias-out switch of the spin matrix} -400 -400 0 0 0.4 0.4 {}
+T {tgate.sch    Bias-out and output chopper switch} -400 -400 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p_a lab=a}
 C {iopin.sym} -400 -280 0 0 {name=p_b lab=b}
 C {ipin.sym} -400 -260 0 0 {name=p_en lab=en}
@@ -16,7 +16,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=lM1d lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=lM1s lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=lM1b lab=vss}
-T {about 300 ohm at 0.4 V, the sense-line noise budget} 60 -10 0 0 0.2 0.2 {}
+T {about 300 ohm at 0.4 V} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=lM2d lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=lM2g lab=en_b}

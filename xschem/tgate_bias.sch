@@ -11,12 +11,12 @@ C {ipin.sym} -400 -260 0 0 {name=p_en lab=en}
 C {ipin.sym} -400 -240 0 0 {name=p_en_b lab=en_b}
 C {iopin.sym} -400 -220 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=64 nf=16 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.35 W=72 nf=18 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=lM1d lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=lM1g lab=en_b}
 C {lab_pin.sym} 20 -30 0 1 {name=lM1s lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=lM1b lab=vdd}
-T {under 50 mV at 100 uA and 0.85 V, ss at -40 C} 60 -10 0 0 0.2 0.2 {}
+T {under 50 mV at 100 uA and 0.85 V, ss and sf at -40 C} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.15 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=lM2d lab=a}
 C {lab_pin.sym} -20 200 0 0 {name=lM2g lab=en}
