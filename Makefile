@@ -9,6 +9,7 @@ BFIELD ?= 0.04
 
 CONFIG      := signoff/pudspin.toml
 CORE_CONFIG := signoff/ccia.toml
+CROSSINGS   := signoff/crossings.toml
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -59,12 +60,14 @@ plate:
 	cd bench && ngspice -b plate_spin.spice | grep ' = '
 
 # the chain again at reltol=1e-4, which must agree within 0.1 % on
-# sensitivity and 0.02 mT on offset
-numerics: netlists cosim
+# sensitivity and 0.02 mT on offset; both runs take copies of the
+# configuration, so their folders are their own
+numerics: netlists cosim core-layout
 	@mkdir -p $(BUILD)/numerics
+	cp $(CONFIG) $(BUILD)/numerics/default.toml
 	sed 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' $(CONFIG) > $(BUILD)/numerics/tight.toml
 	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight.toml
-	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default.log & \
+	signoff sim $(BUILD)/numerics/default.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default.log & \
 	signoff sim $(BUILD)/numerics/tight.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/tight.log; \
 	wait
 	cat $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
@@ -79,7 +82,7 @@ pex-chain: core-layout netlists cosim
 	  { echo "pex-chain: no chain figures on the extracted core" >&2; exit 1; }
 
 # whole-chain spread over 16 fixed-seed mismatch samples
-mismatch: netlists cosim
+mismatch: netlists cosim core-layout
 	signoff sim $(CONFIG) chain --corner tt --samples 16
 	signoff sim $(CONFIG) chain --corner fast_hot --samples 16
 
@@ -93,15 +96,17 @@ unit:
 signoff: netlists cosim core-layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(CROSSINGS)
 
-# Both configurations run even when the first fails, and either failing
-# fails the target.
+# Every configuration runs even when one fails, and any failing fails the
+# target.
 test: netlists cosim core-layout unit
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
 	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CROSSINGS) || status=1; \
 	exit $$status
 
 clean:

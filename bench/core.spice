@@ -41,12 +41,12 @@ xbias_out c4 0 gon gon_b vdd 0 tgate
 
 * sense roles: sense_p on c2 in h = 0 and on c6 in h = 1, and both sense
 * lines on c2 during reset, so the core leaves reset at zero input
-xsp_c2 c2 sense_p gh0 gh0_b vdd 0 tgate
-xsn_c6 c6 sense_n gh0 gh0_b vdd 0 tgate
-xsp_c6 c6 sense_p gh1 gh1_b vdd 0 tgate
-xsn_c2 c2 sense_n gh1 gh1_b vdd 0 tgate
-xsp_r  c2 sense_p grs grs_b vdd 0 tgate
-xsn_r  c2 sense_n grs grs_b vdd 0 tgate
+xsp_c2 c2 sense_p gh0 gh0_b vdd 0 tgate_sense
+xsn_c6 c6 sense_n gh0 gh0_b vdd 0 tgate_sense
+xsp_c6 c6 sense_p gh1 gh1_b vdd 0 tgate_sense
+xsn_c2 c2 sense_n gh1 gh1_b vdd 0 tgate_sense
+xsp_r  c2 sense_p grs grs_b vdd 0 tgate_sense
+xsn_r  c2 sense_n grs grs_b vdd 0 tgate_sense
 
 *------------------------------------------------------------------------------
 * Core and sampling load

@@ -174,10 +174,14 @@ with the core network in reset, the block bench settles the earlier core
 with the schematic core reads 11.134 V/T at fast_hot_low with the earlier
 blocks and 11.206 V/T with the present ones. The row keeps the case.
 
-5 Open items
-============
+5 Bias-in switch
+================
 
-The bias-in switch (tgate_bias) drops 52.3 mV at sf_cold, more than the
-50 mV that the headroom budget of the architecture gives it, and 48.1 mV at
-slow_cold. The plate source keeps 266 mV of margin at sf_cold, so no row
-fails, but the switch is not resized yet.
+The bias-in switch (tgate_bias) first dropped more than the 50 mV that the
+headroom budget of the architecture gives it: 51.2 mV at slow_cold,
+51.3 mV at ss_rc_low_cold and 53.6 mV at sf_cold, while the plate source
+kept at least 151 mV of margin. Its PMOS was widened from 64 um to 72 um.
+``signoff sim signoff/crossings.toml spin_static`` then reads 43.8 mV at
+slow_cold and ss_rc_low_cold and 48.6 mV at sf_cold, and the row
+bias_in_drop holds 50 mV at the four cold crossings. The bias path tables
+of section 3 were taken before this change.

@@ -116,3 +116,88 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        ones.
      - make pex-chain; signoff/ccia.toml: drc, lvs, pex and core_settling
        at every corner.
+   * - R3-1
+     - Sensitivity spread 2.9 % sigma over 16 mismatch samples, because the
+       bottom PMOS of plate_source and its reference sat in triode at a
+       gm/I near 20 /V.
+     - Major
+     - The plate mirror is made of standard-threshold PMOS 6 um long at a
+       gm/I near 9 /V, a resistor sets 0.4 V of drain headroom under the
+       low-threshold cascodes, and the NMOS reference mirrors grew to
+       32 um by 16 um. The plate current spreads by 0.38 % sigma at tt
+       (2.23 % before).
+     - plate_current_spread (own row, 16 samples at tt); make mismatch
+       records the whole-chain spread at tt and fast_hot.
+   * - R3-2
+     - At fs, 1.62 V, 105 C the core's input pair had 0.13 V of V_SD and
+       A0 fell to 74.7 dB, and the chain read 9.39 V/T.
+     - Blocking
+     - The input pair's bulk is on vdd, which raises V_SG by about 0.15 V,
+       and the fold node is set a Vdsat above the sinks by a replica of the
+       sink source voltage. A0 is 94.5 dB at fs_hot and 92.3 dB at ff with
+       high resistance and capacitance, hot, at 1.62 V.
+     - signoff/crossings.toml: core_a0_fast_pmos_hot, core_fc and the
+       stability rows at ten crossings (doc/crossings.rst).
+   * - R3-3
+     - BSIM4 bypass broke charge conservation on the core's virtual
+       grounds, so the baseline drifted and the chain read -0.10 mT of
+       offset at tt and -0.25 mT at fast_hot with nominal devices.
+     - Major
+     - No bench sets bypass. The chain prints offset_mt and
+       core_baseline_drift_mv, and make numerics repeats it at
+       reltol=1e-4.
+     - chain_offset (own row, every corner); make numerics.
+   * - R3-4
+     - The offset reached 0.191 mT over 16 samples, and 5 of 16 missed the
+       0.1 mT stretch row.
+     - Major
+     - An offset budget by contributor (README, section 2): the core's
+       share is under 0.001 mT, so the averager holds nearly all of it.
+       The two top-plate switches of Cs to vcm now open while a third
+       switch still joins the plates, so their charge lands as common mode.
+     - offset: offset_abs_mt and core_offset_mt over 16 samples at tt.
+   * - R3-5
+     - The noise estimate dropped the plate's white noise below
+       15.625 kHz and referred the noise by the gain at 31.25 kHz; the two
+       errors nearly cancelled.
+     - Major
+     - The estimate takes the white noise of every contributor from 10 Hz
+       and the flicker noise from 15.625 kHz, refers both by the settled
+       gain at 2 kHz, and prints a table of contributors. The sense
+       switches were doubled (tgate_sense).
+     - noise at slow_hot; tests/noise_estimate.test catches either error.
+   * - R3-6
+     - With mismatch the core output common mode sat up to 0.12 V from
+       vcm_gain, and at ff, 1.62 V, 105 C a second DC state was seen.
+     - Minor
+     - The CMFB drives the PMOS loads and a third of the tail, and its
+       devices grew. The common-mode error over 16 samples at tt fell from
+       35.6 mV to 8.7 mV sigma in the block bench. The second DC state did
+       not appear again, from a supply ramp or in the chain.
+     - crossings: core_startup at fast_hot_low; chain: core_cm_error_mv
+       and core_swing_side_v over 16 samples (make mismatch).
+   * - R3-7
+     - core_swing_side_v started at reset release and read the settle
+       phase, which clips on purpose.
+     - Minor
+     - The swing is read over the two operating cycles only.
+     - chain: core_swing_side_v; make mismatch at tt and fast_hot.
+   * - R3-8
+     - rst_n had no synchroniser, so a release on a rising edge could skip
+       the settle phase.
+     - Major
+     - rst_n is asserted at once and released through two flops.
+     - make sequencer-log: releases half a clock from an edge and exactly
+       on a rising edge, each with four settle transfers and the first
+       cycle where expected.
+   * - R3-9
+     - One driver fed both phases of each chopper and of the dump, and its
+       two outputs overlapped by about 0.2 ns.
+     - Minor
+     - Each phase has its own driver, the second behind an inverter, so one
+       phase turns off at once while the other turns on 10 ns later. The
+       output step at an averager chopper toggle fell only from 0.384 mV to
+       0.308 mV at -40 mT (chain, tt), because it grows with the output and
+       comes mainly from another cause (listed as open).
+     - chain: achop_step_mv.
+

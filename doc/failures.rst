@@ -135,3 +135,45 @@ white part of every contributor from 10 Hz and the flicker part from
 15.625 kHz, and refers both by the flat-band gain. It reads 52.5 dB at
 slow_hot, with 40 % of the sample variance from ota_gain, half of that
 flicker noise above 15.6 kHz.
+
+13. Plate current set by threshold mismatch
+===========================================
+
+Over 16 mismatch samples the sensitivity spread by 2.9 % sigma, and 2 of 16
+fell outside the +-5 % row at tt. The bottom PMOS of plate_source and its
+reference in bias_gen ran in weak inversion at a gm/I near 20 /V, and their
+drain voltage came from a density ratio that left them in triode (-12 mV
+of margin at tt, -14 mV at slow_cold), so threshold mismatch set the plate
+current. The mirror is now made of standard-threshold PMOS 6 um long at a
+gm/I near 9 /V, a resistor in the cascode bias sets 0.4 V of drain headroom,
+and the NMOS reference mirrors are 32 um by 16 um. The plate current spreads
+by 0.38 % sigma at tt and 0.33 % at fast_hot (plate_current, 16 samples).
+
+14. Core input pair out of saturation at fs, hot, low supply
+============================================================
+
+At fs, 1.62 V, 105 C the core's A0 fell to 74.7 dB and its crossover to
+30.7 kHz, and the chain read 9.39 V/T. The input pair had a V_SG of 0.10 V
+and a V_SD of 0.13 V against a Vdsat of 0.10 V, because the tail sat low
+(low-threshold PMOS, hot) while the fold node sat high (a cascode bias
+referred to a resistor that is high at this corner). At ff with high
+resistance and capacitance the NMOS cascodes had the same trouble. The pair's
+bulk is now on vdd, which raises V_SG by about 0.15 V, and the fold node is
+set a Vdsat above the sinks by a replica of the sink source voltage. A0 is
+94.5 dB at fs_hot and 92.3 dB at ff_rc_high_hot (signoff/crossings.toml).
+
+15. Core output common mode under mismatch
+==========================================
+
+The continuous-time CMFB steered only the PMOS loads, and a single-unit
+bias device set the balance between the sinks and the pair, so the output
+common mode spread by 35.6 mV sigma over 16 samples (up to 68 mV from
+vcm_gain). The CMFB now drives a third of the tail as well, its devices
+grew, and the bias devices were doubled. The spread is 8.7 mV sigma.
+
+16. Bias-in switch at sf and cold
+=================================
+
+The crossings run found the bias-in switch dropping 53.6 mV at sf, 1.62 V,
+-40 C, over the 50 mV that the plate source's headroom budget allows. Its
+PMOS was widened from 64 um to 72 um, which gives 48.6 mV there.
