@@ -43,13 +43,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Benches
 #------------------------------------------------------------------------------
 
-chain: netlists cosim
+chain: netlists cosim core-layout
 	tclsh tools/channel.tcl chain $(CORNER) $(VDD) $(TEMP) $(BFIELD)
 
-noise: netlists
+noise: netlists core-layout
 	tclsh tools/channel.tcl noise $(CORNER) $(VDD) $(TEMP)
 
-offset: netlists cosim
+offset: netlists cosim core-layout
 	signoff sim $(CONFIG) offset --corner tt
 
 # bias-in switch drop and plate current at the slow, cold corner

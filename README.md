@@ -21,47 +21,79 @@ iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ─�
                                            hall_plate (bench model)
 ```
 
+The core ccia is drawn (layout/ccia.tcl) and every channel bench simulates
+its Magic extraction, capacitance only. The other analog blocks are
+transistor schematics, and the sequencer runs as its RTL in ngspice's
+d_cosim.
+
 ## 1 Results
 
-Every figure below comes from the schematic: every analog block as
-transistors with estimated wire loads, the sequencer as its RTL. The core is
-not drawn yet, so no figure comes from an extracted layout, and the model
-rows have no model yet. Each figure names the bench that made it, run
-by `make test` (the whole sign-off run, `signoff run signoff/pudspin.toml`)
-on this design.
+The figures below were printed by one run of `bash .ci/run` on a clean
+clone of this design, which runs `signoff run` on signoff/pudspin.toml,
+signoff/ccia.toml and signoff/crossings.toml. "Extracted" means the chain,
+offset or noise bench with the extracted core and every other block as a
+schematic. The model rows have no model yet.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4526 V | tt | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.34 V/T | tt | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.04 V/T | slow_cold | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.18 V/T | slow_hot | chain |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.36 V/T | fast_hot | chain |
-| Power | at most 2.0 mW | 0.871 mW | tt | chain |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.298 mT | tt | offset |
-| Residual offset, stretch | at most 0.1 mT | 0.298 mT, missed (4 samples over) | tt | offset |
-| Dynamic range of one averaged output (estimate) | at least 52 dB | 52.4 dB | slow_hot | noise |
-| Phase margin, core, differential loop | at least 55° | 91.9° to 93.0° | all four | stability_gain |
-| Phase margin, core, common-mode loop | at least 55° | 88.3° to 92.9° | all four | stability_gain |
-| Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.9° | all four | stability_avg |
-| Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg |
-| INL over ±40 mT | at most 0.05 % FS | not built | | model |
-| Model against transistors, sensitivity | at most 2 % | not built | | model |
-| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | sequencer, reset_test, flow |
+@@RESULTS@@
 
-The chain also prints the figures of the design review. The largest
-differential core output over both cycles (core_peak_diff_v) is 0.215 V at
-tt and 0.338 V at fast_hot. The largest swing of one core output from
-vcm_gain in the first cycle (core_swing_side_v) is 102 mV at tt and 180 mV
-at fast_hot, above the ±70 mV of the architecture's headroom estimate. The
-core output 2 µs after reset release (core_release_v) is under 0.2 mV at
-every corner. The core DC gain a0_db is 91.2 dB at slow_hot, 91.6 dB at
-fast_hot, 98.0 dB at tt and 101.9 dB at slow_cold. The noise estimate adds
-the core output noise above half the chop frequency, aliased into each of 64
-samples, and the kT/C of Cs from both phases. ngspice has no periodic noise
-analysis, so this figure is an estimate.
+The chain also prints the figures of the design review. @@CHAINEXTRA@@
 
-## 2 Set-up
+## 2 Offset budget
+
+The residual offset was split into its contributors, each from a run. The
+table gives the worst and the spread over the 16 samples of the offset bench
+at tt where the run has samples.
+
+@@OFFSET@@
+
+The averager holds nearly all of the offset, so it is the lever. Its
+contributors are the charge of the switches on the top plates of Cs (s1e to
+vcm_avg when sampling, s2 to the virtual grounds at each transfer), the
+charge of the OTA chopper at each toggle, and the charge of the dump
+switches. Their split is not measured yet. The attempts toward the 0.1 mT
+stretch row are listed below.
+
+@@OFFSETATTEMPTS@@
+
+## 3 Noise
+
+ngspice has no periodic noise analysis, so the dynamic range is an
+estimate. The noise bench runs `.noise` of plate, spin matrix and core in
+one static phase. Each sample takes the white noise of every contributor
+from 10 Hz upward and the flicker noise above half the chop frequency
+(chopping cancels it below), referred to the field by the settled gain at
+2 kHz. The kT/C of Cs from both phases is added, and 64 samples are
+averaged. The noise bench prints a table of contributors, of which the
+blocks are given here (slow_hot, extracted core).
+
+@@NOISE@@
+
+The plate alone with the kT/C of Cs sets a ceiling near 55.7 dB. The
+attempts toward 55 dB are listed below.
+
+@@NOISEATTEMPTS@@
+
+## 4 Mismatch and numerics
+
+@@MISMATCH@@
+
+## 5 Layout
+
+The core is drawn by one Magic Tcl script (`make core-layout`). Cin, Cf and
+the two bridge capacitors are one MIM array of 20 by 21 equal units with a
+dummy ring, the two sides of Cin in rows whose offsets from the centre row
+have equal sums, and the two Cf units side by side in the centre row. The
+input pair is a cross-quad of two halves a device with a dummy at each end
+of both rows. DRC (KLayout's deck and Magic's full rules) and LVS (Netgen)
+are clean, the area is 83,418 µm² (204 µm by 408 µm), and Magic extracts
+it in 8 s. The extracted coupling from each output to its own virtual ground
+is 2.38 fF, against 0.5 fF: 0.11 fF is wiring, and 2.27 fF is the plate term
+that Magic's extraction gives every MIM unit, Cin units included (2.68 fF a
+unit), so the gain moves by about +0.55 %. This item stays open.
+
+![Core layout](doc/ccia_layout.png)
+
+## 6 Set-up
 
 Two commands set up and check the project on a fresh machine:
 
@@ -71,14 +103,15 @@ make test       # Tcl unit tests, then the whole sign-off run
 ```
 
 The project needs the tools of this machine: ngspice 45 with XSPICE and its
-vlnggen script, Verilator, Icarus Verilog, xschem, tclsh with tcllib, and the
-sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command
-of the machine. `make test` runs `signoff run signoff/pudspin.toml`, whose
-last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+vlnggen script, Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout,
+tclsh with tcllib, and the sky130A kit under `$PDK_ROOT`. It also needs
+`signoff`, the sign-off command of the machine. `make test` runs
+`signoff run` on each configuration under signoff/, and the last line of
+each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every item that failed stands in signoff/pending, which `make test`
 prints.
 
-## 3 Commands
+## 7 Commands
 
 The Makefile carries these commands.
 
@@ -87,54 +120,43 @@ The Makefile carries these commands.
 | `make chain CORNER=ss VDD=1.62 TEMP=-40 BFIELD=0.04` | whole channel from a supply ramp, one cycle at +BFIELD and one at −BFIELD; CORNER is tt, ss or ff |
 | `make noise CORNER=tt TEMP=105` | `.noise` of plate, spin matrix and core in one static phase, and the estimated noise of one averaged output |
 | `make offset` | the fixed-seed mismatch bench, 16 samples at tt |
+| `make core-layout` | the core drawn by Magic into build/layout/ccia.gds |
+| `make lvs` | DRC and LVS of the core through signoff |
+| `make pex-chain` | the chain at tt on the freshly extracted core; fails without it |
+| `make numerics` | the chain at tt again at reltol=1e-4, compared within 0.1 % and 0.02 mT |
+| `make mismatch` | the chain over 16 mismatch samples at tt and at fast_hot |
 | `make spin-static` | bias-in switch drop and plate current at ss, 1.62 V, −40 °C |
 | `make plate` | the plate model spun through eight states with ideal bias |
-| `make sequencer-log` | Icarus run of the sequencer with a line for each phase event |
+| `make sequencer-log` | Icarus runs of the sequencer, rst_n released half a clock from an edge and on a rising edge |
+| `make core-picture` | doc/ccia_layout.png from the GDS, through KLayout |
 | `make netlists` | xschem netlists of the leaf cells into build/xschem |
 | `make cosim` | the Verilator model of the sequencer for ngspice's d_cosim |
 | `make unit` | the Tcl unit tests |
-| `make signoff` | `signoff run signoff/pudspin.toml` |
-| `make test` | netlists, co-simulation model, unit tests and sign-off, as CI runs them |
+| `make signoff` | `signoff run` on each configuration |
+| `make test` | netlists, co-simulation model, layout, unit tests and sign-off, as CI runs them |
 
 A wrong corner name or a field that is no number stops `make chain` with a
 message before anything is simulated.
 
-## 4 Files
+## 8 Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bias_gen, plate_source, tgate, tgate_bias, tgate_mid, tgate_small, driver, ota_gain, ota_avg |
+| xschem/ | leaf cells: bias_gen, plate_source, tgate, tgate_bias, tgate_mid, tgate_small, tgate_sample, tgate_sense, driver, inverter, ota_gain, ota_avg |
 | spice/ | upper levels: spin_matrix, ccia, averager, pudspin |
+| layout/ | the Magic script of the core |
 | rtl/ | sequencer and its co-simulation wrapper |
 | bench/ | the Hall plate model and the ngspice benches |
-| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate) |
-| tests/ | tcltest units, the sequencer phase log bench, planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design errors |
+| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison) |
+| tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design errors, crossings, layout picture |
 
-## 5 Measured cost
+## 9 Measured cost
 
-One ngspice run has one thread. The table compares the measured CPU time
-with the budget of the architecture (section 4.8, CPU time).
+One ngspice run has one thread. @@COST@@
 
-| Run | Budget | Measured |
-|---|---|---|
-| chain, ramp, reset, settling and two cycles (2.2 ms), tt | 4 CPU-min | 16.3 CPU-min |
-| chain, slow_cold | 4 CPU-min | 18.7 CPU-min |
-| offset, one mismatch sample (1.2 ms) | 2.5 CPU-min | 9.0 CPU-min (143 for 16) |
-
-A chain run takes about four times its budget, and an offset sample about
-3.6 times its own. The whole `make test` took 40 minutes on 8 cores (220
-CPU-minutes), of which 12 were the planted fault's chain run after the
-benches; the specification aims at 30. The time step is set by the
-logic: the sequencer's clock posts an event at every edge, two a
-microsecond, and each event is a time point of the analog solution after
-which ngspice grows its step again from a small value. The drivers' 2 ns
-input edges and 10 ns turn-on delay add points at every switching event. The
-digital clock, the ten-transistor driver, BSIM4 bypass and the Verilator
-model brought the run from about 38 to about 16 CPU-minutes.
-
-## 6 Deviations from the architecture
+## 10 Deviations from the architecture
 
 - The 500 kHz clock is a digital source with 2 ns edges, not an analog one
   through 1 kOhm: it reaches only the sequencer's logic model, where an
@@ -146,4 +168,5 @@ model brought the run from about 38 to about 16 CPU-minutes.
   because the shims carry at most 32 bits a port.
 - Core reset shorts the two core outputs to each other instead of tying them
   to vcm_gain, and four half-periods of settling follow it (doc/failures.rst).
-
+- The layout picture is written by a KLayout Python script, because KLayout
+  has no Tcl interface.
