@@ -47,8 +47,13 @@ test garbled {a figure with no number fails} -body {
     numerics::parse "chain tt: sensitivity_v_per_t=nan, offset_mt=0\n" chain
 } -returnCodes error -match glob -result {*no numeric value*}
 
+test reads_file {a printout file reads back its figures} -body {
+    set text [numerics::load [file join [file dirname [file normalize [info script]]] cases numerics default.log]]
+    dict get [numerics::parse $text chain] sensitivity_v_per_t
+} -result 11.502
+
 test missing_file {a missing printout fails} -body {
-    numerics::read /nonexistent/numerics.log
+    numerics::load /nonexistent/numerics.log
 } -returnCodes error -match glob -result {missing file*}
 
 cleanupTests

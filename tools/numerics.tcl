@@ -49,7 +49,7 @@ proc numerics::compare {default tight} {
     return [dict create sensitivity_diff_pct $ds offset_diff_mt $doff agree $agree]
 }
 
-proc numerics::read {path} {
+proc numerics::load {path} {
     if {![file exists $path]} {
         error "missing file $path"
     }
@@ -62,8 +62,8 @@ proc numerics::read {path} {
 if {[info exists argv0] && [file tail $argv0] eq "numerics.tcl"} {
     if {[catch {
         lassign $argv default tight
-        set result [numerics::compare [numerics::parse [numerics::read $default] chain] \
-                        [numerics::parse [numerics::read $tight] chain]]
+        set result [numerics::compare [numerics::parse [numerics::load $default] chain] \
+                        [numerics::parse [numerics::load $tight] chain]]
     } message]} {
         puts stderr "numerics: $message"
         exit 1

@@ -34,9 +34,62 @@ signoff/ccia.toml and signoff/crossings.toml. "Extracted" means the chain,
 offset or noise bench with the extracted core and every other block as a
 schematic. The model rows have no model yet.
 
-@@RESULTS@@
+The table gives each row with its limit, its figure, the corner and the
+bench. The chain, offset and noise figures come from the extracted core with
+every other block as a schematic. The stability, plate-current and
+crossing figures come from block benches on schematics, and the settling
+figure from the extracted core alone.
 
-The chain also prints the figures of the design review. @@CHAINEXTRA@@
+| Row | Limit | Figure | Corner | Bench | Netlist |
+|---|---|---|---|---|---|
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4601 V | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.502 V/T | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.255 V/T | slow_cold | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.381 V/T | slow_hot | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.658 V/T | fast_hot | chain | extracted core |
+| Power | at most 2.0 mW | 0.892 mW | tt | chain | extracted core |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.150 mT | tt | offset | extracted core |
+| Residual offset, stretch | at most 0.1 mT | 0.150 mT, missed (1 sample of 16 over) | tt | offset | extracted core |
+| Dynamic range of one averaged output (estimate) | at least 52 dB | 53.2 dB | slow_hot | noise | extracted core |
+| Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
+| Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
+| Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.9° | all four | stability_avg | schematic |
+| Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
+| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | @@SETTLE@@ | all four | core (signoff/ccia.toml) | extracted core |
+| INL over ±40 mT | at most 0.05 % FS | not built | | model | |
+| Model against transistors, sensitivity | at most 2 % | not built | | model | |
+| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | sequencer, reset_test, flow | |
+
+The project's own rows follow. The crossing rows are those of
+signoff/crossings.toml, whose figures at every crossing are in
+doc/crossings.rst.
+
+| Own row | Limit | Figure | Corner | Bench |
+|---|---|---|---|---|
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.026 mT to +0.003 mT | all four | chain, extracted core |
+| Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current |
+| Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain |
+| Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain |
+| Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | @@CROSS@@ | ten crossings | block benches |
+
+The chain also prints the figures of the design review. With nominal devices in the
+two operating cycles, a core output swings up to 138 mV from vcm_gain at tt
+and 215 mV at fast_hot (core_swing_side_v), above the ±70 mV of the
+headroom estimate, and the peak differential core output is 0.24 V and
+0.32 V (core_peak_diff_v); this item stays open. The output common mode of
+the core sits -9.5 mV from vcm_gain at tt and -37 mV at fast_hot
+(core_cm_error_mv). The core baseline drifts by 1.7 mV over the second
+cycle at tt and 12.6 mV at fast_hot (core_baseline_drift_mv), which is
+0.005 mT and 0.036 mT of offset at most. The output steps at each averager
+chopper toggle by up to 0.31 mV at tt, 0.39 mV at fast_hot and 0.025 mV at
+slow_cold (achop_step_mv, at -40 mT). Each phase of the two choppers and of
+the dump now has its own driver, which took the step at tt from 0.38 mV
+(the first circuit, same bench) to 0.31 mV. The step keeps the sign of the
+output and grows with it, and it is small where the averager OTA's gain is
+high, so its main cause lies elsewhere and is open. The sensitivity over
+the four corners is centred 2.3 % above 11.2 V/T with the extracted core
+(2.2 % above the schematic core's 11.25 V/T at tt), which leaves 0.9 % of
+room at fast_hot.
 
 ## 2 Offset budget
 
@@ -44,7 +97,13 @@ The residual offset was split into its contributors, each from a run. The
 table gives the worst and the spread over the 16 samples of the offset bench
 at tt where the run has samples.
 
-@@OFFSET@@
+| Contributor | Run | Worst | Sigma |
+|---|---|---|---|
+| Spinning residual of the plate model | `make plate` (ideal bias) | 2e-13 mT | |
+| Core: chopper, settling after reset, charge at the chop edges | offset: core_offset_mt, the demodulated core output at the 64 sampling instants | 0.023 mT | 0.007 mT |
+| Core baseline drift | chain: core_baseline_drift_mv over the second cycle, times T/2 | 0.005 mT (tt), 0.036 mT (fast_hot) | |
+| Averager: top-plate switches, OTA chopper, dump | offset: offset_mt less core_offset_mt | 0.153 mT | 0.060 mT |
+| Whole channel | offset: offset_mt | 0.150 mT | 0.059 mT |
 
 The averager holds nearly all of the offset, so it is the lever. Its
 contributors are the charge of the switches on the top plates of Cs (s1e to
@@ -53,7 +112,16 @@ charge of the OTA chopper at each toggle, and the charge of the dump
 switches. Their split is not measured yet. The attempts toward the 0.1 mT
 stretch row are listed below.
 
-@@OFFSETATTEMPTS@@
+| Step | Change | Worst of 16 | Sigma | Over 0.1 mT | Netlist |
+|---|---|---|---|---|---|
+| First circuit, no bypass | (figure of the design review) | 0.191 mT | 0.099 mT | 5 | schematic |
+| Before attempt 1 | review fixes R3-1, R3-2, R3-6, R3-8, R3-9 | 0.159 mT | 0.077 mT | 4 | schematic |
+| Attempt 1 | the two top-plate switches of Cs to vcm_avg open 10 ns before a third switch that joins the two plates, so their charge lands as common mode | 0.150 mT | 0.059 mT | 1 | extracted core |
+
+The core's share rose from under 0.001 mT on the schematic core to
+0.023 mT on the extracted one, which is still small. The next lever is the
+charge of the two transfer switches (s2) on the top plates, which reaches
+Ci at every transfer and which no chopper reverses.
 
 ## 3 Noise
 
@@ -66,12 +134,31 @@ from 10 Hz upward and the flicker noise above half the chop frequency
 averaged. The noise bench prints a table of contributors, of which the
 blocks are given here (slow_hot, extracted core).
 
-@@NOISE@@
+| Block | Share of a sample's variance | White, a sample | Flicker above 15.6 kHz, a sample |
+|---|---|---|---|
+| Plate (eight 4 kOhm resistors) | 52.4 % | 349 µT | |
+| Core (the OTA, Cin and switches) | 40.1 % | 210 µT | 221 µT |
+| Spin matrix (two sense switches) | 7.0 % | 127 µT | |
+| Averager, bias, plate source, drivers | 0.1 % | 15 µT | 2 µT |
+| All, a sample | 100 % | 428 µT | 221 µT |
+
+With the kT/C of Cs (110 µT a sample) one averaged output has 61.8 µT rms,
+which gives 53.2 dB. The settled gain is 2.846 V/T and f_c is 91.2 kHz.
 
 The plate alone with the kT/C of Cs sets a ceiling near 55.7 dB. The
 attempts toward 55 dB are listed below.
 
-@@NOISEATTEMPTS@@
+| Step | Change | Dynamic range | Netlist |
+|---|---|---|---|
+| First circuit | old estimate (from 15.625 kHz, gain at 31.25 kHz) | 52.4 dB | schematic |
+| Corrected estimate | white from 10 Hz, flicker from 15.625 kHz, settled gain | 52.5 dB | schematic |
+| Review fixes | new OTA bias and CMFB, core extracted | 52.9 dB | extracted core |
+| Attempt 1 | sense switches twice as wide (tgate_sense, 150 Ohm) | 53.2 dB | extracted core |
+
+The core's flicker noise above half the chop frequency (221 µT a sample)
+is the largest term that the design can still move: the OTA's input pair
+and its NMOS sinks would need more gate area. Power is 0.89 mW of the
+2.0 mW row.
 
 ## 4 Mismatch and numerics
 
