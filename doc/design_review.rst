@@ -155,6 +155,8 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        share is under 0.001 mT, so the averager holds nearly all of it.
        The two top-plate switches of Cs to vcm now open while a third
        switch still joins the plates, so their charge lands as common mode.
+       The worst of 16 samples is 0.150 mT (0.159 mT before the change),
+       with 1 sample over 0.1 mT, so the stretch row is still missed.
      - offset: offset_abs_mt and core_offset_mt over 16 samples at tt.
    * - R3-5
      - The noise estimate dropped the plate's white noise below
@@ -180,7 +182,10 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - core_swing_side_v started at reset release and read the settle
        phase, which clips on purpose.
      - Minor
-     - The swing is read over the two operating cycles only.
+     - The swing is read over the two operating cycles only. With nominal
+       devices it reads 138 mV at tt and 215 mV at fast_hot on the
+       extracted core, above the 70 mV estimate; this stays open, and the
+       run with mismatch (make mismatch) has not completed.
      - chain: core_swing_side_v; make mismatch at tt and fast_hot.
    * - R3-8
      - rst_n had no synchroniser, so a release on a rising edge could skip
@@ -196,8 +201,9 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - Minor
      - Each phase has its own driver, the second behind an inverter, so one
        phase turns off at once while the other turns on 10 ns later. The
-       output step at an averager chopper toggle fell only from 0.384 mV to
-       0.308 mV at -40 mT (chain, tt), because it grows with the output and
-       comes mainly from another cause (listed as open).
+       output step at an averager chopper toggle fell only from 0.38 mV to
+       0.31 mV at -40 mT (chain, tt), and reads 0.39 mV at fast_hot and
+       0.025 mV at slow_cold. It grows with the output and comes mainly
+       from another cause, which is listed as open.
      - chain: achop_step_mv.
 

@@ -162,7 +162,18 @@ and its NMOS sinks would need more gate area. Power is 0.89 mW of the
 
 ## 4 Mismatch and numerics
 
-@@MISMATCH@@
+`make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt
+and at fast_hot. It has not completed on this design. Run with eight chains
+at once, every run passed signoff's 30-minute limit, which was then in
+force (the chain and offset benches now allow 60 minutes), so no whole-chain
+spread is recorded, and the item stays open with the ±40 mT chain under
+mismatch. The plate current, the main part of the gain spread, is held by
+its own row: 0.37 % sigma over 16 samples at tt in the clean-clone run, and
+0.33 % at fast_hot in a block run (2.23 % at tt before the mirrors were
+resized).
+
+`make numerics` repeats the chain at tt with reltol=1e-4 and compares it
+with the default run. @@NUMERICS@@
 
 ## 5 Layout
 
