@@ -29,8 +29,15 @@ d_cosim.
 ## 1 Results
 
 The figures below were printed by one run of `bash .ci/run` on a clean
-clone of this design, which runs `signoff run` on signoff/pudspin.toml,
-signoff/ccia.toml and signoff/crossings.toml. "Extracted" means the chain,
+clone of this design (commit 81f2684), which runs `signoff run` on
+signoff/pudspin.toml, signoff/ccia.toml and signoff/crossings.toml. That
+run ended SIGNOFF OPEN for pudspin, SIGNOFF PASS for crossings and
+SIGNOFF FAIL for ccia: signoff holds core_settling on the schematic,
+because its deck drives the core through blocks that have no layout, so
+that row now stands in signoff/pending. Its planted faults were caught. The
+later commits changed the pending list, the documents, the numerics tool
+and the planted circuit fault of signoff/pudspin.toml, which was checked on
+its own bench (f_c 49.9 kHz at slow_hot against the 87 kHz row). "Extracted" means the chain,
 offset or noise bench with the extracted core and every other block as a
 schematic. The model rows have no model yet.
 
@@ -55,7 +62,7 @@ figure from the extracted core alone.
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
 | Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.9° | all four | stability_avg | schematic |
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
-| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | @@SETTLE@@ | all four | core (signoff/ccia.toml) | extracted core |
+| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0086 % to 0.076 % (worst at slow_hot); held as open, see below | all four | core (signoff/ccia.toml) | extracted core |
 | INL over ±40 mT | at most 0.05 % FS | not built | | model | |
 | Model against transistors, sensitivity | at most 2 % | not built | | model | |
 | Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | sequencer, reset_test, flow | |
@@ -70,7 +77,7 @@ doc/crossings.rst.
 | Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain |
-| Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | @@CROSS@@ | ten crossings | block benches |
+| Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | all 11 met | ten crossings | block benches |
 
 The chain also prints the figures of the design review. With nominal devices in the
 two operating cycles, a core output swings up to 138 mV from vcm_gain at tt
@@ -173,7 +180,11 @@ its own row: 0.37 % sigma over 16 samples at tt in the clean-clone run, and
 resized).
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
-with the default run. @@NUMERICS@@
+with the default run. The run did not complete in this
+design's time: a first attempt timed out at 60 minutes while it shared the
+machine with the clean-clone run, and the second was still running. The
+comparison tool is tested (tests/numerics.test); no agreement figure is
+recorded yet.
 
 ## 5 Layout
 
@@ -252,7 +263,31 @@ message before anything is simulated.
 
 ## 9 Measured cost
 
-One ngspice run has one thread. @@COST@@
+One ngspice run has one thread. The figures below were measured with
+/usr/bin/time on this machine: 8 cores (nproc), Intel Xeon Processor at
+2.00 GHz.
+
+| Run | Budget | Measured |
+|---|---|---|
+| chain at tt, ramp, reset, settling and two cycles (2.2 ms), schematic core, alone on the machine | 4 CPU-min | 13.6 CPU-min (818.6 s user) |
+| extraction of the core (`signoff extract signoff/ccia.toml ccia`) | | 8.0 s user, 8.2 s wall |
+| whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | 569 CPU-min (34,114 s user), 108 min wall on 8 cores, with the averager fault's 36-minute chain in it |
+
+The averager fault now runs only in a release run, and every run plants the
+Miller fault, whose block bench takes seconds, which takes the chain fault's
+36 minutes out of CI. The CI time after that change was not measured.
+
+A chain on the extracted core took about 45 minutes of wall time when
+eight ran at once and about 35 minutes with three at once, against
+13.6 minutes for a chain on the schematic core alone, so the benches
+allow 60 minutes. The time step is set by the logic: the sequencer's clock
+posts an event at every edge, two a microsecond, and each event is a time
+point of the analog solution after which ngspice grows its step again from
+a small value. The drivers' 2 ns input edges and 10 ns turn-on delay add
+points at every switching event. The whole CI is well over the 30 minutes
+that the specification aims at, and on a 2-core machine it would take
+several times longer; the offset bench (16 samples) and the chain at four
+corners are most of it.
 
 ## 10 Deviations from the architecture
 
