@@ -37,15 +37,14 @@ because its deck drives the core through blocks that have no layout, so
 that row now stands in signoff/pending. Its planted faults were caught. The
 later commits changed the pending list, the documents, the numerics tool
 and the planted circuit fault of signoff/pudspin.toml, which was checked on
-its own bench (f_c 49.9 kHz at slow_hot against the 87 kHz row). "Extracted" means the chain,
-offset or noise bench with the extracted core and every other block as a
-schematic. The model rows have no model yet.
+its own bench (f_c 49.9 kHz at slow_hot against the 87 kHz row).
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset and noise figures come from the extracted core with
 every other block as a schematic. The stability, plate-current and
 crossing figures come from block benches on schematics, and the settling
-figure from the extracted core alone.
+figure from the extracted core with schematic bias, drivers and switches
+around it. The model rows have no model yet.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
