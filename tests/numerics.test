@@ -43,6 +43,11 @@ test missing_figure {a chain line with no offset fails} -body {
         [numerics::parse [line 11.2 0] chain]
 } -returnCodes error -result {figure offset_mt was not printed}
 
+test range {a repeated measure's range is passed over, the rest read} -body {
+    set found [numerics::parse "chain tt: va=-0.395..-0.064467 and 2 more, sensitivity_v_per_t=11.5, offset_mt=0.003\n" chain]
+    list [dict exists $found va] [dict get $found sensitivity_v_per_t]
+} -result {0 11.5}
+
 test garbled {a figure with no number fails} -body {
     numerics::parse "chain tt: sensitivity_v_per_t=nan, offset_mt=0\n" chain
 } -returnCodes error -match glob -result {*no numeric value*}

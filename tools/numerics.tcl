@@ -14,6 +14,8 @@ proc numerics::parse {text bench} {
         if {![regexp "^$bench \\S+: (.*)\$" $line -> list]} continue
         set found [dict create]
         foreach pair [split $list ,] {
+            # a measure repeated in a loop is printed as its range
+            if {[regexp {^\s*\w+=\S+\.\.\S+( and \d+ more)?\s*$} $pair]} continue
             if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
                 error "unreadable figure '$pair'"
             }

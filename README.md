@@ -179,11 +179,11 @@ its own row: 0.37 % sigma over 16 samples at tt in the clean-clone run, and
 resized).
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
-with the default run. The run did not complete in this
-design's time: a first attempt timed out at 60 minutes while it shared the
-machine with the clean-clone run, and the second was still running. The
-comparison tool is tested (tests/numerics.test); no agreement figure is
-recorded yet.
+with the default run. The default run reads 11.502 V/T and
+0.0035 mT, as the clean-clone chain does. The run at reltol=1e-4 did not
+finish within the bench's 60 minutes, twice, so no agreement figure is
+recorded; it stays open in signoff/pending. The comparison tool is tested
+(tests/numerics.test).
 
 ## 5 Layout
 
