@@ -148,7 +148,7 @@ proc noise_estimate::block_of {device} {
     if {$block eq "xccia" && [lindex $path 2] eq "xota"} {
         return xccia.xota
     }
-    if {[regexp {^x[di]_?\w*$} $block] && $block ni {xdut}} {
+    if {[regexp {^x[di]_?\w*$} $block]} {
         return drivers
     }
     return $block
