@@ -23,6 +23,7 @@ all: netlists cosim
 
 include cosim.mk
 include layout.mk
+include sequencer.mk
 
 #------------------------------------------------------------------------------
 # Netlists
