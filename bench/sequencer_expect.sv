@@ -54,6 +54,7 @@ package sequencer_expect;
     result.s1e     = 1'b1;
     result.s1      = 1'b1;
     result.dump    = 1'b1;
+    result.bridge2 = 1'b1;
     return result;
   endfunction
 
@@ -96,6 +97,9 @@ package sequencer_expect;
 
     result.dump     = half == 0 && t >= 14;
     result.valid    = cycle >= 1 && half == 0 && t >= 5 && t < 14;
+
+    // bridge plates held on vcm
+    result.bridge2  = 1'b1;
     return result;
   endfunction
 

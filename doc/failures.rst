@@ -177,3 +177,19 @@ grew, and the bias devices were doubled. The spread is 8.7 mV sigma.
 The crossings run found the bias-in switch dropping 53.6 mV at sf, 1.62 V,
 -40 C, over the 50 mV that the plate source's headroom budget allows. Its
 PMOS was widened from 64 um to 72 um, which gives 48.6 mV there.
+
+17. Offset-storing bridge diverged on the drawn core
+====================================================
+
+The bridge that stores the core offset after reset took one Cf-sized unit
+from the output of its side and dumped it into the virtual ground, which
+nulls the output in one transfer only while the unit's node carries nothing
+else. On the drawn core that node also had about 100 fF of wiring to vss,
+vcm, vdd and the output, so each transfer took out 2.4 times the error and
+the settle phase diverged (2 mV, -40 mV, +55 mV, -77 mV, +108 mV at tt).
+The core then ran its operating cycles about 108 mV off centre, which
+showed as a 138 mV swing a side at tt and 215 mV at fast_hot. The unit now
+lies across Cf during bridge1 and has both plates on vcm during bridge2
+and outside the settle phase. Its top plate meets only the virtual ground
+and vcm, so its wiring moves no charge into the loop, and each transfer
+halves the error.

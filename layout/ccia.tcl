@@ -68,7 +68,7 @@ set plate_half    2.7
 set array_cols    20
 set rows_per_side 10
 set track_pitch   0.7
-set riser_pitch   1.2
+set riser_pitch   1.1
 set device_gap    1.5
 set outer_gap     5.0
 
@@ -322,6 +322,8 @@ set x_brb     [expr {$x_vga - $outer_gap}]
 set x_core_p  [expr {$x_vga - 2 * $outer_gap}]
 set x_bra     [expr {$x_vgb + $outer_gap}]
 set x_core_n  [expr {$x_vgb + 2 * $outer_gap}]
+set x_brb_bottom [expr {$x_vga - 3 * $outer_gap}]
+set x_bra_bottom [expr {$x_vgb + 3 * $outer_gap}]
 
 # dummy ring
 for {set col 0} {$col <= $last_col} {incr col} {
@@ -394,7 +396,7 @@ for {set col 1} {$col <= $array_cols} {incr col} {
     }
 }
 for {set col 0} {$col < $last_col} {incr col} {
-    if {$col >= $col_br_b && $col < $col_br_a} { continue }
+    if {$col >= $col_br_b - 1 && $col <= $col_br_a} { continue }
     set x1 [expr {[unit_x $col] + $plate_half - 0.1}]
     set x2 [expr {[unit_x [expr {$col + 1}]] - $plate_half + 0.1}]
     rect metal3 $x1 [expr {$y - $plate_half}] $x2 [expr {$y + $plate_half}]
@@ -421,21 +423,39 @@ set x [expr {[unit_x $col_cf_b] - 1.5}]
 vline metal3 $x [expr {$y + 2.0}] $gap_up 0.6
 stack_down $x $gap_up
 hline metal1 $x $x_core_p $gap_up 0.4
+
+# Bridge units: top and bottom plates meet the gap's middle, where only a
+# via stack clears the MiM spacing, and leave on two metal1 tracks
+proc jog_out {x gap line x_end} {
+    stack_down $x $gap
+    vline metal1 $x $gap $line 0.4
+    hline metal1 $x $x_end $line 0.4
+}
+set bridge_top_a    [expr {$gap_up + 0.6}]
+set bridge_bottom_a [expr {$gap_up - 0.6}]
+set bridge_top_b    [expr {$gap_down - 0.6}]
+set bridge_bottom_b [expr {$gap_down + 0.6}]
 set x [expr {[unit_x $col_br_a] + 1.0}]
 vline metal4 $x $y $gap_up 0.6
 via3 $x $gap_up
-stack_down $x $gap_up
-hline metal1 $x $x_bra $gap_up 0.4
+jog_out $x $gap_up $bridge_top_a $x_bra
+set x [expr {[unit_x $col_br_a] - 1.5}]
+vline metal3 $x [expr {$y + 2.0}] $gap_up 0.6
+jog_out $x $gap_up $bridge_bottom_a $x_bra_bottom
 set x [expr {[unit_x $col_br_b] - 1.0}]
 vline metal4 $x $y $gap_down 0.6
 via3 $x $gap_down
-stack_down $x $gap_down
-hline metal1 $x $x_brb $gap_down 0.4
+jog_out $x $gap_down $bridge_top_b $x_brb
+set x [expr {[unit_x $col_br_b] + 1.5}]
+vline metal3 $x [expr {$y - 2.0}] $gap_down 0.6
+jog_out $x $gap_down $bridge_bottom_b $x_brb_bottom
 
 # outer risers start at the centre row
 set riser_top [dict create vga $array_top_vg vgb $array_top_vg \
-    core_n $gap_down core_p $gap_up bra $gap_up brb $gap_down]
-foreach {x y} [list $x_core_n $gap_down $x_core_p $gap_up $x_bra $gap_up $x_brb $gap_down] {
+    core_n $gap_down core_p $gap_up bra $bridge_top_a brb $bridge_top_b \
+    bra_bottom $bridge_bottom_a brb_bottom $bridge_bottom_b]
+foreach {x y} [list $x_core_n $gap_down $x_core_p $gap_up $x_bra $bridge_top_a \
+        $x_brb $bridge_top_b $x_bra_bottom $bridge_bottom_a $x_brb_bottom $bridge_bottom_b] {
     stack_down $x $y
     via3 $x $y
 }
@@ -469,7 +489,8 @@ set device_rows [list \
               [mos MDUM $dummy] \
               [mos PSR {s pra d vga g pra b pra}]] \
         [tg SWN vga vcm reset reset_b] \
-        [tg SWN bra vga bridge2 bridge2_b]] \
+        [tg SWN bra vga bridge1 bridge1_b] \
+        [tg SWN bra vcm bridge2 bridge2_b]] \
     [concat \
         [list [mos MDUM $dummy] \
               [mos M2 {s tail d foldn g vgb b vdd} 48] \
@@ -477,7 +498,8 @@ set device_rows [list \
               [mos MDUM $dummy] \
               [mos PSR {s prb d vgb g prb b prb}]] \
         [tg SWN vgb vcm reset reset_b] \
-        [tg SWN brb vgb bridge2 bridge2_b]] \
+        [tg SWN brb vgb bridge1 bridge1_b] \
+        [tg SWN brb vcm bridge2 bridge2_b]] \
     [list \
         [mos MT  {s vdd d tail g ibias b vdd}] \
         [mos MTS {s vdd d tail g cmp b vdd}] \
@@ -524,13 +546,15 @@ set device_rows [list \
         [mos MO4 {s vss d core_n g gaten b vss}]] \
     [concat \
         [list [mos PSR {s pra d core_n g pra b pra}]] \
-        [tg SWN core_n bra bridge1 bridge1_b] \
+        [tg SWN core_n bra_bottom bridge1 bridge1_b] \
+        [tg SWN bra_bottom vcm bridge2 bridge2_b] \
         [tg SWN core_p core_n reset reset_b] \
         [tg CHN core_p outp chop_s chop_s_b] \
         [tg CHN core_n outn chop_s chop_s_b] \
         [tg CHN core_p outn chop_x chop_x_b] \
         [tg CHN core_n outp chop_x chop_x_b] \
-        [tg SWN core_p brb bridge1 bridge1_b] \
+        [tg SWN brb_bottom vcm bridge2 bridge2_b] \
+        [tg SWN core_p brb_bottom bridge1 bridge1_b] \
         [list [mos PSR {s prb d core_p g prb b prb}]]] \
     [list [miller miller_n core_n] [miller miller_n core_n] \
           [miller miller_n core_n] [miller miller_n core_n]]]
@@ -543,7 +567,7 @@ load ccia
 
 # Track order in a channel, top to bottom. Virtual grounds and outputs
 # never share a channel, because their rows are far apart.
-set rank {vga vgb tail pra prb vcm bra brb vss vdd}
+set rank {vga vgb tail pra prb vcm bra brb bra_bottom brb_bottom vss vdd}
 
 proc net_order {nets} {
     set ordered {}
@@ -582,7 +606,7 @@ foreach channel $channel_nets {
     foreach net [concat {*}$channel] { dict incr track_count $net }
 }
 set riser_x [dict create vga $x_vga vgb $x_vgb core_p $x_core_p core_n $x_core_n \
-    bra $x_bra brb $x_brb]
+    bra $x_bra brb $x_brb bra_bottom $x_bra_bottom brb_bottom $x_brb_bottom]
 set left_nets  {vss ibias vcm reset reset_b bridge2 bridge2_b foldp sink_p tail vbn vbnc}
 set right_nets {vdd pra prb bridge1 bridge1_b foldn sink_n vbpc gatep gaten miller_p miller_n}
 set left 0

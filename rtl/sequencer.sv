@@ -53,13 +53,14 @@ module sequencer (
     1'b0,          // achop
     1'b1,          // dump
     1'b0,          // bridge1
-    1'b0,          // bridge2
+    1'b1,          // bridge2
     1'b0           // valid
   };
 
   // Settling after reset: four half-periods in the reset pattern, while the
-  // bridge capacitors carry the core output back to its own virtual ground
-  // once a half-period, which stores the core offset on Cin.
+  // bridge capacitors lie across Cf from t = 4 and are emptied onto vcm at
+  // t = 2, which stores the core offset on Cin. Outside the settling bridge2
+  // holds both plates on vcm, so they never float beside a virtual ground.
   localparam logic [8:0] SETTLE_END = 9'd31;
 
   function automatic phases_t settle_pattern(input logic [3:0] t);
@@ -125,7 +126,7 @@ module sequencer (
     result.valid = half == 6'd0 && integrated && t >= 4'd5 && t < 4'd14;
 
     result.bridge1 = 1'b0;
-    result.bridge2 = 1'b0;
+    result.bridge2 = 1'b1;
 
     pattern = result;
   endfunction

@@ -33,16 +33,24 @@ xrva vga vcm reset reset_b vdd vss tgate_small
 xrvb vgb vcm reset reset_b vdd vss tgate_small
 xros core_p core_n reset reset_b vdd vss tgate_small
 
-* offset-storing bridge after reset: one unit, charged from the output of
-* its side during bridge1 and dumped into the virtual ground during bridge2.
-* Equal to Cf, so each transfer takes the output to its offset-only value,
-* and switched at the 62.5 kHz sample rate it is about 300 MOhm across Cf.
-xbra1 core_n bra bridge1 bridge1_b vdd vss tgate_small
-xbra2 bra vga bridge2 bridge2_b vdd vss tgate_small
-xcbra bra vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
-xbrb1 core_p brb bridge1 bridge1_b vdd vss tgate_small
-xbrb2 brb vgb bridge2 bridge2_b vdd vss tgate_small
-xcbrb brb vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
+* offset-storing bridge after reset, one unit a side. During bridge1 it
+* lies across Cf, and during bridge2 both plates go to vcm, so each
+* half-period it removes half of the output's error, and it is about
+* 300 MOhm across Cf at the 62.5 kHz sample rate. Its top plate only ever
+* meets the virtual ground or vcm, so the parasitics of its wiring carry no
+* charge into the loop. A unit that is charged from the output and dumped
+* into the virtual ground is deadbeat only while its wiring adds nothing,
+* and the drawn wiring made that loop diverge.
+xbra1 core_n bra_bottom bridge1 bridge1_b vdd vss tgate_small
+xbra2 bra vga bridge1 bridge1_b vdd vss tgate_small
+xbra3 bra_bottom vcm bridge2 bridge2_b vdd vss tgate_small
+xbra4 bra vcm bridge2 bridge2_b vdd vss tgate_small
+xcbra bra bra_bottom sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
+xbrb1 core_p brb_bottom bridge1 bridge1_b vdd vss tgate_small
+xbrb2 brb vgb bridge1 bridge1_b vdd vss tgate_small
+xbrb3 brb_bottom vcm bridge2 bridge2_b vdd vss tgate_small
+xbrb4 brb vcm bridge2 bridge2_b vdd vss tgate_small
+xcbrb brb brb_bottom sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1 $ equal to Cf
 
 * output chopper, straight and crossed pairs on drivers of their own
 * that never overlap
