@@ -17,13 +17,14 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
 CORNER_NAME ?= tt
 
-.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch unit test signoff clean
+.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch sequencer unit test signoff clean
 
 all: netlists cosim
 
 include cosim.mk
 include layout.mk
 include sequencer.mk
+include flow.mk
 
 #------------------------------------------------------------------------------
 # Netlists
@@ -81,6 +82,9 @@ pex-chain: core-layout netlists cosim
 	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) | tee $(BUILD)/pex-chain.log
 	@grep -q '^chain .*sensitivity_v_per_t=' $(BUILD)/pex-chain.log || \
 	  { echo "pex-chain: no chain figures on the extracted core" >&2; exit 1; }
+
+# sequencer bench, reset test and the stock flow
+sequencer: sequencer-bench reset-test flow
 
 # whole-chain spread over 16 fixed-seed mismatch samples
 mismatch: netlists cosim core-layout
