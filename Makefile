@@ -25,6 +25,7 @@ include cosim.mk
 include layout.mk
 include sequencer.mk
 include flow.mk
+include plots.mk
 
 #------------------------------------------------------------------------------
 # Netlists

@@ -27,7 +27,8 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        t = 1, the old one breaks at t = 2, and the new sense roles close at
        t = 2 after the drivers' break-before-make.
      - chain: core_peak_diff_v, the largest differential core output over
-       both cycles. The sequencer bench check of the roles is not built yet.
+       both cycles. sequencer: every role's break-before-make and the sense
+       roles open while two bias pairs are on.
    * - DR-2
      - The averager offset stood between the virtual grounds in the output
        window and reached the output almost whole.
@@ -72,7 +73,8 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - Minor
      - valid rises only for a cycle that started after release.
      - chain: the first valid window is the one read as vout_pos_v, after a
-       whole cycle. The sequencer bench and the reset test are not built yet.
+       whole cycle. sequencer: valid only after a whole cycle that started
+       after release; reset_test: releases at six clock phases.
    * - DR-8
      - The finite-gain budget assumed 90 dB at every corner, but the gain
        rises by about 8 dB cold.
@@ -94,11 +96,14 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        the chain bench no mismatch, so no row sees the clipping.
      - Major
      - Four half-periods of settling follow reset. In each, a bridge
-       capacitor of one unit (equal to Cf) takes the output of its side
-       during s1 and is dumped into the virtual ground during s2, a
-       switched-capacitor resistor of about 300 MOhm across Cf that takes
-       the output to its offset-only value in one transfer. The sense roles
-       stay on c2, so the core starts the first cycle at zero input.
+       capacitor of one unit (equal to Cf) lies across Cf from t = 4 and
+       has both plates on vcm at t = 2, a switched-capacitor resistor of
+       about 300 MOhm across Cf that halves the output's error every
+       half-period. Its top plate meets only the virtual ground and vcm.
+       The first bridge dumped a unit charged from the output into the
+       virtual ground, and the wiring of the drawn unit made that loop
+       diverge (Pudspin design errors, entry 17). The sense roles stay on
+       c2, so the core starts the first cycle at zero input.
      - offset: core_release_v (2 us after release, before settling) and
        core_late_v (in the output window). Before the fix the mismatch run
        read core_late_v up to -1.0 V and an offset of 0.56 mT; after it,
@@ -192,9 +197,10 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        the settle phase.
      - Major
      - rst_n is asserted at once and released through two flops.
-     - make sequencer-log: releases half a clock from an edge and exactly
-       on a rising edge, each with four settle transfers and the first
-       cycle where expected.
+     - reset_test (Icarus): rst_n asserted at six points of a cycle and
+       released at six clock phases, one exactly on a rising edge, each
+       followed by the whole settle phase and first cycle. make
+       sequencer-log prints the phase log of two releases.
    * - R3-9
      - One driver fed both phases of each chopper and of the dump, and its
        two outputs overlapped by about 0.2 ns.

@@ -1,0 +1,24 @@
+#==============================================================================
+# plots.mk    Datasheet plots from the last sign-off run
+#==============================================================================
+
+.PHONY: plots
+
+PLOT_RUN := $(BUILD)/signoff/pudspin/spec
+PLOT_DIR := $(BUILD)/plots
+
+# The state change from state 2 to state 3 of the +B cycle falls at 509 us
+# of the chain.
+plots:
+	@mkdir -p $(PLOT_DIR)
+	printf '%s\n' 'state change of the core output' '.control' \
+	  'load $(abspath $(PLOT_RUN))/chain/tt/chain.raw' \
+	  'wrdata $(abspath $(PLOT_DIR))/state_change.txt core' '.endc' '.end' \
+	  > $(PLOT_DIR)/state_change.spice
+	ngspice -b $(PLOT_DIR)/state_change.spice > $(PLOT_DIR)/state_change.log 2>&1
+	tclsh doc/plots.tcl state_change doc/state_change.png \
+	  "Core output over a state change, tt, extracted core, +40 mT" \
+	  $(PLOT_DIR)/state_change.txt 500 560
+	tclsh doc/plots.tcl noise doc/noise.png \
+	  "Input-referred noise density of one phase, slow_hot, extracted core" \
+	  $(PLOT_RUN)/noise/slow_hot/noise_spectrum.txt $(PLOT_RUN)/noise/slow_hot/noise_gain.txt
