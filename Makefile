@@ -64,12 +64,15 @@ plate:
 
 # the chain again at reltol=1e-4, which must agree within 0.1 % on
 # sensitivity and 0.02 mT on offset; both runs take copies of the
-# configuration, so their folders are their own
+# configuration, so their folders are their own, and the tight run gets
+# four hours, because it took over an hour on a loaded machine
 numerics: netlists cosim core-layout
 	@mkdir -p $(BUILD)/numerics
 	cp $(CONFIG) $(BUILD)/numerics/default.toml
-	sed 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' $(CONFIG) > $(BUILD)/numerics/tight.toml
+	sed -e 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' \
+	  -e 's/^minutes = 60$$/minutes = 240/' $(CONFIG) > $(BUILD)/numerics/tight.toml
 	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight.toml
+	grep -q '^minutes = 240' $(BUILD)/numerics/tight.toml
 	signoff sim $(BUILD)/numerics/default.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default.log & \
 	signoff sim $(BUILD)/numerics/tight.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/tight.log; \
 	wait

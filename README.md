@@ -212,6 +212,7 @@ make test       # Tcl unit tests, then the whole sign-off run
 
 The project needs the tools of this machine: ngspice 45 with XSPICE and its
 vlnggen script, Verilator, Icarus Verilog, xschem, Magic, Netgen, KLayout,
+Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`,
 tclsh with tcllib, and the sky130A kit under `$PDK_ROOT`. It also needs
 `signoff`, the sign-off command of the machine. `make test` runs
 `signoff run` on each configuration under signoff/, and the last line of
@@ -235,7 +236,12 @@ The Makefile carries these commands.
 | `make mismatch` | the chain over 16 mismatch samples at tt and at fast_hot |
 | `make spin-static` | bias-in switch drop and plate current at ss, 1.62 V, −40 °C |
 | `make plate` | the plate model spun through eight states with ideal bias |
+| `make sequencer` | the sequencer's self-checking Verilator bench, its Icarus reset test and the stock OpenROAD flow |
+| `make sequencer-bench` | the self-checking Verilator bench of the sequencer against the timing table |
+| `make reset-test` | the Icarus reset test: rst_n asserted at six points of a cycle and released at six clock phases |
+| `make flow` | the sequencer through the stock sky130hd flow to detailed route, timed at the slow and fast Liberty corners with a 5 % derate |
 | `make sequencer-log` | Icarus runs of the sequencer, rst_n released half a clock from an edge and on a rising edge |
+| `make plots` | the datasheet plots from the last sign-off run |
 | `make core-picture` | doc/ccia_layout.png from the GDS, through KLayout |
 | `make netlists` | xschem netlists of the leaf cells into build/xschem |
 | `make cosim` | the Verilator model of the sequencer for ngspice's d_cosim |
@@ -254,11 +260,12 @@ message before anything is simulated.
 | spice/ | upper levels: spin_matrix, ccia, averager, pudspin |
 | layout/ | the Magic script of the core |
 | rtl/ | sequencer and its co-simulation wrapper |
-| bench/ | the Hall plate model and the ngspice benches |
+| flow/ | the OpenROAD flow script of the sequencer, its settings, constraints and report readers |
+| bench/ | the Hall plate model, the ngspice benches, and the sequencer bench and reset test |
 | tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison) |
 | tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design errors, crossings, layout picture |
+| doc/ | datasheet and its plots, design review table, design errors, crossings, layout picture |
 
 ## 9 Measured cost
 
