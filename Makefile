@@ -23,6 +23,7 @@ all: netlists cosim
 
 include cosim.mk
 include layout.mk
+include model.mk
 include sequencer.mk
 include flow.mk
 include plots.mk
@@ -70,7 +71,7 @@ numerics: netlists cosim core-layout
 	@mkdir -p $(BUILD)/numerics
 	cp $(CONFIG) $(BUILD)/numerics/default.toml
 	sed -e 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' \
-	  -e 's/^minutes = 60$$/minutes = 240/' $(CONFIG) > $(BUILD)/numerics/tight.toml
+	  -e 's/^minutes = 90$$/minutes = 240/' $(CONFIG) > $(BUILD)/numerics/tight.toml
 	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight.toml
 	grep -q '^minutes = 240' $(BUILD)/numerics/tight.toml
 	signoff sim $(BUILD)/numerics/default.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default.log & \
