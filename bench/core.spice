@@ -95,7 +95,7 @@ xd_h1      h1   gh1      gh1_b      vdd 0 driver
 xd_rs      rst  grs      grs_b      vdd 0 driver
 xd_reset   rst  greset   greset_b   vdd 0 driver
 xd_bridge1 off  gbridge1 gbridge1_b vdd 0 driver
-xd_bridge2 off  gbridge2 gbridge2_b vdd 0 driver
+xd_bridge2 on   gbridge2 gbridge2_b vdd 0 driver
 xd_s1      s1   gs1      gs1_b      vdd 0 driver
 xd_s1e     s1e  gs1e     gs1e_b     vdd 0 driver
 xd_s2      s2   gs2      gs2_b      vdd 0 driver

@@ -19,8 +19,8 @@ rsrc_n sig_n sense_n 4.3k
 ccon_p sense_p 0 0.2p
 ccon_n sense_n 0 0.2p
 
-* straight output chopper, reset and bridges open
-xcore sense_p sense_n outp outn vdd 0 0 vdd 0 vdd 0 vdd 0 vdd
+* straight output chopper, reset open, bridge plates on vcm
+xcore sense_p sense_n outp outn vdd 0 0 vdd 0 vdd 0 vdd vdd 0
 + ib_gain vcm_gain vdd 0 ccia
 
 * averager sampling capacitors and wiring
