@@ -40,8 +40,8 @@ xc1np  o1n 0    c1n vdd1 sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=
 
 * Cs is left on the virtual grounds as in the transfer, which gives the
 * worst feedback factor, about 0.9.
-xci1p  f1n c1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
-xci1n  f1p c1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xci1p  f1n c1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
+xci1n  f1p c1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
 xcs1p  f1p 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xcs1n  f1n 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 
@@ -75,8 +75,8 @@ xd2nn  o2n vdd f2p 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.
 xd2np  o2n 0   f2p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Ci output plates on vcm
-xci2p  f2n c2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
-xci2n  f2p c2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xci2p  f2n c2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
+xci2n  f2p c2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
 xv2pn  c2p vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xv2pp  c2p 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xv2nn  c2n vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -103,8 +103,8 @@ xc3pn  o3p vdd c3p 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.
 xc3pp  o3p 0   c3p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3nn  o3n vdd c3n 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc3np  o3n 0   c3n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci3p  f3n c3p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
-xci3n  f3p c3n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xci3p  f3n c3p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
+xci3n  f3p c3n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
 xcs3p  f3p 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xcs3n  f3n 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 ld3p   f3n o3p 1T
@@ -123,8 +123,8 @@ xc4pn  o4p vdd c4p 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.
 xc4pp  o4p 0   c4p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc4nn  o4n vdd c4n 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xc4np  o4n 0   c4n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xci4p  f4n c4p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
-xci4n  f4p c4n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xci4p  f4n c4p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
+xci4n  f4p c4n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
 xcs4p  f4p 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xcs4n  f4n 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 ld4p   f4n o4p 1T
@@ -144,8 +144,8 @@ cl5p   o5p    0  2.1p
 cl5n   o5n    0  2.1p
 cp5p   f5p    0  50f
 cp5n   f5n    0  50f
-xci5p  f5n o5p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
-xci5n  f5p o5n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64
+xci5p  f5n o5p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
+xci5n  f5p o5n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65
 xcs5p  f5p 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 xcs5n  f5n 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 

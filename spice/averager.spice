@@ -1,9 +1,11 @@
 * averager.spice
 *******************************************************************************
-* averager.spice    Switched-capacitor averager, gain 4 over 64 samples
+* averager.spice    Switched-capacitor averager over 64 samples
 *******************************************************************************
-* Cs is 4 MIM units, Ci 64 units, so each transfer adds Cs/Ci = 1/16 of the
-* sample and a cycle of 64 transfers gives 4 times the mean.
+* Cs is 4 MIM units and Ci 65, so a cycle of 64 transfers gives 3.94 times
+* the mean. The 65th unit centres the channel at 11.2 V/T, because the
+* plate current, the plate's sensitivity and the drawn core's Cin:Cf
+* (202.9 on its extraction) put the chain about 2 % high with 64.
 
 .subckt averager inp inn outp outn s1e s1e_b s1ed s1ed_b s1 s1_b s2 s2_b achop_s
 + achop_s_b achop_x achop_x_b dump dump_b hold hold_b ibias vcm vdd vss
@@ -28,8 +30,8 @@ xs2p tap vgp s2 s2_b vdd vss tgate_sample
 xs2n tan vgn s2 s2_b vdd vss tgate_sample
 
 * integrating capacitors
-xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64 $ 16 Cs: gain 4 over 64 samples
-xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=64 m=64 $ 16 Cs: gain 4 over 64 samples
+xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65 $ 16.25 Cs
+xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65 $ 16.25 Cs
 
 * OTA with its chopper, toggled once a spin state. The straight and crossed
 * pairs have drivers of their own, so they never short the two sides.
