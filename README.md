@@ -308,4 +308,13 @@ corners are most of it.
 - Core reset shorts the two core outputs to each other instead of tying them
   to vcm_gain, and four half-periods of settling follow it (doc/failures.rst).
 - The layout picture is written by a KLayout Python script, because KLayout
-  has no Tcl interface.
+  has no Tcl interface, and the datasheet plots by a Tcl script that draws
+  through ImageMagick, because no plotting package is installed.
+- The averager's Ci is 65 units, not 64. With 64 the chain read 2.3 % above
+  11.2 V/T on the extracted core: the model's block runs at tt read the
+  plate at 14.09 mV/T (+0.7 %) and the core's Cin:Cf at 202.9 (+1.4 %), and
+  the rest lies in the averager's transfers. The 65th unit centres the
+  corners.
+- The bridge capacitor that stores the core offset lies across Cf and
+  empties onto vcm, and bridge2 holds its plates on vcm outside the settle
+  phase (Pudspin design errors, entry 17).
