@@ -4,11 +4,12 @@
 
 .PHONY: plots
 
-PLOT_RUN := $(BUILD)/signoff/pudspin/spec
-PLOT_DIR := $(BUILD)/plots
+PLOT_RUN    := $(BUILD)/signoff/pudspin/spec
+PLOT_DIR    := $(BUILD)/plots
+PLOT_CORNER ?= slow_hot
 
 # The state change from state 2 to state 3 of the +B cycle falls at 509 us
-# of the chain.
+# of the chain. PLOT_CORNER names the corner of the model's curves.
 plots:
 	@mkdir -p $(PLOT_DIR)
 	printf '%s\n' 'state change of the core output' '.control' \
@@ -22,3 +23,8 @@ plots:
 	tclsh doc/plots.tcl noise doc/noise.png \
 	  "Input-referred noise density of one phase, slow_hot, extracted core" \
 	  $(PLOT_RUN)/noise/slow_hot/noise_spectrum.txt $(PLOT_RUN)/noise/slow_hot/noise_gain.txt
+	grep '^point ' $(PLOT_RUN)/model/$(PLOT_CORNER)/command.log > $(PLOT_DIR)/model_points.txt
+	tclsh doc/plots.tcl transfer doc/transfer.png \
+	  "Transfer curve, model, $(PLOT_CORNER)" $(PLOT_DIR)/model_points.txt
+	tclsh doc/plots.tcl inl doc/inl.png \
+	  "Deviation from the end-point line, model, $(PLOT_CORNER)" $(PLOT_DIR)/model_points.txt

@@ -150,8 +150,9 @@ proc plot::chart {png title xlabel ylabel points {logx 0}} {
         "text 0 0 '$ylabel'"
 
     # ImageMagick's policy here refuses a draw file, so the primitives go on
-    # the command line
-    exec magick -size ${width}x${height} xc:white -draw [join $draw \n] $png
+    # the command line, with its percent escapes doubled
+    exec magick -size ${width}x${height} xc:white \
+        -draw [string map {% %%} [join $draw \n]] $png
 }
 
 #------------------------------------------------------------------------------
@@ -161,12 +162,24 @@ proc plot::chart {png title xlabel ylabel points {logx 0}} {
 proc plot::main {kind png title data args} {
     switch -- $kind {
         transfer {
-            # field (mT) and differential output (V)
-            chart $png $title "Field (mT)" "Output (V)" [rows $data {0 1}]
+            # "point FIELD mT OUTPUT V" lines of the model bench
+            chart $png $title "Field (mT)" "Output (V)" [rows $data {1 3}]
         }
         inl {
-            # field (mT) and deviation from the end-point line (%FS)
-            chart $png $title "Field (mT)" "INL (% FS)" [rows $data {0 2}]
+            # deviation from the line through the end points, in % of the
+            # 40 mT full scale
+            set points [lsort -real -index 0 [rows $data {1 3}]]
+            lassign [lindex $points 0] field_low output_low
+            lassign [lindex $points end] field_high output_high
+            set slope [expr {($output_high - $output_low) / ($field_high - $field_low)}]
+            set full_scale [expr {($output_high - $output_low) / 2.0}]
+            set deviations {}
+            foreach point $points {
+                lassign $point field output
+                lappend deviations [list $field [expr {100.0 * ($output - $output_low
+                    - $slope * ($field - $field_low)) / $full_scale}]]
+            }
+            chart $png $title "Field (mT)" "Deviation (% FS)" $deviations
         }
         noise {
             # wrdata of the output noise and of the field gain, one file each
