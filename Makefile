@@ -109,14 +109,19 @@ signoff: netlists cosim core-layout
 	signoff run $(CROSSINGS)
 
 # Every configuration runs even when one fails, and any failing fails the
-# target.
+# target. The crossings run beside the channel, whose last long runs leave
+# cores idle, and print when it has finished. The core's configuration
+# plants a fault in a copy of the build, so it runs alone.
 test: netlists cosim core-layout unit
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	@mkdir -p $(BUILD)/test
 	status=0; \
+	signoff run $(CROSSINGS) > $(BUILD)/test/crossings.log 2>&1 & crossings=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$crossings || status=1; \
+	cat $(BUILD)/test/crossings.log; \
 	signoff run $(CORE_CONFIG) || status=1; \
-	signoff run $(CROSSINGS) || status=1; \
 	exit $$status
 
 clean:

@@ -166,12 +166,12 @@ proc model::deck {title header netlist body root} {
     return "$title\n.include $header\n.include $netlist\n$body\n"
 }
 
-# The chain deck with every project include inlined, because ROOT must be
-# set inside the included files too (the sequencer's d_cosim library). The
-# rig's copy of the core is left out, because the netlist supplies the
-# extracted core.
+# The model's chain deck with every project include inlined, because ROOT
+# must be set inside the included files too (the sequencer's d_cosim
+# library). The rig's copy of the core is left out, because the netlist
+# supplies the extracted core.
 proc model::chain_body {root} {
-    return [inline [file join $root bench chain.spice] $root]
+    return [inline [file join $root model chain.spice] $root]
 }
 
 proc model::inline {path root} {
