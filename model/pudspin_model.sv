@@ -84,8 +84,9 @@ endpackage
 // Hall plate
 //------------------------------------------------------------------------------
 
-// Differential Hall voltage at the sense lines, with the residual offset of
-// the transistor chain referred to the field.
+// Differential Hall voltage at the sense lines, with a residual offset
+// referred to the field. The bench sets it to zero, because the sweep's
+// INL and sensitivity cancel it.
 module plate (
   input  real field,
   output real hall
