@@ -166,7 +166,45 @@ is the largest term that the design can still move: the OTA's input pair
 and its NMOS sinks would need more gate area. Power is 0.89 mW of the
 2.0 mW row.
 
-## 4 Mismatch and numerics
+## 4 Model
+
+The real-number model (model/pudspin_model.sv) runs in Verilator and has one
+module a block. The plate gives S·I·B. The core solves the charge balance
+at its virtual grounds through the open-loop curve of ota_gain and settles
+with one pole at its f_c for the 14 µs after each chop edge. The averager
+makes 64 transfers of Cs into Ci through the open-loop curve of ota_avg,
+mirrors that curve at each chopper state and is dumped into unity feedback.
+The model bench (tools/model_bench.tcl) runs its blocks at the corner on the
+extracted core and the leaf schematics: the plate in state 0, the core's
+gain, Cin:Cf and f_c from an AC run, and the two OTA curves from a servo
+that holds each output and reads the input it needs. It then runs the
+channel for one cycle at +40 mT on transistors, builds the model, sweeps it
+over 41 field points and compares its sensitivity with the transistors'.
+The model carries no residual offset, because the INL and the sensitivity
+of its sweep cancel it. The table gives the figures of the clean-clone run.
+
+XXMODELTABLE
+
+## 5 Sequencer logic
+
+The sequencer has three checks of its own. The self-checking bench
+(bench/sequencer_bench.sv, Verilator) follows it through reset, the settle
+phase and three whole cycles and compares every output at every clock edge
+with the timing table, besides the break-before-make of every role, the
+sense roles against two bias pairs, the order of s1e, s1 and s2, achop, the
+dump and valid windows and the settle phase's bridge pattern. The reset test
+(bench/reset_test.sv, Icarus) asserts rst_n at six points of a cycle and
+releases it at six clock phases, one exactly on a rising edge, and counts
+every unknown output and every settle phase that does not run in full. The
+flow script (flow/flow.tcl) takes the RTL through the stock sky130hd flow to
+detailed route and times it at the slow (ss, -40 °C, 1.60 V) and fast (ff,
+-40 °C, 1.95 V) Liberty corners, one at a time, with a 5 % derate and the
+flow's own parasitics. The cold views are the slowest and the fastest for
+this design.
+
+XXSEQTABLE
+
+## 6 Mismatch and numerics
 
 `make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt
 and at fast_hot. It has not completed on this design. Run with eight chains
@@ -185,23 +223,26 @@ finish within the bench's 60 minutes, twice, so no agreement figure is
 recorded; it stays open in signoff/pending. The comparison tool is tested
 (tests/numerics.test).
 
-## 5 Layout
+## 7 Layout
 
 The core is drawn by one Magic Tcl script (`make core-layout`). Cin, Cf and
 the two bridge capacitors are one MIM array of 20 by 21 equal units with a
 dummy ring, the two sides of Cin in rows whose offsets from the centre row
 have equal sums, and the two Cf units side by side in the centre row. The
 input pair is a cross-quad of two halves a device with a dummy at each end
-of both rows. DRC (KLayout's deck and Magic's full rules) and LVS (Netgen)
-are clean, the area is 83,418 µm² (204 µm by 408 µm), and Magic extracts
-it in 8 s. The extracted coupling from each output to its own virtual ground
-is 2.38 fF, against 0.5 fF: 0.11 fF is wiring, and 2.27 fF is the plate term
-that Magic's extraction gives every MIM unit, Cin units included (2.68 fF a
-unit), so the gain moves by about +0.55 %. This item stays open.
+of both rows. Each bridge unit has four switches, two a plate, and its two
+plates leave the array on their own tracks. DRC (KLayout's deck and Magic's
+full rules) and LVS (Netgen) are clean, the area is 88,549 µm² (214 µm by
+413 µm), and Magic extracts it in 8 s. The extracted coupling from each
+output to its own virtual ground is 2.38 fF, against 0.5 fF: 0.11 fF is
+wiring, and 2.27 fF is the plate term that Magic's extraction gives every
+MIM unit, Cin units included (2.68 fF a unit), so the gain moves by about
++0.55 %. This item stays open. The core's AC run of the model bench reads
+Cin:Cf at 202.9 on the extraction at tt.
 
 ![Core layout](doc/ccia_layout.png)
 
-## 6 Set-up
+## 8 Set-up
 
 Two commands set up and check the project on a fresh machine:
 
@@ -220,7 +261,7 @@ each is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every item that failed stands in signoff/pending, which `make test`
 prints.
 
-## 7 Commands
+## 9 Commands
 
 The Makefile carries these commands.
 
@@ -241,7 +282,8 @@ The Makefile carries these commands.
 | `make reset-test` | the Icarus reset test: rst_n asserted at six points of a cycle and released at six clock phases |
 | `make flow` | the sequencer through the stock sky130hd flow to detailed route, timed at the slow and fast Liberty corners with a 5 % derate |
 | `make sequencer-log` | Icarus runs of the sequencer, rst_n released half a clock from an edge and on a rising edge |
-| `make plots` | the datasheet plots from the last sign-off run |
+| `make plots` | the datasheet plots from the last sign-off run; PLOT_CORNER names the model's corner |
+| `make model-inl CORNER=slow_hot` | the model bench at one sign-off corner, with its 41 points |
 | `make core-picture` | doc/ccia_layout.png from the GDS, through KLayout |
 | `make netlists` | xschem netlists of the leaf cells into build/xschem |
 | `make cosim` | the Verilator model of the sequencer for ngspice's d_cosim |
@@ -252,7 +294,7 @@ The Makefile carries these commands.
 A wrong corner name or a field that is no number stops `make chain` with a
 message before anything is simulated.
 
-## 8 Files
+## 10 Files
 
 | Folder | Contents |
 |---|---|
@@ -261,13 +303,14 @@ message before anything is simulated.
 | layout/ | the Magic script of the core |
 | rtl/ | sequencer and its co-simulation wrapper |
 | flow/ | the OpenROAD flow script of the sequencer, its settings, constraints and report readers |
+| model/ | the real-number model, its block-run decks and its one-cycle chain |
 | bench/ | the Hall plate model, the ngspice benches, and the sequencer bench and reset test |
-| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison) |
+| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, model bench and its figure and INL procedures) |
 | tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design errors, crossings, layout picture |
 
-## 9 Measured cost
+## 11 Measured cost
 
 One ngspice run has one thread. The figures below were measured with
 /usr/bin/time on this machine: 8 cores (nproc), Intel Xeon Processor at
@@ -295,7 +338,7 @@ that the specification aims at, and on a 2-core machine it would take
 several times longer; the offset bench (16 samples) and the chain at four
 corners are most of it.
 
-## 10 Deviations from the architecture
+## 12 Deviations from the architecture
 
 - The 500 kHz clock is a digital source with 2 ns edges, not an analog one
   through 1 kOhm: it reaches only the sequencer's logic model, where an
