@@ -187,10 +187,13 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - core_swing_side_v started at reset release and read the settle
        phase, which clips on purpose.
      - Minor
-     - The swing is read over the two operating cycles only. With nominal
-       devices it reads 138 mV at tt and 215 mV at fast_hot on the
-       extracted core, above the 70 mV estimate; this stays open, and the
-       run with mismatch (make mismatch) has not completed.
+     - The swing is read over the two operating cycles only. It read
+       138 mV at tt and 215 mV at fast_hot on the extracted core, because
+       the offset-storing bridge diverged there and left the core about
+       0.1 V off centre. With the bridge across Cf it reads 85 mV at tt and
+       111 mV at fast_hot with nominal devices, and up to 125 mV over 7
+       mismatch samples at tt, still above the 70 mV estimate, so it stays
+       open.
      - chain: core_swing_side_v; make mismatch at tt and fast_hot.
    * - R3-8
      - rst_n had no synchroniser, so a release on a rising edge could skip

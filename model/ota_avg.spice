@@ -22,9 +22,10 @@ einn    inn vcm_avg vid 0 -0.5e-6
 xota inp inn outp outn vcm_avg ib_avg vdd 0 0 vdd vdd 0 ota_avg
 
 * The switched-capacitor CMFB has no DC path. Its steady state puts vctrl
-* at vbn plus the output common mode less vcm, so a source holds exactly
-* that.
-bcmfb xota.vctrl 0 v = v(xota.vbn) + (v(outp) + v(outn))/2 - v(vcm_avg)
+* at vbn plus the output common mode less vcm, so a source holds that,
+* limited to 0.1 V from vbn. Unlimited, it let the sweep fall into a state
+* with the OTA off and both outputs low (slow_hot).
+bcmfb xota.vctrl 0 v = v(xota.vbn) + 0.1 * tanh(((v(outp) + v(outn))/2 - v(vcm_avg)) / 0.1)
 
 .control
 set noaskquit

@@ -113,6 +113,10 @@ test curve_garbled {a word that is no number fails} -body {
     model::read_curve [file join $cases curve_garbled.txt]
 } -returnCodes error -match glob -result {*'1.2.3' is no number}
 
+test curve_lost {a point whose output missed its target fails} -body {
+    model::read_curve [file join $cases curve_lost.txt]
+} -returnCodes error -match glob -result {curve */curve_lost.txt: output -1.7755979104e-07 missed its target -5.9000000000e-01}
+
 test curve_short {a sweep cut short fails} -body {
     model::read_curve [file join $cases curve_short.txt]
 } -returnCodes error -match glob -result {*has 3 points, fewer than 20}

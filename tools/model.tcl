@@ -34,7 +34,13 @@ proc model::read_curve {path} {
                 error "curve $path: '$word' is no number"
             }
         }
-        lappend points [list [lindex $words 1] [expr {1e-6 * [lindex $words 3]}]]
+        # A servo that lost its operating point leaves the output far from
+        # its target, and such a point is no point of the curve.
+        lassign $words target output - input
+        if {abs($output - $target) > 1e-3} {
+            error "curve $path: output $output missed its target $target"
+        }
+        lappend points [list $output [expr {1e-6 * $input}]]
     }
     if {[llength $points] < $least_points} {
         error "curve $path has [llength $points] points, fewer than $least_points"

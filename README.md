@@ -207,14 +207,28 @@ XXSEQTABLE
 ## 6 Mismatch and numerics
 
 `make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt
-and at fast_hot. It has not completed on this design. Run with eight chains
-at once, every run passed signoff's 30-minute limit, which was then in
-force (the chain and offset benches now allow 60 minutes), so no whole-chain
-spread is recorded, and the item stays open with the ±40 mT chain under
-mismatch. The plate current, the main part of the gain spread, is held by
-its own row: 0.37 % sigma over 16 samples at tt in the clean-clone run, and
-0.33 % at fast_hot in a block run (2.23 % at tt before the mirrors were
-resized).
+and at fast_hot. A chain on the extracted core takes about 50 minutes when
+eight run at once, so the run at tt was stopped after its first eight runs
+(the nominal devices and samples 1 to 7), and the run at fast_hot was not
+started. Those runs had the final bridge and Ci of 64 units, so their
+sensitivity lies 1.5 % above the present design's. The table gives the
+figures of the chain over the 7 samples.
+
+| Figure | Nominal | Samples 1 to 7 | Sigma |
+|---|---|---|---|
+| Sensitivity (sensitivity_v_per_t) | 11.456 V/T | 11.393 V/T to 11.478 V/T | 0.25 % of the mean |
+| Offset of the ±40 mT chain (offset_mt) | 0.0003 mT | -0.045 mT to +0.125 mT | 0.058 mT |
+| Core swing a side in the operating cycles (core_swing_side_v) | 85 mV | 82 mV to 125 mV | 15 mV |
+| Peak differential core output (core_peak_diff_v) | 0.147 V | 0.133 V to 0.208 V | 0.026 V |
+| Core output common mode against vcm_gain (core_cm_error_mv) | -7.6 mV | -19.4 mV to -3.4 mV | 5.2 mV |
+| Output step at an averager chopper toggle (achop_step_mv) | 0.31 mV | 0.38 mV to 8.6 mV | 3.0 mV |
+
+The sensitivity spreads by 0.25 %, inside the 1 % aimed at, so the
+centred corners keep their room. The plate current, the main part of that
+spread, is also held by its own row in every run. With mismatch the
+averager OTA's own offset changes sign at each chopper toggle, which gives
+the larger steps; the dump and the output window share one chopper state.
+The remaining 9 samples at tt and the 16 at fast_hot are open.
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
 with the default run. The default run reads 11.502 V/T and
