@@ -70,6 +70,13 @@ proc plot::range {values} {
                  [expr {ceil($high / $step) * $step}] $step]
 }
 
+# 10, 100, 1k, 10k and so on
+proc plot::decade {exponent} {
+    set prefixes {"" k M G}
+    set prefix [lindex $prefixes [expr {$exponent / 3}]]
+    return "[expr {int(pow(10, $exponent % 3))}]$prefix"
+}
+
 proc plot::label {value step} {
     set digits [expr {max(0, -int(floor(log10($step))))}]
     return [format "%.${digits}f" $value]
@@ -119,7 +126,11 @@ proc plot::chart {png title xlabel ylabel points {logx 0}} {
     for {set x $xlow} {$x <= $xhigh + $xstep / 2} {set x [expr {$x + $xstep}]} {
         set px [{*}$tox $x $xlow $xhigh $left $plotw]
         lappend draw [format "line %.1f %d %.1f %d" $px $top $px [expr {$top + $ploth}]]
-        set text [expr {$logx ? [format "%g" [expr {pow(10, round($x))}]] : [label $x $xstep]}]
+        if {$logx} {
+            set text [decade [expr {round($x)}]]
+        } else {
+            set text [label $x $xstep]
+        }
         lappend draw "stroke none" "fill black" \
             [format "text %.1f %d '%s'" [expr {$px - 4 * [string length $text]}] \
                  [expr {$top + $ploth + 16}] $text] "stroke #d0d0d0" "fill none"
