@@ -113,9 +113,9 @@ test curve_garbled {a word that is no number fails} -body {
     model::read_curve [file join $cases curve_garbled.txt]
 } -returnCodes error -match glob -result {*'1.2.3' is no number}
 
-test curve_lost {a point whose output missed its target fails} -body {
+test curve_lost {points of a servo that lost its operating point fail} -body {
     model::read_curve [file join $cases curve_lost.txt]
-} -returnCodes error -match glob -result {curve */curve_lost.txt: output -1.7755979104e-07 missed its target -5.9000000000e-01}
+} -returnCodes error -match glob -result {curve */curve_lost.txt does not rise at the output *}
 
 test curve_short {a sweep cut short fails} -body {
     model::read_curve [file join $cases curve_short.txt]

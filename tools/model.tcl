@@ -34,21 +34,21 @@ proc model::read_curve {path} {
                 error "curve $path: '$word' is no number"
             }
         }
-        # A servo that lost its operating point leaves the output far from
-        # its target, and such a point is no point of the curve.
-        lassign $words target output - input
-        if {abs($output - $target) > 1e-3} {
-            error "curve $path: output $output missed its target $target"
-        }
+        lassign $words - output - input
         lappend points [list $output [expr {1e-6 * $input}]]
     }
     if {[llength $points] < $least_points} {
         error "curve $path has [llength $points] points, fewer than $least_points"
     }
     set points [lsort -real -index 0 $points]
+    # A servo that lost its operating point leaves a point off the curve,
+    # whose input then falls out of step with its neighbours.
     for {set i 1} {$i < [llength $points]} {incr i} {
         if {[lindex $points $i 0] == [lindex $points $i-1 0]} {
             error "curve $path repeats the output [lindex $points $i 0]"
+        }
+        if {[lindex $points $i 1] <= [lindex $points $i-1 1]} {
+            error "curve $path does not rise at the output [lindex $points $i 0]"
         }
     }
     return $points

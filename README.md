@@ -28,74 +28,80 @@ d_cosim.
 
 ## 1 Results
 
-The figures below were printed by one run of `bash .ci/run` on a clean
-clone of this design (commit 81f2684), which runs `signoff run` on
-signoff/pudspin.toml, signoff/ccia.toml and signoff/crossings.toml. That
-run ended SIGNOFF OPEN for pudspin, SIGNOFF PASS for crossings and
-SIGNOFF FAIL for ccia: signoff holds core_settling on the schematic,
-because its deck drives the core through blocks that have no layout, so
-that row now stands in signoff/pending. Its planted faults were caught. The
-later commits changed the pending list, the documents, the numerics tool
-and the planted circuit fault of signoff/pudspin.toml, which was checked on
-its own bench (f_c 49.9 kHz at slow_hot against the 87 kHz row).
+The figures below were printed by `bash .ci/run` on a clean clone of this
+design with an empty HOME (commit 3593501), which runs `signoff run` on
+signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
+ended SIGNOFF OPEN for pudspin and ccia and SIGNOFF PASS for crossings, and
+every planted fault of an ordinary run was caught. XXVERDICT
 
 The table gives each row with its limit, its figure, the corner and the
-bench. The chain, offset and noise figures come from the extracted core with
-every other block as a schematic. The stability, plate-current and
+bench. The chain, offset, noise and model figures come from the extracted
+core with every other block as a schematic (signoff's own table calls these
+rows schematic, because most blocks are). The stability, plate-current and
 crossing figures come from block benches on schematics, and the settling
 figure from the extracted core with schematic bias, drivers and switches
-around it. The model rows have no model yet.
+around it. The INL and agreement rows come from the real-number model.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4601 V | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.502 V/T | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.255 V/T | slow_cold | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.381 V/T | slow_hot | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.658 V/T | fast_hot | chain | extracted core |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4512 V | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.280 V/T | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.056 V/T | slow_cold | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.168 V/T | slow_hot | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.404 V/T | fast_hot | chain | extracted core |
 | Power | at most 2.0 mW | 0.892 mW | tt | chain | extracted core |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.150 mT | tt | offset | extracted core |
-| Residual offset, stretch | at most 0.1 mT | 0.150 mT, missed (1 sample of 16 over) | tt | offset | extracted core |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.130 mT | tt | offset | extracted core |
+| Residual offset, stretch | at most 0.1 mT | 0.130 mT, missed (2 samples of 16 over) | tt | offset | extracted core |
 | Dynamic range of one averaged output (estimate) | at least 52 dB | 53.2 dB | slow_hot | noise | extracted core |
 | Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
-| Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.9° | all four | stability_avg | schematic |
+| Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.8° | all four | stability_avg | schematic |
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
-| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0086 % to 0.076 % (worst at slow_hot); held as open, see below | all four | core (signoff/ccia.toml) | extracted core |
-| INL over ±40 mT | at most 0.05 % FS | not built | | model | |
-| Model against transistors, sensitivity | at most 2 % | not built | | model | |
-| Sequencer bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | sequencer, reset_test, flow | |
+| INL over ±40 mT | at most 0.05 % FS | XXINL | all four | model | model, extracted core |
+| INL, stretch | at most 0.02 % FS | XXINLS | all four | model | model, extracted core |
+| Model against transistors, sensitivity | at most 2 % | XXAGREE | all four | model | model, extracted core |
+| Sequencer bench, failed checks | 0 | 0 of 104,402 checks | | sequencer | RTL |
+| Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
+| Setup slack, slow and fast, 5 % derate | at least 0 | XXSETUP | | flow | routed |
+| Hold slack, slow and fast, 5 % derate | at least 0 | XXHOLD | | flow | routed |
+| Routing violations | 0 | 0 | | flow | routed |
+| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0039 % to 0.060 % (worst at slow_hot); held open, see below | all four | core (signoff/ccia.toml) | extracted core |
 
-The project's own rows follow. The crossing rows are those of
-signoff/crossings.toml, whose figures at every crossing are in
-doc/crossings.rst.
+signoff holds core_settling on the schematic, because its deck drives the
+core through blocks that have no layout, so that row stands in
+signoff/pending although every corner meets it. The project's own rows
+follow. The crossing rows are those of signoff/crossings.toml, whose
+figures at every crossing are in doc/crossings.rst.
 
 | Own row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.026 mT to +0.003 mT | all four | chain, extracted core |
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.024 mT to -0.0002 mT | all four | chain, extracted core |
 | Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain |
 | Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | all 11 met | ten crossings | block benches |
 
-The chain also prints the figures of the design review. With nominal devices in the
-two operating cycles, a core output swings up to 138 mV from vcm_gain at tt
-and 215 mV at fast_hot (core_swing_side_v), above the ±70 mV of the
-headroom estimate, and the peak differential core output is 0.24 V and
-0.32 V (core_peak_diff_v); this item stays open. The output common mode of
-the core sits -9.5 mV from vcm_gain at tt and -37 mV at fast_hot
-(core_cm_error_mv). The core baseline drifts by 1.7 mV over the second
-cycle at tt and 12.6 mV at fast_hot (core_baseline_drift_mv), which is
-0.005 mT and 0.036 mT of offset at most. The output steps at each averager
-chopper toggle by up to 0.31 mV at tt, 0.39 mV at fast_hot and 0.025 mV at
-slow_cold (achop_step_mv, at -40 mT). Each phase of the two choppers and of
-the dump now has its own driver, which took the step at tt from 0.38 mV
-(the first circuit, same bench) to 0.31 mV. The step keeps the sign of the
-output and grows with it, and it is small where the averager OTA's gain is
-high, so its main cause lies elsewhere and is open. The sensitivity over
-the four corners is centred 2.3 % above 11.2 V/T with the extracted core
-(2.2 % above the schematic core's 11.25 V/T at tt), which leaves 0.9 % of
-room at fast_hot.
+The chain also prints the figures of the design review, given in the
+following table for nominal devices in the two operating cycles.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Core swing a side from vcm_gain (core_swing_side_v) | 85 mV | 89 mV | 84 mV | 111 mV |
+| Peak differential core output (core_peak_diff_v) | 0.147 V | 0.140 V | 0.140 V | 0.150 V |
+| Core output common mode against vcm_gain (core_cm_error_mv) | -7.6 mV | +18.6 mV | -9.7 mV | -29.4 mV |
+| Core baseline drift over the second cycle (core_baseline_drift_mv) | 2.3 mV | 2.9 mV | 7.0 mV | 15.9 mV |
+| Output step at an averager chopper toggle, -40 mT (achop_step_mv) | 0.30 mV | 0.016 mV | 0.09 mV | 0.37 mV |
+
+The swing a side stays above the ±70 mV of the headroom estimate, and the
+item stays open. It read 138 mV at tt and 215 mV at fast_hot before the
+offset-storing bridge was mended (Pudspin design errors, entry 17). A
+baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
+the two chop phases alike. The step at an averager chopper toggle keeps
+the sign of the output and grows with it, and it is small where the
+averager OTA's gain is high, so a gain difference between the two output
+polarities of that OTA is the suspect. It is not yet shown and stays open.
+The sensitivity over the four corners lies between -1.3 % and +1.8 % of
+11.2 V/T, after the averager's 65th Ci unit centred it.
 
 ## 2 Offset budget
 
@@ -106,10 +112,10 @@ at tt where the run has samples.
 | Contributor | Run | Worst | Sigma |
 |---|---|---|---|
 | Spinning residual of the plate model | `make plate` (ideal bias) | 2e-13 mT | |
-| Core: chopper, settling after reset, charge at the chop edges | offset: core_offset_mt, the demodulated core output at the 64 sampling instants | 0.023 mT | 0.007 mT |
-| Core baseline drift | chain: core_baseline_drift_mv over the second cycle, times T/2 | 0.005 mT (tt), 0.036 mT (fast_hot) | |
-| Averager: top-plate switches, OTA chopper, dump | offset: offset_mt less core_offset_mt | 0.153 mT | 0.060 mT |
-| Whole channel | offset: offset_mt | 0.150 mT | 0.059 mT |
+| Core: chopper, settling after reset, charge at the chop edges | offset: core_offset_mt, the demodulated core output at the 64 sampling instants | 0.0011 mT | |
+| Core baseline drift | chain: core_baseline_drift_mv over the second cycle, times T/2 | 0.007 mT (tt), 0.045 mT (fast_hot) | |
+| Averager: top-plate switches, OTA chopper, dump | offset: offset_mt less core_offset_mt | 0.130 mT | 0.069 mT |
+| Whole channel | offset: offset_mt | 0.130 mT | 0.069 mT |
 
 The averager holds nearly all of the offset, so it is the lever. Its
 contributors are the charge of the switches on the top plates of Cs (s1e to
@@ -123,11 +129,15 @@ stretch row are listed below.
 | First circuit, no bypass | (figure of the design review) | 0.191 mT | 0.099 mT | 5 | schematic |
 | Before attempt 1 | review fixes R3-1, R3-2, R3-6, R3-8, R3-9 | 0.159 mT | 0.077 mT | 4 | schematic |
 | Attempt 1 | the two top-plate switches of Cs to vcm_avg open 10 ns before a third switch that joins the two plates, so their charge lands as common mode | 0.150 mT | 0.059 mT | 1 | extracted core |
+| Attempt 2 | the offset-storing bridge lies across Cf, so the core no longer runs 0.1 V off centre, and Ci has 65 units | 0.130 mT | 0.069 mT | 2 | extracted core |
 
 The core's share rose from under 0.001 mT on the schematic core to
-0.023 mT on the extracted one, which is still small. The next lever is the
-charge of the two transfer switches (s2) on the top plates, which reaches
-Ci at every transfer and which no chopper reverses.
+0.023 mT on the extracted one, and fell back to 0.0011 mT once the bridge
+no longer left the core off centre. Attempt 2 lowered the worst sample but
+not the spread, so the averager alone sets the offset. The next lever is
+the charge of the two transfer switches (s2) on the top plates, which
+reaches Ci at every transfer and which no chopper reverses. The stretch row
+stays missed after two attempts.
 
 ## 3 Noise
 
@@ -149,7 +159,7 @@ blocks are given here (slow_hot, extracted core).
 | All, a sample | 100 % | 428 µT | 221 µT |
 
 With the kT/C of Cs (110 µT a sample) one averaged output has 61.8 µT rms,
-which gives 53.2 dB. The settled gain is 2.846 V/T and f_c is 91.2 kHz.
+which gives 53.2 dB. The settled gain is 2.838 V/T and f_c is 91.4 kHz.
 
 The plate alone with the kT/C of Cs sets a ceiling near 55.7 dB. The
 attempts toward 55 dB are listed below.
@@ -231,11 +241,12 @@ the larger steps; the dump and the output window share one chopper state.
 The remaining 9 samples at tt and the 16 at fast_hot are open.
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
-with the default run. The default run reads 11.502 V/T and
-0.0035 mT, as the clean-clone chain does. The run at reltol=1e-4 did not
-finish within the bench's 60 minutes, twice, so no agreement figure is
-recorded; it stays open in signoff/pending. The comparison tool is tested
-(tests/numerics.test).
+with the default run within 0.1 % on sensitivity and 0.02 mT on offset.
+Before the bridge was mended, the default run read 11.502 V/T and
+0.0035 mT, and the run at reltol=1e-4 did not finish within the bench's
+60 minutes, twice. It has not been run since, so no agreement figure is
+recorded, and it stays open in signoff/pending. The target now gives the
+tight run four hours. The comparison tool is tested (tests/numerics.test).
 
 ## 7 Layout
 
@@ -327,30 +338,32 @@ message before anything is simulated.
 ## 11 Measured cost
 
 One ngspice run has one thread. The figures below were measured with
-/usr/bin/time on this machine: 8 cores (nproc), Intel Xeon Processor at
-2.00 GHz.
+/usr/bin/time, or read from the run's own logs, on this machine: 8 cores
+(nproc), Intel Xeon Processor at 2.00 GHz.
 
 | Run | Budget | Measured |
 |---|---|---|
 | chain at tt, ramp, reset, settling and two cycles (2.2 ms), schematic core, alone on the machine | 4 CPU-min | 13.6 CPU-min (818.6 s user) |
+| chain segment of 250 µs at tt, one run beside a full CI | | 268.6 s on the extracted core, 136.3 s on the schematic core, with the same 5,300 time points |
+| chain on the extracted core, eight runs at once (clean-clone CI) | | about 40 minutes wall each |
+| offset sample (reset and one cycle), eight runs at once | 2.5 CPU-min | about 22 minutes wall each |
+| model bench's one-cycle chain, four at once | 6 CPU-min for the whole bench | 1,062 s to 1,403 s |
 | extraction of the core (`signoff extract signoff/ccia.toml ccia`) | | 8.0 s user, 8.2 s wall |
-| whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | 569 CPU-min (34,114 s user), 108 min wall on 8 cores, with the averager fault's 36-minute chain in it |
+| whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | XXCOST |
+| sequencer through the stock flow, two cores | 5 CPU-min for the three logic benches | 4 to 5 minutes wall |
 
-The averager fault now runs only in a release run, and every run plants the
-Miller fault, whose block bench takes seconds, which takes the chain fault's
-36 minutes out of CI. The CI time after that change was not measured.
-
-A chain on the extracted core took about 45 minutes of wall time when
-eight ran at once and about 35 minutes with three at once, against
-13.6 minutes for a chain on the schematic core alone, so the benches
-allow 60 minutes. The time step is set by the logic: the sequencer's clock
-posts an event at every edge, two a microsecond, and each event is a time
-point of the analog solution after which ngspice grows its step again from
-a small value. The drivers' 2 ns input edges and 10 ns turn-on delay add
-points at every switching event. The whole CI is well over the 30 minutes
-that the specification aims at, and on a 2-core machine it would take
-several times longer; the offset bench (16 samples) and the chain at four
-corners are most of it.
+The extracted core costs twice the schematic one, because Magic extracts
+every finger of a transistor as a device of its own (348 transistors
+against 55 in the schematic), which adds 1,400 equations and their
+evaluation at every time point. Fewer and wider fingers in the drawn input
+pair and sinks would take most of that back. The time step is set by the
+logic: each edge of the sequencer's outputs starts a burst of short steps,
+and the drivers' 2 ns input edges and 10 ns turn-on delay add points at
+every switching event. The whole CI is well over the 30 minutes that the
+specification aims at, and on a 2-core machine it would take about four
+times as long. The offset bench (16 samples), the chain at four corners
+and the model's chain at four corners are most of it. The crossings run
+beside the channel's sign-off.
 
 ## 12 Deviations from the architecture
 
