@@ -1,0 +1,278 @@
+=====================================
+Pudspin spinning-current Hall channel
+=====================================
+
+1 Description
+=============
+
+Pudspin senses the field of a lead-frame conductor with an eight-contact
+Hall plate and delivers 11.2 V/T differential over ±40 mT, with a residual
+offset under 0.3 mT and no trim, in SKY130 at 1.8 V. The plate is biased
+with 100 µA from a cascoded PMOS source and spun through eight states of
+four 31.25 kHz chop periods by 32 transmission gates. A capacitively
+coupled chopper amplifier (the core, gain 200) amplifies the chopped Hall
+voltage and demodulates it at its output. A switched-capacitor averager
+samples the settled core output at the end of every 16 µs half-period,
+integrates the 64 samples of one spinning cycle with a gain of 4, holds the
+result while valid is high and is then dumped, at 976.6 Hz. A bias
+generator works from a 10 µA reference, and a SystemVerilog sequencer makes
+every phase from a 500 kHz clock.
+
+The block diagram shows the signal path and the control lines.
+
+.. code-block:: text
+
+   clk 500 kHz ──► sequencer (SV) ──► drivers ─────┬──────────────┬────────────────────┐
+                                                   │ en[31:0]     │ chop reset bridge  │ s1e s1 s2 achop dump
+   iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ──► ccia (core) ──────► averager ──► outp, outn
+                                      100 µA        │ c0..c7      Cin:Cf 200:1        Cs:Ci 1:16    valid
+                                              Hall plate (bench model)
+
+
+2 Pins
+======
+
+The channel is the analog top level with its sequencer. The pins are listed
+in the following table.
+
+==============  =========  ===================================================
+Pin             Direction  Description
+==============  =========  ===================================================
+vdd, vss        supply     1.62 V to 1.98 V
+iref            input      10 µA reference current into the bias generator
+clk             input      500 kHz clock of the sequencer
+rst_n           input      asynchronous reset, active low, released through
+                           two flops
+c0 to c7        analog     the eight contacts of the Hall plate
+outp, outn      output     differential output, 11.2 V/T, valid while valid
+                           is high
+valid           output     high while the output holds the last cycle's
+                           average
+==============  =========  ===================================================
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet was taken within the conditions of the
+following table.
+
+=========================  ===================================================
+Condition                  Value
+=========================  ===================================================
+Supply                     1.62 V to 1.98 V
+Temperature                -40 °C to 105 °C
+Clock                      500 kHz, 5 ns edges
+Reference                  10 µA with 10 MΩ in parallel
+Hall plate                 8 kΩ between opposite contacts, 140 V/(A·T),
+                           5 mT raw offset, 0.2 pF a contact
+Output load                2 pF a side
+=========================  ===================================================
+
+The process corners are those of the sign-off configuration.
+
+===========  =======  ======  ===========  ==================
+Corner       Process  Supply  Temperature  Resistors, MIM
+===========  =======  ======  ===========  ==================
+tt           tt       1.80 V  27 °C        typical
+slow_cold    ss       1.62 V  -40 °C       high
+slow_hot     ss       1.62 V  105 °C       high
+fast_hot     ff       1.98 V  105 °C       low
+===========  =======  ======  ===========  ==================
+
+4 Electrical characteristics
+============================
+
+The following table gives the channel's characteristics over the four
+corners of section 3. Every figure was printed by one run of the project's
+continuous integration on a clean clone of commit 3593501, which runs the
+sign-off of every configuration. The source column says whether a figure
+comes from the real-number model, from the schematics, or from the
+extracted core with every other block as a schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 20 14 14
+
+   * - Parameter
+     - Conditions
+     - Figure
+     - Limit
+     - Source (bench)
+   * - Sensitivity
+     - all four corners
+     - 11.056 V/T to 11.404 V/T (11.280 V/T at tt)
+     - 10.64 V/T to 11.76 V/T
+     - extracted (chain)
+   * - Differential output at +40 mT
+     - tt
+     - 0.4512 V
+     - 0.4256 V to 0.4704 V
+     - extracted (chain)
+   * - Residual offset, untrimmed
+     - tt, worst of 16 mismatch samples
+     - 0.130 mT (sigma 0.069 mT)
+     - at most 0.3 mT
+     - extracted (offset)
+   * - Offset with nominal devices
+     - all four corners, ±40 mT
+     - -0.024 mT to -0.0002 mT
+     -
+     - extracted (chain)
+   * - Dynamic range of one averaged output (estimate)
+     - slow_hot
+     - 53.2 dB
+     - at least 52 dB
+     - extracted (noise)
+   * - Supply power
+     - tt
+     - 0.892 mW
+     - at most 2.0 mW
+     - extracted (chain)
+   * - INL over ±40 mT, in % of the 40 mT output
+     - all four corners
+     - 0.0023 % at most (slow_hot)
+     - at most 0.05 %
+     - model (model)
+   * - Model against transistors, sensitivity
+     - all four corners
+     - 0.37 % at most
+     - at most 2 %
+     - model and extracted (model)
+   * - Phase margin, core, differential and common-mode loops
+     - all four corners
+     - 92.0° and 72.7° at least
+     - at least 55°
+     - schematic (stability_gain)
+   * - Phase margin, averager, differential and common-mode loops
+     - all four corners, CMFB in hold
+     - 72.0° and 86.5° at least
+     - at least 55°
+     - schematic (stability_avg)
+   * - Core settling error at the end of a half-period
+     - all four corners, 40 mT
+     - 0.060 % at most (slow_hot)
+     - at most 0.1 %
+     - extracted (core)
+   * - Core closed-loop bandwidth
+     - slow_hot, slow_cold
+     - 99.8 kHz, 130.4 kHz
+     - 87 kHz to 110 kHz at slow_hot
+     - schematic (stability_gain)
+   * - Plate current spread over 16 mismatch samples
+     - tt
+     - 0.37 % sigma
+     - at most 0.8 %
+     - schematic (plate_current)
+
+The sequencer's checks are given in the following table.
+
+=========================================  ===============  ===========  ===============
+Check                                      Figure           Limit        Source
+=========================================  ===============  ===========  ===============
+Failed checks of the timing table          0 of 104,402     0            RTL, Verilator
+Unknown outputs after reset                0                0            RTL, Icarus
+Setup slack, slow and fast, 5 % derate     2.196 ns         at least 0   routed, OpenSTA
+Hold slack, slow and fast, 5 % derate      0.112 ns         at least 0   routed, OpenSTA
+Routing violations                         0                0            routed
+=========================================  ===============  ===========  ===============
+
+The model's transfer curve at slow_hot and its deviation from the line
+through the end points are shown below.
+
+.. image:: transfer.png
+   :width: 420px
+
+.. image:: inl.png
+   :width: 420px
+
+The input-referred noise density of one static phase at slow_hot, from
+.noise of plate, spin matrix and core, is shown below. The flicker noise
+below half the chop frequency is removed by chopping, and the estimate
+integrates the rest over the core's bandwidth.
+
+.. image:: noise.png
+   :width: 420px
+
+The core output over a change of spin state (state 2 to 3, +40 mT, tt) is
+shown below. It alternates with the input chop around a small offset and
+settles within each half-period.
+
+.. image:: state_change.png
+   :width: 420px
+
+5 Output timing
+===============
+
+The output is read once a spinning cycle. The following table gives the
+timing, with t counted from the sampling edge that starts a cycle's first
+half-period.
+
+==================================  =========================================
+Event                               Time
+==================================  =========================================
+Output rate                         976.6 Hz (one cycle of 1.024 ms)
+valid rises                         t = 5 µs
+valid falls, dump closes            t = 14 µs
+dump opens                          t = 16 µs
+First valid after rst_n rises       two clock edges of synchronisation, four
+                                    half-periods of settling (64 µs), one
+                                    whole cycle, then t = 5 µs
+==================================  =========================================
+
+valid rises only after a whole cycle that started after rst_n was
+released, so the first output is never a partial sum.
+
+6 Layout
+========
+
+The core (ccia) is the drawn block. It is drawn by one Magic Tcl script,
+and DRC (KLayout's deck and Magic's full rules) and LVS (Netgen) are clean.
+Cin, Cf and the two bridge capacitors are one common-centroid MIM array of
+20 by 21 equal units with a dummy ring, and the input pair is a cross-quad
+with dummies. The table gives its size.
+
+=================  ==========================================
+Item               Value
+=================  ==========================================
+Area               88,549 µm² (214 µm by 413 µm)
+MIM units          506, of which 102 are dummies
+Extraction         Magic, capacitance only, 8 s
+=================  ==========================================
+
+.. image:: ccia_layout.png
+   :width: 260px
+
+7 Not verified
+==============
+
+The following items were not run or not met, and each stays open in the
+project's list of open items.
+
+- The noise figure is an estimate. ngspice has no periodic noise analysis
+  and its devices are silent in a transient run, so the noise of one
+  averaged output is built from a .noise run in one static phase.
+- Only the core is drawn. The bias generator, plate source, spin matrix,
+  drivers and averager are simulated as schematics with the junction areas
+  of the kit's symbols.
+- The whole channel over mismatch was run for 7 of the 16 samples at tt,
+  with Ci of 64 units, and not at fast_hot. The residual offset over 16
+  samples, the locked row, is from the offset bench.
+- The offset stretch row (0.1 mT) is missed.
+- The extracted coupling from each core output to its own virtual ground is
+  2.38 fF against 0.5 fF, most of it a plate term that Magic gives every MIM
+  unit. Whether that term is physical is not settled.
+- The core settling row is met on the extracted core, but signoff holds it
+  on the schematic, because its deck drives the core through blocks that
+  have no layout.
+- The chain at reltol=1e-4 has not finished, so the numerical tolerance of
+  the transient figures is shown only by the earlier comparison of bypass
+  against no bypass.
+- The output steps by up to 0.31 mV at each averager chopper toggle with
+  nominal devices, and by up to 8.6 mV with mismatch. The steps cancel over
+  a cycle, and their cause is not analysed.
+- The model carries no residual offset, and its transistor comparison is
+  one cycle at +40 mT.
+- The sequencer is checked as RTL. Its routed netlist was timed but not
+  simulated, and the flow's parasitics come from one nominal extraction
+  rule for both Liberty corners.
+- The plate is a bench model with no temperature drift of its sensitivity.

@@ -32,7 +32,7 @@ The figures below were printed by `bash .ci/run` on a clean clone of this
 design with an empty HOME (commit 3593501), which runs `signoff run` on
 signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
 ended SIGNOFF OPEN for pudspin and ccia and SIGNOFF PASS for crossings, and
-every planted fault of an ordinary run was caught. XXVERDICT
+every planted fault of an ordinary run was caught. The model fault and the averager fault on the whole chain run only in a release run, which was not run. The model fault was run instead as one `signoff sim` of the model bench at slow_hot on a patched copy of the tree, which read an INL of 10.93 % FS and a model agreement of 42.8 %, both missed as the fault intends.
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset, noise and model figures come from the extracted
@@ -57,13 +57,13 @@ around it. The INL and agreement rows come from the real-number model.
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
 | Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.8° | all four | stability_avg | schematic |
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
-| INL over ±40 mT | at most 0.05 % FS | XXINL | all four | model | model, extracted core |
-| INL, stretch | at most 0.02 % FS | XXINLS | all four | model | model, extracted core |
-| Model against transistors, sensitivity | at most 2 % | XXAGREE | all four | model | model, extracted core |
+| INL over ±40 mT | at most 0.05 % FS | 0.0023 % FS at most (slow_hot); 0.0004 % to 0.0009 % at the other corners | all four | model | model, extracted core |
+| INL, stretch | at most 0.02 % FS | 0.0023 % FS at most, met | all four | model | model, extracted core |
+| Model against transistors, sensitivity | at most 2 % | 0.013 % to 0.37 % | all four | model | model, extracted core |
 | Sequencer bench, failed checks | 0 | 0 of 104,402 checks | | sequencer | RTL |
 | Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
-| Setup slack, slow and fast, 5 % derate | at least 0 | XXSETUP | | flow | routed |
-| Hold slack, slow and fast, 5 % derate | at least 0 | XXHOLD | | flow | routed |
+| Setup slack, slow and fast, 5 % derate | at least 0 | 2.196 ns | | flow | routed |
+| Hold slack, slow and fast, 5 % derate | at least 0 | 0.112 ns | | flow | routed |
 | Routing violations | 0 | 0 | | flow | routed |
 | Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0039 % to 0.060 % (worst at slow_hot); held open, see below | all four | core (signoff/ccia.toml) | extracted core |
 
@@ -193,7 +193,23 @@ over 41 field points and compares its sensitivity with the transistors'.
 The model carries no residual offset, because the INL and the sensitivity
 of its sweep cancel it. The table gives the figures of the clean-clone run.
 
-XXMODELTABLE
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Plate sensitivity in state 0 | 14.093 mV/T | 13.882 mV/T | 14.050 mV/T | 14.231 mV/T |
+| Plate current | 100.67 µA | 99.16 µA | 100.35 µA | 101.65 µA |
+| Core gain at 1 kHz | 202.55 | 202.24 | 202.30 | 203.03 |
+| Core Cin:Cf | 202.88 | 202.50 | 202.49 | 203.33 |
+| Core f_c | 125.5 kHz | 121.6 kHz | 94.9 kHz | 124.7 kHz |
+| Transistor sensitivity, one cycle at +40 mT | 11.280 V/T | 11.055 V/T | 11.162 V/T | 11.400 V/T |
+| Model sensitivity | 11.238 V/T | 11.054 V/T | 11.161 V/T | 11.358 V/T |
+| INL (inl_pct_fs) | 0.00054 % | 0.00039 % | 0.0023 % | 0.00090 % |
+| Agreement (sensitivity_error_pct) | 0.37 % | 0.013 % | 0.01 % | 0.36 % |
+
+The first clean-clone run read an INL of 10 % at slow_hot, because the
+servo of the averager OTA's curve fell into a state with the OTA off at 25
+of its 62 points. Its stand-in for the switched-capacitor CMFB is now
+limited to 0.1 V from its bias, and a curve that does not rise fails the
+bench. The slow_hot column comes from the run after that mend.
 
 ## 5 Sequencer logic
 
@@ -212,7 +228,18 @@ detailed route and times it at the slow (ss, -40 °C, 1.60 V) and fast (ff,
 flow's own parasitics. The cold views are the slowest and the fastest for
 this design.
 
-XXSEQTABLE
+| Check | Figure | Limit |
+|---|---|---|
+| Sequencer bench, failed checks | 0 of 104,402 | 0 |
+| Reset test, unknown outputs | 0 | 0 |
+| Flow, setup slack (worst of slow and fast) | 2.196 ns | at least 0 |
+| Flow, hold slack (worst of slow and fast) | 0.112 ns | at least 0 |
+| Flow, routing violations | 0 | 0 |
+
+The planted logic fault (the new sense roles closing at t = 1) fails 1,130
+checks of the sequencer bench. The slacks moved by up to 25 ps between
+runs of the flow on this machine, because synthesis did not give the same
+netlist every time.
 
 ## 6 Mismatch and numerics
 
@@ -349,7 +376,7 @@ One ngspice run has one thread. The figures below were measured with
 | offset sample (reset and one cycle), eight runs at once | 2.5 CPU-min | about 22 minutes wall each |
 | model bench's one-cycle chain, four at once | 6 CPU-min for the whole bench | 1,062 s to 1,403 s |
 | extraction of the core (`signoff extract signoff/ccia.toml ccia`) | | 8.0 s user, 8.2 s wall |
-| whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | XXCOST |
+| whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | 602 CPU-min (36,139 s user), 86.6 min wall on 8 cores (commit 557f729) |
 | sequencer through the stock flow, two cores | 5 CPU-min for the three logic benches | 4 to 5 minutes wall |
 
 The extracted core costs twice the schematic one, because Magic extracts
