@@ -29,10 +29,11 @@ d_cosim.
 ## 1 Results
 
 The figures below were printed by `bash .ci/run` on a clean clone of this
-design with an empty HOME (commit 3593501), which runs `signoff run` on
+design with an empty HOME (commit 557f729), which runs `signoff run` on
 signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
-ended SIGNOFF OPEN for pudspin and ccia and SIGNOFF PASS for crossings, and
-every planted fault of an ordinary run was caught. The model fault and the averager fault on the whole chain run only in a release run, which was not run. The model fault was run instead as one `signoff sim` of the model bench at slow_hot on a patched copy of the tree, which read an INL of 10.93 % FS and a model agreement of 42.8 %, both missed as the fault intends.
+ended SIGNOFF PASS for crossings, SIGNOFF OPEN for ccia and SIGNOFF FAIL
+for pudspin, on the INL at slow_hot, and every planted fault of an ordinary
+run was caught. The model fault and the averager fault on the whole chain run only in a release run, which was not run. The model fault was run instead as one `signoff sim` of the model bench at slow_hot on a patched copy of the tree, which read an INL of 10.93 % FS and a model agreement of 42.8 %, both missed as the fault intends.
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset, noise and model figures come from the extracted
@@ -209,7 +210,8 @@ The first clean-clone run read an INL of 10 % at slow_hot, because the
 servo of the averager OTA's curve fell into a state with the OTA off at 25
 of its 62 points. Its stand-in for the switched-capacitor CMFB is now
 limited to 0.1 V from its bias, and a curve that does not rise fails the
-bench. The slow_hot column comes from the run after that mend.
+bench. The slow_hot figures of INL and agreement come from the model run
+again on the mended curve with that run's other block and chain figures.
 
 ## 5 Sequencer logic
 
