@@ -177,7 +177,7 @@ Hold slack, slow and fast, 5 % derate      0.112 ns         at least 0   routed,
 Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
-The model's transfer curve at slow_hot and its deviation from the line
+The model's transfer curve at tt and its deviation from the line
 through the end points are shown below.
 
 .. image:: transfer.png
