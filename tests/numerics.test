@@ -53,7 +53,7 @@ test garbled {a figure with no number fails} -body {
 } -returnCodes error -match glob -result {*no numeric value*}
 
 test reads_file {a printout file reads back its figures} -body {
-    set text [numerics::load [file join [file dirname [file normalize [info script]]] cases numerics default.log]]
+    set text [numerics::load [file join [file dirname [file normalize [info script]]] cases numerics default_run.txt]]
     dict get [numerics::parse $text chain] sensitivity_v_per_t
 } -result 11.502
 
