@@ -11,6 +11,8 @@
 # the noise plot takes the output noise and the field gain, and the state
 # change its window in microseconds.
 
+source [file join [file dirname [info script]] .. tools model.tcl]
+
 namespace eval plot {
     variable width  560
     variable height 340
@@ -179,17 +181,7 @@ proc plot::main {kind png title data args} {
         inl {
             # deviation from the line through the end points, in % of the
             # 40 mT full scale
-            set points [lsort -real -index 0 [rows $data {1 3}]]
-            lassign [lindex $points 0] field_low output_low
-            lassign [lindex $points end] field_high output_high
-            set slope [expr {($output_high - $output_low) / ($field_high - $field_low)}]
-            set full_scale [expr {($output_high - $output_low) / 2.0}]
-            set deviations {}
-            foreach point $points {
-                lassign $point field output
-                lappend deviations [list $field [expr {100.0 * ($output - $output_low
-                    - $slope * ($field - $field_low)) / $full_scale}]]
-            }
+            set deviations [model::deviations [rows $data {1 3}]]
             chart $png $title "Field (mT)" "Deviation (% FS)" $deviations
         }
         noise {

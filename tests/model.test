@@ -67,6 +67,17 @@ test inl_worst_last {the larger deviation is found when it comes last} -body {
     list [close_to $inl 0.05] $field
 } -result {1 0.02}
 
+# A bow of -448 uV at zero field and +224 uV at +-20 mT on 448 mV full scale.
+test deviations_sign {each deviation keeps its sign, in field order} -body {
+    set points {{0.04 0.448} {0.02 0.224224} {0.0 -0.000448} {-0.02 -0.223776} {-0.04 -0.448}}
+    set result {}
+    foreach point [model::deviations $points] {
+        lassign $point field deviation
+        lappend result $field [format %.3f $deviation]
+    }
+    set result
+} -result {-0.04 0.000 -0.02 0.050 0.0 -0.100 0.02 0.050 0.04 0.000}
+
 test inl_sign {an output that falls with the field fails} -body {
     model::inl [sweep -11.2 0]
 } -returnCodes error -result {output does not rise with the field}

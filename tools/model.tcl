@@ -117,9 +117,10 @@ proc model::read_points {text count} {
 # Figures
 #------------------------------------------------------------------------------
 
-# Largest deviation from the line through the end points, in percent of the
-# full-scale output (half the end-point span), with the field where it falls.
-proc model::inl {points} {
+# Signed deviation of each point from the line through the end points, in
+# percent of the full-scale output (half the end-point span), as
+# {field deviation} pairs in field order.
+proc model::deviations {points} {
     if {[llength $points] < 3} {
         error "INL needs three points or more"
     }
@@ -132,17 +133,28 @@ proc model::inl {points} {
     }
     set slope [expr {($vout_high - $vout_low) / ($field_high - $field_low)}]
 
-    set worst 0.0
-    set worst_field $field_low
+    set deviations {}
     foreach point $points {
         lassign $point field vout
-        set deviation [expr {abs($vout - $vout_low - $slope * ($field - $field_low))}]
-        if {$deviation > $worst} {
-            set worst $deviation
+        lappend deviations [list $field \
+            [expr {100.0 * ($vout - $vout_low - $slope * ($field - $field_low)) / $full_scale}]]
+    }
+    return $deviations
+}
+
+# Largest deviation from the line through the end points, in percent of the
+# full-scale output, with the field where it falls.
+proc model::inl {points} {
+    set worst 0.0
+    set worst_field {}
+    foreach point [model::deviations $points] {
+        lassign $point field deviation
+        if {$worst_field eq {} || abs($deviation) > $worst} {
+            set worst [expr {abs($deviation)}]
             set worst_field $field
         }
     }
-    return [list [expr {100.0 * $worst / $full_scale}] $worst_field]
+    return [list $worst $worst_field]
 }
 
 # Sensitivity of the end points, V/T
