@@ -84,9 +84,8 @@ fast_hot     ff       1.98 V  105 °C       low
 
 The following table gives the channel's characteristics over the four
 corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 557f729, which runs the
-sign-off of every configuration. The INL and agreement at slow_hot come
-from the model run again after its averager curve was mended. The source column says whether a figure
+continuous integration on a clean clone of commit 80bbe1a, which runs the
+sign-off of every configuration. The source column says whether a figure
 comes from the real-number model, from the schematics, or from the
 extracted core with every other block as a schematic.
 
@@ -255,8 +254,9 @@ project's list of open items.
 - Only the core is drawn. The bias generator, plate source, spin matrix,
   drivers and averager are simulated as schematics with the junction areas
   of the kit's symbols.
-- The whole channel over mismatch was run for 7 of the 16 samples at tt,
-  with Ci of 64 units, and not at fast_hot. The residual offset over 16
+- The whole channel over mismatch was run for 7 of the 16 samples at tt
+  (sensitivity 11.217 V/T to 11.304 V/T, sigma 0.26 %), and not at
+  fast_hot. The residual offset over 16
   samples, the locked row, is from the offset bench.
 - The offset stretch row (0.1 mT) is missed.
 - The extracted coupling from each core output to its own virtual ground is
@@ -265,10 +265,7 @@ project's list of open items.
 - The core settling row is met on the extracted core, but signoff holds it
   on the schematic, because its deck drives the core through blocks that
   have no layout.
-- The chain at reltol=1e-4 has not finished, so the numerical tolerance of
-  the transient figures is shown only by the earlier comparison of bypass
-  against no bypass.
-- The output steps by up to 0.31 mV at each averager chopper toggle with
+- The output steps by up to 0.37 mV at each averager chopper toggle with
   nominal devices, and by up to 8.6 mV with mismatch. The steps cancel over
   a cycle, and their cause is not analysed.
 - The model carries no residual offset, and its transistor comparison is

@@ -151,7 +151,8 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - No bench sets bypass. The chain prints offset_mt and
        core_baseline_drift_mv, and make numerics repeats it at
        reltol=1e-4.
-     - chain_offset (own row, every corner); make numerics.
+     - chain_offset (own row, every corner); make numerics at tt on the
+       extracted core: 0.0089 % and 0.0001 mT apart (README, section 6).
    * - R3-4
      - The offset reached 0.191 mT over 16 samples, and 5 of 16 missed the
        0.1 mT stretch row.

@@ -193,3 +193,16 @@ lies across Cf during bridge1 and has both plates on vcm during bridge2
 and outside the settle phase. Its top plate meets only the virtual ground
 and vcm, so its wiring moves no charge into the loop, and each transfer
 halves the error.
+
+18. Averager OTA curve fell into a state with the OTA off
+=========================================================
+
+The model bench reads the averager OTA's open-loop curve with a servo that
+holds each output point and reads the input it needs, and an ideal CMFB
+stand-in that sets the output common mode. At slow_hot the stand-in drove
+the OTA's common-mode control far from its bias at 25 of the 62 points,
+where the OTA turned off; the curve lost its shape and the model read an INL
+of 10 % FS (clean-clone run of commit 557f729). The stand-in is now limited
+to 0.1 V from that bias (model/ota_avg.spice), which gives a clean curve at
+all four corners, and the bench fails a curve whose input does not rise
+with the output, instead of fitting it.

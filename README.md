@@ -29,11 +29,16 @@ d_cosim.
 ## 1 Results
 
 The figures below were printed by `bash .ci/run` on a clean clone of this
-design with an empty HOME (commit 557f729), which runs `signoff run` on
+design with an empty HOME (commit 80bbe1a), which runs `signoff run` on
 signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
-ended SIGNOFF PASS for crossings, SIGNOFF OPEN for ccia and SIGNOFF FAIL
-for pudspin, on the INL at slow_hot, and every planted fault of an ordinary
-run was caught. The model fault and the averager fault on the whole chain run only in a release run, which was not run. The model fault was run instead as one `signoff sim` of the model bench at slow_hot on a patched copy of the tree, which read an INL of 10.93 % FS and a model agreement of 42.8 %, both missed as the fault intends.
+ended SIGNOFF PASS for pudspin and crossings and SIGNOFF OPEN for ccia (the
+core_settling row, held open as written below), and every planted fault of
+an ordinary run was caught: the feedback fault (miller_double), the logic
+fault (sense_early), the model fault (averager_narrow_sink, which reruns the
+model bench at every corner) and the layout fault of the core. The
+averager fault on the whole chain (averager_half_ci) runs only in a release
+run, which was not run. Every figure of the tables equals that of the
+earlier clean-clone run of commit 3593501, which had the same circuits.
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset, noise and model figures come from the extracted
@@ -206,12 +211,17 @@ of its sweep cancel it. The table gives the figures of the clean-clone run.
 | INL (inl_pct_fs) | 0.00054 % | 0.00039 % | 0.0023 % | 0.00090 % |
 | Agreement (sensitivity_error_pct) | 0.37 % | 0.013 % | 0.01 % | 0.36 % |
 
-The first clean-clone run read an INL of 10 % at slow_hot, because the
-servo of the averager OTA's curve fell into a state with the OTA off at 25
-of its 62 points. Its stand-in for the switched-capacitor CMFB is now
-limited to 0.1 V from its bias, and a curve that does not rise fails the
-bench. The slow_hot figures of INL and agreement come from the model run
-again on the mended curve with that run's other block and chain figures.
+An earlier clean-clone run (commit 557f729) read an INL of 10 % at
+slow_hot, because the servo of the averager OTA's curve fell into a state
+with the OTA off at 25 of its 62 points (Pudspin design errors, entry 18).
+Its stand-in for the switched-capacitor CMFB is now limited to 0.1 V from
+its bias, and a curve that does not rise fails the bench.
+
+The model fault (tests/faults/averager_narrow_sink.patch) draws the
+averager OTA's output sinks at minimum width, so that its gain collapses
+over the swing. The model bench run by `signoff sim` at slow_hot on a
+patched copy read an INL of 10.93 % FS and an agreement of 42.8 %; every
+sign-off run plants it and reruns the model bench at all four corners.
 
 ## 5 Sequencer logic
 
@@ -246,23 +256,23 @@ netlist every time.
 ## 6 Mismatch and numerics
 
 `make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt
-and at fast_hot. A chain on the extracted core takes about 50 minutes when
-eight run at once, so the run at tt was stopped after its first eight runs
-(the nominal devices and samples 1 to 7), and the run at fast_hot was not
-started. Those runs had the final bridge and Ci of 64 units, so their
-sensitivity lies 1.5 % above the present design's. The table gives the
-figures of the chain over the 7 samples.
+and at fast_hot. A chain on the extracted core takes 40 to 60 minutes when
+several run at once. The run at tt (`signoff sim signoff/pudspin.toml chain
+--corner tt --samples 16 -j 4`, present design, Ci of 65 units) was stopped
+after the nominal devices and samples 1 to 7 had finished, to free the
+cores for the clean-clone run, and the run at fast_hot was not started.
+The table gives the chain's figures over those 7 samples.
 
 | Figure | Nominal | Samples 1 to 7 | Sigma |
 |---|---|---|---|
-| Sensitivity (sensitivity_v_per_t) | 11.456 V/T | 11.393 V/T to 11.478 V/T | 0.25 % of the mean |
-| Offset of the ±40 mT chain (offset_mt) | 0.0003 mT | -0.045 mT to +0.125 mT | 0.058 mT |
+| Sensitivity (sensitivity_v_per_t) | 11.280 V/T | 11.217 V/T to 11.304 V/T | 0.26 % of the mean |
+| Offset of the ±40 mT chain (offset_mt) | -0.0002 mT | -0.031 mT to +0.126 mT | 0.052 mT |
 | Core swing a side in the operating cycles (core_swing_side_v) | 85 mV | 82 mV to 125 mV | 15 mV |
 | Peak differential core output (core_peak_diff_v) | 0.147 V | 0.133 V to 0.208 V | 0.026 V |
 | Core output common mode against vcm_gain (core_cm_error_mv) | -7.6 mV | -19.4 mV to -3.4 mV | 5.2 mV |
-| Output step at an averager chopper toggle (achop_step_mv) | 0.31 mV | 0.38 mV to 8.6 mV | 3.0 mV |
+| Output step at an averager chopper toggle (achop_step_mv) | 0.30 mV | 0.44 mV to 8.6 mV | 3.0 mV |
 
-The sensitivity spreads by 0.25 %, inside the 1 % aimed at, so the
+The sensitivity spreads by 0.26 %, inside the 1 % aimed at, so the
 centred corners keep their room. The plate current, the main part of that
 spread, is also held by its own row in every run. With mismatch the
 averager OTA's own offset changes sign at each chopper toggle, which gives
@@ -271,11 +281,11 @@ The remaining 9 samples at tt and the 16 at fast_hot are open.
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
 with the default run within 0.1 % on sensitivity and 0.02 mT on offset.
-Before the bridge was mended, the default run read 11.502 V/T and
-0.0035 mT, and the run at reltol=1e-4 did not finish within the bench's
-60 minutes, twice. It has not been run since, so no agreement figure is
-recorded, and it stays open in signoff/pending. The target now gives the
-tight run four hours. The comparison tool is tested (tests/numerics.test).
+On the present design (extracted core) the default run read 11.2797 V/T
+and -0.00024 mT, the tight run 11.2806 V/T and -0.00033 mT: they differ by
+0.0089 % and 0.0001 mT, and agree. The two runs took 1 h 24 min wall
+together, 7,649 CPU-s, beside other runs. The comparison tool is tested
+(tests/numerics.test).
 
 ## 7 Layout
 
