@@ -100,7 +100,20 @@ following table for nominal devices in the two operating cycles.
 
 The swing a side stays above the ±70 mV of the headroom estimate, and the
 item stays open. It read 138 mV at tt and 215 mV at fast_hot before the
-offset-storing bridge was mended (Pudspin design errors, entry 17). A
+offset-storing bridge was mended (Pudspin design errors, entry 17). Its
+budget is half the peak differential plus the output common-mode error:
+at 40 mT the plate gives 0.56 mV, 114 mV differential after a gain of 202.5
+(57 mV a side), the plate's raw offset adds about 7 mV a side in the worst
+state, and the settling after each chop edge about 9 mV. With the common
+mode error this gives 81 mV at tt, 89 mV at slow_cold, 80 mV at slow_hot
+and 104 mV at fast_hot, against 85, 89, 84 and 111 mV read; the estimate
+left out the common-mode error and the edge. What the estimate guarded is
+the core's open-loop gain over the swing, which must stay within 10 % of
+its centre for the INL budget. The ota_gain curve of the model bench at
+slow_hot (a `signoff sim` of the model bench at slow_hot, whose copy
+differed only in the averager) gives 97.3 dB at the centre and 96.8 dB at
+±0.15 V differential, 6 % lower; the other corners were not read, and the
+model's INL, which uses these curves, is at most 0.0023 % FS. A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
 the two chop phases alike. The step at an averager chopper toggle keeps
 the sign of the output and grows with it, and it is small where the
