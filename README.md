@@ -110,8 +110,8 @@ and 104 mV at fast_hot, against 85, 89, 84 and 111 mV read; the estimate
 left out the common-mode error and the edge. What the estimate guarded is
 the core's open-loop gain over the swing, which must stay within 10 % of
 its centre for the INL budget. The ota_gain curve of the model bench at
-slow_hot (a `signoff sim` of the model bench at slow_hot, whose copy
-differed only in the averager) gives 97.3 dB at the centre and 96.8 dB at
+slow_hot (a `signoff sim` of the model bench on a copy that carried the
+model fault, which changes only the averager OTA) gives 97.3 dB at the centre and 96.8 dB at
 ±0.15 V differential, 6 % lower; the other corners were not read, and the
 model's INL, which uses these curves, is at most 0.0023 % FS. A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
