@@ -12,16 +12,22 @@ namespace eval model {
 # Block-run outputs
 #------------------------------------------------------------------------------
 
-# A transfer curve written by wrdata: "x output x input" a line, the input
-# in microvolts. Returns {output input} pairs in volts, output rising.
-proc model::read_curve {path} {
-    variable least_points
+# The whole text of a file; what names the file in the error.
+proc model::read_text {path what} {
     if {![file exists $path]} {
-        error "curve $path is missing"
+        error "$what $path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# A transfer curve written by wrdata: "x output x input" a line, the input
+# in microvolts. Returns {output input} pairs in volts, output rising.
+proc model::read_curve {path} {
+    variable least_points
+    set text [read_text $path curve]
 
     set points {}
     foreach line [split [string trim $text] \n] {
@@ -193,12 +199,7 @@ proc model::chain_body {root} {
 }
 
 proc model::inline {path root} {
-    if {![file exists $path]} {
-        error "include $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path include]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> name]} {
