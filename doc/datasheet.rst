@@ -84,8 +84,8 @@ fast_hot     ff       1.98 V  105 °C       low
 
 The following table gives the channel's characteristics over the four
 corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 80bbe1a, which runs the
-sign-off of every configuration. The source column says whether a figure
+continuous integration on a clean clone of commit 3593501, which runs the
+sign-off of every configuration and has the circuits of this design. The source column says whether a figure
 comes from the real-number model, from the schematics, or from the
 extracted core with every other block as a schematic.
 

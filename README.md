@@ -29,16 +29,21 @@ d_cosim.
 ## 1 Results
 
 The figures below were printed by `bash .ci/run` on a clean clone of this
-design with an empty HOME (commit 80bbe1a), which runs `signoff run` on
+design with an empty HOME (commit 3593501, which has the circuits, benches
+and models of this design), which runs `signoff run` on
 signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
 ended SIGNOFF PASS for pudspin and crossings and SIGNOFF OPEN for ccia (the
 core_settling row, held open as written below), and every planted fault of
 an ordinary run was caught: the feedback fault (miller_double), the logic
-fault (sense_early), the model fault (averager_narrow_sink, which reruns the
-model bench at every corner) and the layout fault of the core. The
-averager fault on the whole chain (averager_half_ci) runs only in a release
-run, which was not run. Every figure of the tables equals that of the
-earlier clean-clone run of commit 3593501, which had the same circuits.
+fault (sense_early) and the layout fault of the core. Its figures equal
+those of the clean-clone run of commit 557f729 except for the model's INL
+and agreement, which section 4 explains. Later commits plant the model
+fault (averager_narrow_sink) in every run, so that it reruns the model bench
+at all four corners, and change scripts' structure and documents only. A
+clean-clone run of commit 80bbe1a, the first with the model fault in every
+run, was not completed when this table was written, so that fault's catch
+in a whole run is not yet recorded. The averager fault on the whole chain
+(averager_half_ci) runs only in a release run, which was not run.
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset, noise and model figures come from the extracted
@@ -402,6 +407,8 @@ One ngspice run has one thread. The figures below were measured with
 | model bench's one-cycle chain, four at once | 6 CPU-min for the whole bench | 1,062 s to 1,403 s |
 | extraction of the core (`signoff extract signoff/ccia.toml ccia`) | | 8.0 s user, 8.2 s wall |
 | whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | 602 CPU-min (36,139 s user), 86.6 min wall on 8 cores (commit 557f729) |
+| the same, commit 3593501, beside a one-corner model fault run | about 130 CPU-min | 102 min wall on 8 cores |
+| make numerics at tt (default and reltol=1e-4 chains, beside other runs) | | 7,649 CPU-s, 1 h 24 min wall |
 | sequencer through the stock flow, two cores | 5 CPU-min for the three logic benches | 4 to 5 minutes wall |
 
 The extracted core costs twice the schematic one, because Magic extracts
