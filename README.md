@@ -114,16 +114,24 @@ mode error this gives 81 mV at tt, 89 mV at slow_cold, 80 mV at slow_hot
 and 104 mV at fast_hot, against 85, 89, 84 and 111 mV read; the estimate
 left out the common-mode error and the edge. What the estimate guarded is
 the core's open-loop gain over the swing, which must stay within 10 % of
-its centre for the INL budget. The ota_gain curve of the model bench at
-slow_hot (a `signoff sim` of the model bench on a copy that carried the
-model fault, which changes only the averager OTA) gives 97.3 dB at the centre and 96.8 dB at
-±0.15 V differential, 6 % lower; the other corners were not read, and the
-model's INL, which uses these curves, is at most 0.0023 % FS. A
+its centre for the INL budget. The ota_gain curves of the model bench in
+the clean-clone run of commit 80bbe1a give a fall of 2.3 %, 0.8 %, 5.3 % and
+3.1 % at ±0.15 V differential (tt, slow_cold, slow_hot, fast_hot), so with
+nominal devices the swing is inside that budget at every corner, and the
+model's INL, which uses these curves, is at most 0.0023 % FS. With mismatch
+the peak reached 0.208 V at tt, where the gain falls 5.1 %; at slow_hot it
+would fall 11.6 %, and slow_hot with mismatch is not run (open item
+large-offset). A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
 the two chop phases alike. The step at an averager chopper toggle keeps
 the sign of the output and grows with it, and it is small where the
 averager OTA's gain is high, so a gain difference between the two output
-polarities of that OTA is the suspect. It is not yet shown and stays open.
+polarities of that OTA was the suspect. Its servo curves in the model bench
+of the clean-clone run of commit 80bbe1a are odd to within 1 µV at ±0.45 V
+at every corner, with 75 dB to 80.5 dB there, so a static error of that
+kind stays under 0.05 mV and does not explain the step. The charge of the
+chopper switches, which moves with the output, is the next suspect; it is
+not shown, and the item stays open.
 The sensitivity over the four corners lies between -1.3 % and +1.8 % of
 11.2 V/T, after the averager's 65th Ci unit centred it.
 
