@@ -103,8 +103,7 @@ following table for nominal devices in the two operating cycles.
 | Core baseline drift over the second cycle (core_baseline_drift_mv) | 2.3 mV | 2.9 mV | 7.0 mV | 15.9 mV |
 | Output step at an averager chopper toggle, -40 mT (achop_step_mv) | 0.30 mV | 0.016 mV | 0.09 mV | 0.37 mV |
 
-The swing a side stays above the ±70 mV of the headroom estimate, and the
-item stays open. It read 138 mV at tt and 215 mV at fast_hot before the
+The swing a side stays above the ±70 mV of the headroom estimate. It read 138 mV at tt and 215 mV at fast_hot before the
 offset-storing bridge was mended (Pudspin design errors, entry 17). Its
 budget is half the peak differential plus the output common-mode error:
 at 40 mT the plate gives 0.56 mV, 114 mV differential after a gain of 202.5
