@@ -87,10 +87,10 @@ figures at every crossing are in doc/crossings.rst.
 | Own row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
 | Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.024 mT to -0.0002 mT | all four | chain, extracted core |
-| Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current |
-| Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain |
-| Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain |
-| Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | all 11 met | ten crossings | block benches |
+| Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current, schematic |
+| Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain, schematic |
+| Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain, schematic |
+| Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | all 11 met | ten crossings | block benches, schematic |
 
 The chain also prints the figures of the design review, given in the
 following table for nominal devices in the two operating cycles.
