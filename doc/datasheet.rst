@@ -261,13 +261,17 @@ project's list of open items.
 - The offset stretch row (0.1 mT) is missed.
 - The extracted coupling from each core output to its own virtual ground is
   2.38 fF against 0.5 fF, most of it a plate term that Magic gives every MIM
-  unit. Whether that term is physical is not settled.
+  unit (2.61 fF on one unit of the kit's generator extracted alone). Whether
+  that term is physical is not settled.
 - The core settling row is met on the extracted core, but signoff holds it
   on the schematic, because its deck drives the core through blocks that
   have no layout.
 - The output steps by up to 0.37 mV at each averager chopper toggle with
-  nominal devices, and by up to 8.6 mV with mismatch. The steps cancel over
-  a cycle, and their cause is not analysed.
+  nominal devices. The steps follow the output and add about 0.34 % of gain
+  at tt, which the sensitivity figures include and the model lacks. Three
+  attempts have not found their cause. With mismatch the averager OTA's
+  offset adds steps of up to 8.6 mV, which cancel, because the dump and the
+  output window share one chopper state.
 - The model carries no residual offset, and its transistor comparison is
   one cycle at +40 mT.
 - The sequencer is checked as RTL. Its routed netlist was timed but not

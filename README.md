@@ -122,15 +122,24 @@ the peak reached 0.208 V at tt, where the gain falls 5.1 %; at slow_hot it
 would fall 11.6 %, and slow_hot with mismatch is not run (open item
 large-offset). A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
-the two chop phases alike. The step at an averager chopper toggle keeps
-the sign of the output and grows with it, and it is small where the
-averager OTA's gain is high, so a gain difference between the two output
-polarities of that OTA was the suspect. Its servo curves in the model bench
-of the clean-clone run of commit 80bbe1a are odd to within 1 µV at ±0.45 V
-at every corner, with 75 dB to 80.5 dB there, so a static error of that
-kind stays under 0.05 mV and does not explain the step. The charge of the
-chopper switches, which moves with the output, is the next suspect; it is
-not shown, and the item stays open.
+the two chop phases alike.
+
+The step at an averager chopper toggle keeps the sign of the output and
+grows with it, by 0.6 to 1.0 thousandths of the output at tt, and the
+output does not move over the other half-periods of a state. The steps
+therefore add gain, about 0.34 % at tt, which the chain's sensitivity holds
+and the model lacks: the model's agreement (0.37 % at tt, 0.36 % at
+fast_hot, 0.013 % and 0.01 % at the slow corners) follows the size of the
+step. Its cause is not found after the three attempts below, and the item
+stays open. Attempts 2 and 3 were runs of the chain deck at tt up to the
+first cycle with extra probes, made on copies and not kept in the project.
+
+| Attempt | Suspect | Test | Outcome |
+|---|---|---|---|
+| 1 | The averager OTA's gain differs between its two output polarities | Servo curves of the model bench, clean-clone run of commit 80bbe1a | Odd within 1 µV at ±0.45 V at every corner, 75 dB to 80.5 dB, so under 0.05 mV of step: refuted |
+| 2 | Gate-drain charge of the averager OTA's input pair, moved by its fold nodes at each toggle | Fold nodes probed; 10 fF from each fold node to the opposite input, which cancels that charge | The fold nodes move 1.4 mV a toggle (14 aC), and the step stays 0.30 mV at 0.40 V with the capacitors: refuted |
+| 3 | Charge error of the trapezoidal rule on the floating virtual grounds | Same run with Gear integration, and the current of every branch of a virtual ground integrated over the toggle | Steps of 0.049, 0.093 and 0.170 mV against 0.049, 0.091 and 0.172 mV: refuted. The charge enters through the OTA's input chopper, 0.08 fC to 0.46 fC a toggle at 0.05 V to 0.11 V of output, and not through Cs, the dump switch or the wiring |
+
 The sensitivity over the four corners lies between -1.3 % and +1.8 % of
 11.2 V/T, after the averager's 65th Ci unit centred it.
 
@@ -243,10 +252,25 @@ Its stand-in for the switched-capacitor CMFB is now limited to 0.1 V from
 its bias, and a curve that does not rise fails the bench.
 
 The model fault (tests/faults/averager_narrow_sink.patch) draws the
-averager OTA's output sinks at minimum width, so that its gain collapses
-over the swing. The model bench run by `signoff sim` at slow_hot on a
-patched copy read an INL of 10.93 % FS and an agreement of 42.8 %; every
-sign-off run plants it and reruns the model bench at all four corners.
+averager OTA's output sinks as one finger of 1 µm in place of two of 2 µm.
+Every sign-off run plants it and reruns the model bench at all four
+corners. Its first form, at minimum width, left no readable curve of that
+OTA at slow_cold, where the servo input stayed at about 50 mV over the
+whole sweep, so the bench failed there with no value and the clean-clone
+run of commit 2211229 counted the fault as not caught. The model bench run
+by `signoff sim` on patched copies of the present form reads the figures
+below.
+
+| Figure | tt | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| OTA curve gain near zero output, against 81 dB without the fault at tt | 10.6 dB | 10.4 dB | 9.2 dB | 10.7 dB |
+| INL (inl_pct_fs) | 9.41 % | 9.64 % | 10.34 % | 9.18 % |
+| Agreement (sensitivity_error_pct) | 27.1 % | 25.8 % | 34.3 % | 28.4 % |
+
+The transistor chain hardly moves under this fault (11.045 V/T against
+11.055 V/T at slow_cold), so it is caught through the model's reading of
+the OTA's DC curve, whose common-mode stand-in is held within 0.1 V of its
+bias, and not through the channel.
 
 ## 5 Sequencer logic
 
@@ -326,8 +350,14 @@ full rules) and LVS (Netgen) are clean, the area is 88,549 µm² (214 µm by
 output to its own virtual ground is 2.38 fF, against 0.5 fF: 0.11 fF is
 wiring, and 2.27 fF is the plate term that Magic's extraction gives every
 MIM unit, Cin units included (2.68 fF a unit), so the gain moves by about
-+0.55 %. This item stays open. The core's AC run of the model bench reads
-Cin:Cf at 202.9 on the extraction at tt.
++0.55 %. One unit of the kit's own MIM generator, extracted alone with the
+same Magic settings as signoff's, carries 2.61 fF between its plates beside
+the device, so the term belongs to the unit and not to the array's wiring.
+It is metal4 over metal3, which the top plate, tied to metal4, lies
+between, and the kit's model already widens each plate by 0.15 µm for its
+edge, so the term is probably counted twice. No field solver is on this
+machine to show it, so this item stays open. The core's AC run of the model
+bench reads Cin:Cf at 202.9 on the extraction at tt.
 
 ![Core layout](doc/ccia_layout.png)
 
