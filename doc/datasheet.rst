@@ -84,7 +84,7 @@ fast_hot     ff       1.98 V  105 °C       low
 
 The following table gives the channel's characteristics over the four
 corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 3593501, which runs the
+continuous integration on a clean clone of commit 8306f53, which runs the
 sign-off of every configuration and has the circuits of this design. The source column says whether a figure
 comes from the real-number model, from the schematics, or from the
 extracted core with every other block as a schematic.
@@ -176,8 +176,10 @@ Hold slack, slow and fast, 5 % derate      0.112 ns         at least 0   routed,
 Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
-The model's transfer curve at tt and its deviation from the line
-through the end points are shown below.
+The plots of this section were drawn by doc/plots.tcl (`make plots
+PLOT_CORNER=tt`) from the clean-clone run of commit 8306f53. The model's
+transfer curve at tt and its deviation from the line through the end
+points are shown below.
 
 .. image:: transfer.png
    :width: 420px

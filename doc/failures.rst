@@ -206,3 +206,19 @@ of 10 % FS (clean-clone run of commit 557f729). The stand-in is now limited
 to 0.1 V from that bias (model/ota_avg.spice), which gives a clean curve at
 all four corners, and the bench fails a curve whose input does not rise
 with the output, instead of fitting it.
+
+19. Wider fingers broke the core OTA's mirror units
+===================================================
+
+Magic extracts every finger of the drawn core as a transistor of its own
+(348 of them), which makes each chain on the extracted core slower than on
+the schematic. A redraw gave the input pair 24 fingers of 20 um in place of
+96 of 5 um, and the tail, its common-mode share, the sinks and the
+common-mode sense pairs fewer and wider fingers too. The output common mode
+of ota_gain then moved from -6.6 mV to +23.9 mV against vcm_gain
+(stability_gain, tt), because the tail and sink mirrors no longer had the
+finger width of their reference units and the kit's size bins gave them
+other thresholds. With those mirrors back on their unit fingers the error
+was -7.7 mV. That redraw (180 transistors) made a chain at tt 16.5 % faster
+but the core 11 % larger, so it was not kept, and the drawn core keeps its
+fingers.

@@ -29,21 +29,20 @@ d_cosim.
 ## 1 Results
 
 The figures below were printed by `bash .ci/run` on a clean clone of this
-design with an empty HOME (commit 3593501, which has the circuits, benches
+design with an empty HOME (commit 8306f53, which has the circuits, benches
 and models of this design), which runs `signoff run` on
 signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
 ended SIGNOFF PASS for pudspin and crossings and SIGNOFF OPEN for ccia (the
 core_settling row, held open as written below), and every planted fault of
 an ordinary run was caught: the feedback fault (miller_double), the logic
-fault (sense_early) and the layout fault of the core. Its figures equal
-those of the clean-clone run of commit 557f729 except for the model's INL
-and agreement, which section 4 explains. Later commits plant the model
-fault (averager_narrow_sink) in every run, so that it reruns the model bench
-at all four corners, and change scripts' structure and documents only. A
-clean-clone run of commit 80bbe1a, the first with the model fault in every
-run, was not completed when this table was written, so that fault's catch
-in a whole run is not yet recorded. The averager fault on the whole chain
-(averager_half_ci) runs only in a release run, which was not run.
+fault (sense_early), the model fault (averager_narrow_sink, whose model
+bench ran at all four corners) and the layout fault of the core. It took
+55.8 minutes on 8 cores. Its figures equal those of the clean-clone runs of
+commits 3593501 and 2211229, which have the same circuits. The run of
+commit 2211229 ended SIGNOFF FAIL for pudspin, because the first form of
+the model fault left no readable curve at slow_cold (section 4). The
+averager fault on the whole chain (averager_half_ci) runs only in a release
+run, which was not run.
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset, noise and model figures come from the extracted
@@ -432,34 +431,41 @@ message before anything is simulated.
 ## 11 Measured cost
 
 One ngspice run has one thread. The figures below were measured with
-/usr/bin/time, or read from the run's own logs, on this machine: 8 cores
-(nproc), Intel Xeon Processor at 2.00 GHz.
+/usr/bin/time, or read from the runs' own logs, on two machines of 8 cores
+(nproc): an Intel Xeon at 2.00 GHz and an AMD EPYC. The machine is named in
+each row.
 
 | Run | Budget | Measured |
 |---|---|---|
-| chain at tt, ramp, reset, settling and two cycles (2.2 ms), schematic core, alone on the machine | 4 CPU-min | 13.6 CPU-min (818.6 s user) |
-| chain segment of 250 µs at tt, one run beside a full CI | | 268.6 s on the extracted core, 136.3 s on the schematic core, with the same 5,300 time points |
-| chain on the extracted core, eight runs at once (clean-clone CI) | | about 40 minutes wall each |
-| offset sample (reset and one cycle), eight runs at once | 2.5 CPU-min | about 22 minutes wall each |
-| model bench's one-cycle chain, four at once | 6 CPU-min for the whole bench | 1,062 s to 1,403 s |
-| extraction of the core (`signoff extract signoff/ccia.toml ccia`) | | 8.0 s user, 8.2 s wall |
-| whole `bash .ci/run` on a clean clone, empty HOME | about 130 CPU-min | 602 CPU-min (36,139 s user), 86.6 min wall on 8 cores (commit 557f729) |
-| the same, commit 3593501, beside a one-corner model fault run | about 130 CPU-min | 102 min wall on 8 cores |
-| make numerics at tt (default and reltol=1e-4 chains, beside other runs) | | 7,649 CPU-s, 1 h 24 min wall |
+| chain at tt, ramp, reset, settling and two cycles (2.2 ms), schematic core, alone (Intel) | 4 CPU-min | 13.6 CPU-min (818.6 s user) |
+| chain segment of 250 µs at tt, one run beside a full CI (Intel) | | 268.6 s on the extracted core, 136.3 s on the schematic core, with the same 5,300 time points |
+| chain at tt on the extracted core, nearly alone (AMD) | | 782 s user, 13.0 min wall |
+| the same chain, two at once: drawn core against the redraw with 180 transistors (AMD) | | 799 s against 667 s |
+| offset sample (reset and one cycle), two at once (AMD) | 2.5 CPU-min | 378 s user each |
+| model bench at slow_hot, block runs and one-cycle chain (AMD) | 6 CPU-min | 375 s user |
+| chain on the extracted core, eight runs at once, clean-clone CI (Intel) | | about 40 minutes wall each |
+| offset sample, eight runs at once (Intel) | 2.5 CPU-min | about 22 minutes wall each |
+| extraction of the core (`signoff extract signoff/ccia.toml ccia`, Intel) | | 8.0 s user, 8.2 s wall |
+| whole `bash .ci/run` on a clean clone, empty HOME, commit 557f729 (Intel) | about 130 CPU-min | 602 CPU-min (36,139 s user), 86.6 min wall |
+| the same, commit 3593501, beside a one-corner model fault run (Intel) | about 130 CPU-min | 102 min wall |
+| the same, commit 2211229, with the model fault at four corners, beside runs at the lowest priority (AMD) | about 130 CPU-min | 277 CPU-min (16,628 s user), 53.8 min wall |
+| the same, commit 8306f53, the same way (AMD) | about 130 CPU-min | 288 CPU-min (17,285 s user), 55.8 min wall |
+| make numerics at tt, default and reltol=1e-4 chains, beside other runs (Intel) | | 7,649 CPU-s, 1 h 24 min wall |
 | sequencer through the stock flow, two cores | 5 CPU-min for the three logic benches | 4 to 5 minutes wall |
 
-The extracted core costs twice the schematic one, because Magic extracts
-every finger of a transistor as a device of its own (348 transistors
-against 55 in the schematic), which adds 1,400 equations and their
-evaluation at every time point. Fewer and wider fingers in the drawn input
-pair and sinks would take most of that back. The time step is set by the
-logic: each edge of the sequencer's outputs starts a burst of short steps,
-and the drivers' 2 ns input edges and 10 ns turn-on delay add points at
-every switching event. The whole CI is well over the 30 minutes that the
-specification aims at, and on a 2-core machine it would take about four
-times as long. The offset bench (16 samples), the chain at four corners
-and the model's chain at four corners are most of it. The crossings run
-beside the channel's sign-off.
+A whole run with the model fault at four corners did not finish within two
+hours on the Intel machine, and on a 2-core machine of either kind it would
+take about four times as long as on 8 cores. The offset bench (16 samples),
+the chain at four corners and the model's chain at four corners are most of
+it. The extracted core costs about 1.8 times the schematic one at the same
+time points, because Magic extracts every finger of a transistor as a
+device of its own (348 transistors against 55 in the schematic). A redraw
+with fewer and wider fingers (180 transistors) made a chain 16.5 % faster,
+but it made the core 11 % larger and was not kept (Pudspin design errors,
+entry 19). The time step is set by the logic: each edge of the sequencer's
+outputs starts a burst of short steps, and the drivers' 2 ns input edges
+and 10 ns turn-on delay add points at every switching event. The crossings
+run beside the channel's sign-off.
 
 ## 12 Deviations from the architecture
 
