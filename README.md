@@ -127,17 +127,17 @@ The step at an averager chopper toggle keeps the sign of the output and
 grows with it, by 0.6 to 1.0 thousandths of the output at tt, and the
 output does not move over the other half-periods of a state. The steps
 therefore add gain, about 0.34 % at tt, which the chain's sensitivity holds
-and the model lacks: the model's agreement (0.37 % at tt, 0.36 % at
-fast_hot, 0.013 % and 0.01 % at the slow corners) follows the size of the
-step. Its cause is not found after the three attempts below, and the item
+and the model lacks. The model's agreement is 0.37 % at tt and 0.36 % at
+fast_hot, the two corners with the largest steps, against 0.013 % and
+0.01 % at the slow corners. Its cause is not found after the three attempts below, and the item
 stays open. Attempts 2 and 3 were runs of the chain deck at tt up to the
 first cycle with extra probes, made on copies and not kept in the project.
 
 | Attempt | Suspect | Test | Outcome |
 |---|---|---|---|
 | 1 | The averager OTA's gain differs between its two output polarities | Servo curves of the model bench, clean-clone run of commit 80bbe1a | Odd within 1 µV at ±0.45 V at every corner, 75 dB to 80.5 dB, so under 0.05 mV of step: refuted |
-| 2 | Gate-drain charge of the averager OTA's input pair, moved by its fold nodes at each toggle | Fold nodes probed; 10 fF from each fold node to the opposite input, which cancels that charge | The fold nodes move 1.4 mV a toggle (14 aC), and the step stays 0.30 mV at 0.40 V with the capacitors: refuted |
-| 3 | Charge error of the trapezoidal rule on the floating virtual grounds | Same run with Gear integration, and the current of every branch of a virtual ground integrated over the toggle | Steps of 0.049, 0.093 and 0.170 mV against 0.049, 0.091 and 0.172 mV: refuted. The charge enters through the OTA's input chopper, 0.08 fC to 0.46 fC a toggle at 0.05 V to 0.11 V of output, and not through Cs, the dump switch or the wiring |
+| 2 | Gate-drain charge of the averager OTA's input pair, moved by its fold nodes at each toggle | Fold nodes probed; 10 fF from each fold node to the opposite input, which cancels that charge | The fold nodes move 1.4 mV a toggle (14 aC), and the step at 0.40 V of output is 0.307 mV with the capacitors against 0.307 mV without: refuted |
+| 3 | Charge error of the trapezoidal rule on the floating virtual grounds | Same run with Gear integration, and the current of every branch of a virtual ground integrated over the toggle | Steps of 0.049, 0.091 and 0.169 mV against 0.049, 0.090 and 0.171 mV: refuted. The charge enters through the OTA's input chopper, 0.08 fC to 0.46 fC a toggle at 0.05 V to 0.11 V of output, and not through Cs, the dump switch or the wiring (read on a netlist whose core had wider fingers, with the same averager) |
 
 The sensitivity over the four corners lies between -1.3 % and +1.8 % of
 11.2 V/T, after the averager's 65th Ci unit centred it.
