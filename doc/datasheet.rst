@@ -256,10 +256,11 @@ project's list of open items.
 - Only the core is drawn. The bias generator, plate source, spin matrix,
   drivers and averager are simulated as schematics with the junction areas
   of the kit's symbols.
-- The whole channel over mismatch was run for 7 of the 16 samples at tt
-  (sensitivity 11.217 V/T to 11.304 V/T, sigma 0.26 %), and not at
-  fast_hot. The residual offset over 16
-  samples, the locked row, is from the offset bench.
+- The whole channel over mismatch was run for 16 samples at tt
+  (sensitivity 11.209 V/T to 11.367 V/T, sigma 0.49 %) and at fast_hot
+  (11.341 V/T to 11.483 V/T), but for 2 samples only at slow_hot. The
+  residual offset over 16 samples, the locked row, is from the offset
+  bench.
 - The offset stretch row (0.1 mT) is missed.
 - The extracted coupling from each core output to its own virtual ground is
   2.38 fF against 0.5 fF, most of it a plate term that Magic gives every MIM
@@ -272,7 +273,7 @@ project's list of open items.
   nominal devices. The steps follow the output and add about 0.34 % of gain
   at tt, which the sensitivity figures include and the model lacks. Three
   attempts have not found their cause. With mismatch the averager OTA's
-  offset adds steps of up to 8.6 mV, which cancel, because the dump and the
+  offset adds steps of up to 11.2 mV, which cancel, because the dump and the
   output window share one chopper state.
 - The model carries no residual offset, and its transistor comparison is
   one cycle at +40 mT.

@@ -117,9 +117,9 @@ the clean-clone run of commit 80bbe1a give a fall of 2.3 %, 0.8 %, 5.3 % and
 3.1 % at ±0.15 V differential (tt, slow_cold, slow_hot, fast_hot), so with
 nominal devices the swing is inside that budget at every corner, and the
 model's INL, which uses these curves, is at most 0.0023 % FS. With mismatch
-the peak reached 0.208 V at tt, where the gain falls 5.1 %; at slow_hot it
-would fall 11.6 %, and slow_hot with mismatch is not run (open item
-large-offset). A
+the peak reached 0.208 V at tt, where the gain falls 5.1 %, and 0.206 V at
+fast_hot (6.4 %); at slow_hot a peak of that size would give 10.2 %, and
+only 2 of its 16 samples were run (open item large-offset). A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
 the two chop phases alike.
 
@@ -304,28 +304,33 @@ netlist every time.
 ## 6 Mismatch and numerics
 
 `make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt
-and at fast_hot. A chain on the extracted core takes 40 to 60 minutes when
-several run at once. The run at tt (`signoff sim signoff/pudspin.toml chain
---corner tt --samples 16 -j 4`, present design, Ci of 65 units) was stopped
-after the nominal devices and samples 1 to 7 had finished, to free the
-cores for the clean-clone run, and the run at fast_hot was not started.
-The table gives the chain's figures over those 7 samples.
+and at fast_hot (`signoff sim signoff/pudspin.toml chain --corner CORNER
+--samples 16 -j 4`, present design). Both runs finished, beside other runs
+at the lowest priority, and their first 7 samples at tt equal those of an
+earlier run of the same design. The table gives the chain's figures over
+the 16 samples.
 
-| Figure | Nominal | Samples 1 to 7 | Sigma |
-|---|---|---|---|
-| Sensitivity (sensitivity_v_per_t) | 11.280 V/T | 11.217 V/T to 11.304 V/T | 0.26 % of the mean |
-| Offset of the ±40 mT chain (offset_mt) | -0.0002 mT | -0.031 mT to +0.126 mT | 0.052 mT |
-| Core swing a side in the operating cycles (core_swing_side_v) | 85 mV | 82 mV to 125 mV | 15 mV |
-| Peak differential core output (core_peak_diff_v) | 0.147 V | 0.133 V to 0.208 V | 0.026 V |
-| Core output common mode against vcm_gain (core_cm_error_mv) | -7.6 mV | -19.4 mV to -3.4 mV | 5.2 mV |
-| Output step at an averager chopper toggle (achop_step_mv) | 0.30 mV | 0.44 mV to 8.6 mV | 3.0 mV |
+| Figure | Nominal tt | 16 samples, tt | Nominal fast_hot | 16 samples, fast_hot |
+|---|---|---|---|---|
+| Sensitivity (sensitivity_v_per_t) | 11.280 V/T | 11.209 V/T to 11.367 V/T, sigma 0.49 % | 11.404 V/T | 11.341 V/T to 11.483 V/T, sigma 0.42 % |
+| Offset of the ±40 mT chain (offset_mt) | -0.0002 mT | -0.089 mT to +0.126 mT, sigma 0.061 mT | -0.014 mT | -0.132 mT to +0.088 mT, sigma 0.066 mT |
+| Core swing a side in the operating cycles (core_swing_side_v) | 85 mV | 80 mV to 125 mV | 111 mV | 105 mV to 147 mV |
+| Peak differential core output (core_peak_diff_v) | 0.147 V | 0.133 V to 0.208 V | 0.150 V | 0.149 V to 0.206 V |
+| Core output common mode against vcm_gain (core_cm_error_mv) | -7.6 mV | -23.6 mV to +2.0 mV | -29.4 mV | -44.2 mV to -21.0 mV |
+| Output step at an averager chopper toggle (achop_step_mv) | 0.30 mV | 0.44 mV to 11.2 mV | 0.37 mV | 0.31 mV to 11.1 mV |
 
-The sensitivity spreads by 0.26 %, inside the 1 % aimed at, so the
-centred corners keep their room. The plate current, the main part of that
-spread, is also held by its own row in every run. With mismatch the
-averager OTA's own offset changes sign at each chopper toggle, which gives
-the larger steps; the dump and the output window share one chopper state.
-The remaining 9 samples at tt and the 16 at fast_hot are open.
+Every sample meets the sensitivity row (10.64 V/T to 11.76 V/T) and the
+chain offset row (±0.3 mT). The sensitivity spreads by 0.49 % at tt,
+inside the 1 % aimed at, so the centred corners keep their room. The plate
+current, the main part of that spread, is also held by its own row in every
+run. With mismatch the averager OTA's own offset changes sign at each
+chopper toggle, which gives the larger steps; the dump and the output
+window share one chopper state. The core OTA's gain (ota_gain curves of
+the model bench, clean-clone run of commit 8306f53) falls 5.1 % at the
+0.208 V peak at tt and 6.4 % at the 0.206 V peak at fast_hot, inside the
+10 % of the INL budget. At slow_hot it falls 10.2 % at 0.20 V. Two samples
+were run there (peaks of 0.136 V and 0.158 V, where it falls 6.0 % at
+most), and the other 14 are open (item large-offset).
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
 with the default run within 0.1 % on sensitivity and 0.02 mT on offset.
