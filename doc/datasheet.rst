@@ -256,8 +256,8 @@ project's list of open items.
 - Only the core is drawn. The bias generator, plate source, spin matrix,
   drivers and averager are simulated as schematics with the junction areas
   of the kit's symbols.
-- The whole channel over mismatch was run for 16 samples at tt
-  (sensitivity 11.209 V/T to 11.367 V/T, sigma 0.49 %) and at fast_hot
+- The whole channel over mismatch (chain, extracted core, `make
+  mismatch`) was run for 16 samples at tt (sensitivity 11.209 V/T to 11.367 V/T, sigma 0.49 %) and at fast_hot
   (11.341 V/T to 11.483 V/T), but for 2 samples only at slow_hot. The
   residual offset over 16 samples, the locked row, is from the offset
   bench.

@@ -217,8 +217,8 @@ the schematic. A redraw gave the input pair 24 fingers of 20 um in place of
 common-mode sense pairs fewer and wider fingers too. The output common mode
 of ota_gain then moved from -6.6 mV to +23.9 mV against vcm_gain
 (stability_gain, tt), because the tail and sink mirrors no longer had the
-finger width of their reference units and the kit's size bins gave them
-other thresholds. With those mirrors back on their unit fingers the error
+finger width of their reference units, whose thresholds and edge effects
+they then no longer shared. With those mirrors back on their unit fingers the error
 was -7.7 mV. That redraw (180 transistors) made a chain at tt 16.5 % faster
 but the core 11 % larger, so it was not kept, and the drawn core keeps its
 fingers.

@@ -117,9 +117,8 @@ the clean-clone run of commit 80bbe1a give a fall of 2.3 %, 0.8 %, 5.3 % and
 3.1 % at ±0.15 V differential (tt, slow_cold, slow_hot, fast_hot), so with
 nominal devices the swing is inside that budget at every corner, and the
 model's INL, which uses these curves, is at most 0.0023 % FS. With mismatch
-the peak reached 0.208 V at tt, where the gain falls 5.1 %, and 0.206 V at
-fast_hot (6.4 %); at slow_hot a peak of that size would give 10.2 %, and
-only 2 of its 16 samples were run (open item large-offset). A
+the gain stays inside that budget at tt and fast_hot, and slow_hot is
+open (section 6 and item large-offset). A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
 the two chop phases alike.
 
@@ -129,8 +128,8 @@ output does not move over the other half-periods of a state. The steps
 therefore add gain, about 0.34 % at tt, which the chain's sensitivity holds
 and the model lacks. The model's agreement is 0.37 % at tt and 0.36 % at
 fast_hot, the two corners with the largest steps, against 0.013 % and
-0.01 % at the slow corners. Its cause is not found after the three attempts below, and the item
-stays open. Attempts 2 and 3 were runs of the chain deck at tt up to the
+0.01 % at the slow corners. Its cause is not found after the three
+attempts below, and the item stays open. Attempts 2 and 3 were runs of the chain deck at tt up to the
 first cycle with extra probes, made on copies and not kept in the project.
 
 | Attempt | Suspect | Test | Outcome |
@@ -305,10 +304,10 @@ netlist every time.
 
 `make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt
 and at fast_hot (`signoff sim signoff/pudspin.toml chain --corner CORNER
---samples 16 -j 4`, present design). Both runs finished, beside other runs
-at the lowest priority, and their first 7 samples at tt equal those of an
-earlier run of the same design. The table gives the chain's figures over
-the 16 samples.
+--samples 16 -j 4`, present design, extracted core with every other block
+as a schematic). Both runs finished, beside other runs at the lowest
+priority, and their first 7 samples at tt equal those of an earlier run of
+the same design. The table gives the chain's figures over the 16 samples.
 
 | Figure | Nominal tt | 16 samples, tt | Nominal fast_hot | 16 samples, fast_hot |
 |---|---|---|---|---|
