@@ -93,8 +93,8 @@ sequencer: sequencer-bench reset-test flow
 
 # whole-chain spread over 16 fixed-seed mismatch samples
 mismatch: netlists cosim core-layout
-	signoff sim $(CONFIG) chain --corner tt --samples 16
-	signoff sim $(CONFIG) chain --corner fast_hot --samples 16
+	signoff sim $(CONFIG) chain --corner tt,fast_hot,slow_hot --samples 16 \
+	  --out $(BUILD)/signoff/mismatch
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

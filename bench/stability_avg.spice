@@ -50,9 +50,11 @@ xcs1n  f1n 0   sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
 ld1p   f1n o1p 1T
 ld1n   f1p o1n 1T
 
-* injection at the OTA inputs
-vi1p   g1p f1p dc 0 ac 0.5 180
-vi1n   g1n f1n dc 0 ac 0.5
+* input chopper, closed, and injection at the OTA gates
+xi1p   f1p j1p vdd 0 vdd 0 tgate_sample
+xi1n   f1n j1n vdd 0 vdd 0 tgate_sample
+vi1p   g1p j1p dc 0 ac 0.5 180
+vi1n   g1n j1n dc 0 ac 0.5
 
 *==============================================================================
 * x2  dump, unity feedback
@@ -82,8 +84,10 @@ xv2pp  c2p 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.
 xv2nn  c2n vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xv2np  c2n 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-vi2p   g2p f2p dc 0 ac 0.5 180
-vi2n   g2n f2n dc 0 ac 0.5
+xi2p   f2p j2p vdd 0 vdd 0 tgate_sample
+xi2n   f2n j2n vdd 0 vdd 0 tgate_sample
+vi2p   g2p j2p dc 0 ac 0.5 180
+vi2n   g2n j2n dc 0 ac 0.5
 
 *==============================================================================
 * x3 and x4  hold, common-mode loop
@@ -154,8 +158,10 @@ vsh5p  o5p    h5p  0.23
 vsh5n  h5n    o5n  0.23
 ld5p   f5n h5p 1T
 ld5n   f5p h5n 1T
-vi5p   g5p f5p dc 0 ac 0.5 180
-vi5n   g5n f5n dc 0 ac 0.5
+xi5p   f5p j5p vdd 0 vdd 0 tgate_sample
+xi5n   f5n j5n vdd 0 vdd 0 tgate_sample
+vi5p   g5p j5p dc 0 ac 0.5 180
+vi5n   g5n j5n dc 0 ac 0.5
 
 *==============================================================================
 * CMFB charge
@@ -182,7 +188,7 @@ lk5    x5.vctrl k5 1T
 
 .control
 save i(vdd1) v(x1.tail) v(o1p) v(o1n) v(o5p) v(o5n) v(o3p) v(o3n) v(x4.vctrl)
-+ v(g1p) v(g1n) v(f1p) v(f1n) v(g2p) v(g2n) v(f2p) v(f2n) v(g5p) v(g5n)
++ v(g1p) v(g1n) v(j1p) v(j1n) v(g2p) v(g2n) v(j2p) v(j2n) v(g5p) v(g5n)
 
 * operating point
 op
@@ -195,8 +201,8 @@ print idd_ua tail_v ocm_v swing_v
 ac dec 50 10 1G
 
 * loop gains
-let t_hold = -(v(f1p) - v(f1n))/(v(g1p) - v(g1n))
-let t_dump = -(v(f2p) - v(f2n))/(v(g2p) - v(g2n))
+let t_hold = -(v(j1p) - v(j1n))/(v(g1p) - v(g1n))
+let t_dump = -(v(j2p) - v(j2n))/(v(g2p) - v(g2n))
 let t_cm   = -0.5*(v(o3p) + v(o3n))*v(x4.vctrl)
 let mag_hold   = db(t_hold)
 let mag_dump   = db(t_dump)
