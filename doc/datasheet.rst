@@ -263,9 +263,12 @@ project's list of open items.
   bench.
 - The offset stretch row (0.1 mT) is missed.
 - The extracted coupling from each core output to its own virtual ground is
-  2.38 fF against 0.5 fF, most of it a plate term that Magic gives every MIM
-  unit (2.61 fF on one unit of the kit's generator extracted alone). Whether
-  that term is physical is not settled.
+  2.38 fF against the 0.5 fF of the gain budget, and stays open as out of
+  reach with the kit's extraction rules. Most of it is a term between the
+  plates that those rules give every MIM unit, because they order the MIM
+  plane after the metals, so the top plate does not shield metal4 from
+  metal3. With the plane ordered between the metals one unit carries
+  0.57 fF in place of 2.61 fF.
 - The core settling row is met on the extracted core, but signoff holds it
   on the schematic, because its deck drives the core through blocks that
   have no layout.

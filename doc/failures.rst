@@ -222,3 +222,21 @@ they then no longer shared. With those mirrors back on their unit fingers the er
 was -7.7 mV. That redraw (180 transistors) made a chain at tt 16.5 % faster
 but the core 11 % larger, so it was not kept, and the drawn core keeps its
 fingers.
+
+20. Averager output step at each chopper toggle
+===============================================
+
+The channel output stepped at every toggle of the averager's chopper, in
+the sign of the output and by 0.6 to 1.0 thousandths of it (0.30 mV at
+-40 mT, chain, tt), which added about 0.34 % of gain that the model did not
+have. The chopper's input switches were mid-rail gates (NMOS 2 um, PMOS
+4 um by 0.35 um). When they open, the two floating OTA gates keep shares of
+their channel charge that differ with the output (the gates moved 1.8 mV
+apart at 0.39 V of output), and at the next make each gate joins the other
+virtual ground with that charge. An averager run with a fixed core output
+of 0.2 V read steps of 0.21 mV at 0.39 V of output. Opening the input
+switches 2 ns or 30 ns before the output switches changed them by less
+than 10 %, and the smallest gate (tgate_sample) brought them to 0.017 mV at
+most. The input switches are now that gate. The averager loop, with the
+switch now in its stability bench, keeps 70.3 degrees of phase margin at
+slow_cold, where its gate resistance is highest.

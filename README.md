@@ -349,18 +349,29 @@ input pair is a cross-quad of two halves a device with a dummy at each end
 of both rows. Each bridge unit has four switches, two a plate, and its two
 plates leave the array on their own tracks. DRC (KLayout's deck and Magic's
 full rules) and LVS (Netgen) are clean, the area is 88,549 µm² (214 µm by
-413 µm), and Magic extracts it in 8 s. The extracted coupling from each
-output to its own virtual ground is 2.38 fF, against 0.5 fF: 0.11 fF is
-wiring, and 2.27 fF is the plate term that Magic's extraction gives every
-MIM unit, Cin units included (2.68 fF a unit), so the gain moves by about
-+0.55 %. One unit of the kit's own MIM generator, extracted alone with the
-same Magic settings as signoff's, carries 2.61 fF between its plates beside
-the device, so the term belongs to the unit and not to the array's wiring.
-It is metal4 over metal3, which the top plate, tied to metal4, lies
-between, and the kit's model already widens each plate by 0.15 µm for its
-edge, so the term is probably counted twice. No field solver is on this
-machine to show it, so this item stays open. The core's AC run of the model
-bench reads Cin:Cf at 202.9 on the extraction at tt.
+413 µm), and Magic extracts it in 8 s. The core's AC run of the model bench
+reads Cin:Cf at 202.9 on the extraction at tt.
+
+The coupling from each output to its own virtual ground adds to Cf, and the
+gain budget allows 0.5 fF of it. The extraction gives 2.38 fF. Of this,
+0.11 fF is wiring and 2.27 fF is a term between the two plates that Magic's
+rules for the kit give every MIM unit, Cin units included (2.68 fF a unit),
+so the gain moves by about +0.55 %, which the chain's sensitivity includes.
+The term is metal4 over metal3 at 84.03 aF/µm². The kit's rules order the
+MIM plane after every metal plane, so the top plate, which lies between the
+two metals and is tied to metal4, does not shield them, while the kit's
+device model already holds the unit's area and a perimeter term of
+0.03 fF/µm. The three attempts below were Magic runs on one unit of the
+kit's MIM generator (5 µm by 5 µm) with the Magic settings of signoff,
+made outside the project and not kept. They show that no drawing of that
+unit brings the coupling under 0.5 fF with the kit's rules, so the item
+stays open as out of reach, with 2.38 fF as its figure.
+
+| Attempt | Question | Run | Outcome |
+|---|---|---|---|
+| 1 | Does the term come from the array's wiring? | One unit extracted alone | 2.61 fF between its plates beside the device: the term belongs to the unit |
+| 2 | Does less metal4 over the top plate remove it? | The generator's contact coverage at 100 %, 40 % and 20 % | 2.61, 1.48 and 1.08 fF, which extrapolates to 0.73 fF with no metal4: over 0.5 fF at any coverage |
+| 3 | Is the term the missing shield of the top plate? | The same unit with a copy of the kit's rules in which the MIM plane lies between metal3 and metal4 | 0.57 fF at 100 % coverage and 0.16 fF at 20 %: the term is that missing shield, and what remains is near the model's own perimeter term (0.6 fF a unit) |
 
 ![Core layout](doc/ccia_layout.png)
 
