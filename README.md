@@ -122,21 +122,26 @@ open (section 6 and item large-offset). A
 baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
 the two chop phases alike.
 
-The step at an averager chopper toggle keeps the sign of the output and
-grows with it, by 0.6 to 1.0 thousandths of the output at tt, and the
-output does not move over the other half-periods of a state. The steps
-therefore add gain, about 0.34 % at tt, which the chain's sensitivity holds
-and the model lacks. The model's agreement is 0.37 % at tt and 0.36 % at
-fast_hot, the two corners with the largest steps, against 0.013 % and
-0.01 % at the slow corners. Its cause is not found after the three
-attempts below, and the item stays open. Attempts 2 and 3 were runs of the chain deck at tt up to the
-first cycle with extra probes, made on copies and not kept in the project.
+The output used to step at each averager chopper toggle, in the sign of
+the output and by 0.6 to 1.0 thousandths of it at tt, and the output did
+not move over the other half-periods of a state. The steps added about
+0.34 % of gain, which the chain held and the model lacked, so the model's
+agreement was 0.37 % at tt and 0.36 % at fast_hot against 0.01 % at the
+slow corners. The first three attempts below refuted three suspects, and
+the fourth found the cause in the chopper's input switches (Pudspin design
+errors, entry 20). With the smallest switch there, the step reads 0.010 mV
+at tt (chain, extracted core, commit 0af6bbf) and the model agrees with the
+chain within 0.063 % at tt (model bench, same commit). Attempts 2 to 4 were
+runs on copies, not kept in the project: attempts 2 and 3 of the chain deck
+at tt up to the first cycle with extra probes, attempt 4 of the channel
+with the core replaced by a fixed 0.2 V output, over five states at tt.
 
 | Attempt | Suspect | Test | Outcome |
 |---|---|---|---|
 | 1 | The averager OTA's gain differs between its two output polarities | Servo curves of the model bench, clean-clone run of commit 80bbe1a | Odd within 1 µV at ±0.45 V at every corner, 75 dB to 80.5 dB, so under 0.05 mV of step: refuted |
 | 2 | Gate-drain charge of the averager OTA's input pair, moved by its fold nodes at each toggle | Fold nodes probed; 10 fF from each fold node to the opposite input, which cancels that charge | The fold nodes move 1.4 mV a toggle (14 aC), and the step at 0.40 V of output is 0.307 mV with the capacitors against 0.307 mV without: refuted |
 | 3 | Charge error of the trapezoidal rule on the floating virtual grounds | Same run with Gear integration, and the current of every branch of a virtual ground integrated over the toggle | Steps of 0.049, 0.091 and 0.169 mV against 0.049, 0.090 and 0.171 mV: refuted. The charge enters through the OTA's input chopper, 0.08 fC to 0.46 fC a toggle at 0.05 V to 0.11 V of output, and not through Cs, the dump switch or the wiring (read on a netlist whose core had wider fingers, with the same averager) |
+| 4 | Channel charge of the chopper's input switches (mid-rail gates) | Averager run with a fixed core output, its steps read at 0.01 V to 0.49 V of output; the input switches opened 2 ns and 30 ns before the output switches; the input switches made the smallest gate | Steps of 0.21 mV at 0.39 V of output, with the floating OTA gates 1.8 mV apart between break and make; the timing changed the steps by under 10 %, and the smallest gate brought them to 0.017 mV at most: cause found and mended |
 
 The sensitivity over the four corners lies between -1.3 % and +1.8 % of
 11.2 V/T, after the averager's 65th Ci unit centred it.
