@@ -51,8 +51,8 @@ ld1p   f1n o1p 1T
 ld1n   f1p o1n 1T
 
 * input chopper, closed, and injection at the OTA gates
-xi1p   f1p j1p vdd 0 vdd 0 tgate_sample
-xi1n   f1n j1n vdd 0 vdd 0 tgate_sample
+xi1p   f1p j1p vdd 0 vdd 0 tgate_chop
+xi1n   f1n j1n vdd 0 vdd 0 tgate_chop
 vi1p   g1p j1p dc 0 ac 0.5 180
 vi1n   g1n j1n dc 0 ac 0.5
 
@@ -84,8 +84,8 @@ xv2pp  c2p 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.
 xv2nn  c2n vdd vcm 0   sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xv2np  c2n 0   vcm vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xi2p   f2p j2p vdd 0 vdd 0 tgate_sample
-xi2n   f2n j2n vdd 0 vdd 0 tgate_sample
+xi2p   f2p j2p vdd 0 vdd 0 tgate_chop
+xi2n   f2n j2n vdd 0 vdd 0 tgate_chop
 vi2p   g2p j2p dc 0 ac 0.5 180
 vi2n   g2n j2n dc 0 ac 0.5
 
@@ -158,8 +158,8 @@ vsh5p  o5p    h5p  0.23
 vsh5n  h5n    o5n  0.23
 ld5p   f5n h5p 1T
 ld5n   f5p h5n 1T
-xi5p   f5p j5p vdd 0 vdd 0 tgate_sample
-xi5n   f5n j5n vdd 0 vdd 0 tgate_sample
+xi5p   f5p j5p vdd 0 vdd 0 tgate_chop
+xi5n   f5n j5n vdd 0 vdd 0 tgate_chop
 vi5p   g5p j5p dc 0 ac 0.5 180
 vi5n   g5n j5n dc 0 ac 0.5
 

@@ -237,6 +237,11 @@ virtual ground with that charge. An averager run with a fixed core output
 of 0.2 V read steps of 0.21 mV at 0.39 V of output. Opening the input
 switches 2 ns or 30 ns before the output switches changed them by less
 than 10 %, and the smallest gate (tgate_sample) brought them to 0.017 mV at
-most. The input switches are now that gate. The averager loop, with the
-switch now in its stability bench, keeps 70.3 degrees of phase margin at
-slow_cold, where its gate resistance is highest.
+most at tt. That gate is too weak at mid-rail at slow_cold, where the
+averager loop rang at each toggle and left steps of up to 0.46 mV of either
+sign. The input switches are now a cell of their own (tgate_chop), with the
+NMOS of the mid-rail gate and a quarter of its PMOS, whose channel charges
+about cancel at VDD/2. The same runs then read steps of at most 0.07 mV at
+tt and slow_cold and 0.10 mV at fast_hot, and the averager loop, with the
+switch now in its stability bench, keeps 71.2 degrees of phase margin at
+slow_cold.
