@@ -84,7 +84,7 @@ fast_hot     ff       1.98 V  105 °C       low
 
 The following table gives the channel's characteristics over the four
 corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 8306f53, which runs the
+continuous integration on a clean clone of commit 0b30462, which runs the
 sign-off of every configuration and has the circuits of this design. The source column says whether a figure
 comes from the real-number model, from the schematics, or from the
 extracted core with every other block as a schematic.
@@ -100,22 +100,22 @@ extracted core with every other block as a schematic.
      - Source (bench)
    * - Sensitivity
      - all four corners
-     - 11.056 V/T to 11.404 V/T (11.280 V/T at tt)
+     - 11.054 V/T to 11.375 V/T (11.252 V/T at tt)
      - 10.64 V/T to 11.76 V/T
      - extracted (chain)
    * - Differential output at +40 mT
      - tt
-     - 0.4512 V
+     - 0.4501 V
      - 0.4256 V to 0.4704 V
      - extracted (chain)
    * - Residual offset, untrimmed
      - tt, worst of 16 mismatch samples
-     - 0.130 mT (sigma 0.069 mT)
+     - 0.119 mT (sigma 0.060 mT)
      - at most 0.3 mT
      - extracted (offset)
    * - Offset with nominal devices
      - all four corners, ±40 mT
-     - -0.024 mT to -0.0002 mT
+     - -0.044 mT to +0.0001 mT
      -
      - extracted (chain)
    * - Dynamic range of one averaged output (estimate)
@@ -135,7 +135,7 @@ extracted core with every other block as a schematic.
      - model (model)
    * - Model against transistors, sensitivity
      - all four corners
-     - 0.37 % at most
+     - 0.125 % at most
      - at most 2 %
      - model and extracted (model)
    * - Phase margin, core, differential and common-mode loops
@@ -145,7 +145,7 @@ extracted core with every other block as a schematic.
      - schematic (stability_gain)
    * - Phase margin, averager, differential and common-mode loops
      - all four corners, CMFB in hold
-     - 72.0° and 86.5° at least
+     - 71.2° and 86.5° at least
      - at least 55°
      - schematic (stability_avg)
    * - Core settling error at the end of a half-period
@@ -177,7 +177,7 @@ Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
 The plots of this section were drawn by doc/plots.tcl (`make plots
-PLOT_CORNER=tt`) from the clean-clone run of commit 8306f53. The model's
+PLOT_CORNER=tt`) from the clean-clone run of commit 0b30462. The model's
 transfer curve at tt and its deviation from the line through the end
 points are shown below.
 
@@ -272,12 +272,13 @@ project's list of open items.
 - The core settling row is met on the extracted core, but signoff holds it
   on the schematic, because its deck drives the core through blocks that
   have no layout.
-- The output steps by up to 0.37 mV at each averager chopper toggle with
-  nominal devices. The steps follow the output and add about 0.34 % of gain
-  at tt, which the sensitivity figures include and the model lacks. Three
-  attempts have not found their cause. With mismatch the averager OTA's
-  offset adds steps of up to 11.2 mV, which cancel, because the dump and the
-  output window share one chopper state.
+- The output steps by up to 0.080 mV at each averager chopper toggle with
+  nominal devices. The steps come from the channel charge of the chopper's
+  input switches, whose balanced size cut them to a quarter. They follow
+  the output and add a little gain, which the sensitivity figures include
+  and the model lacks. With mismatch the averager OTA's offset also steps
+  the output at each toggle, and these steps cancel, because the dump and
+  the output window share one chopper state.
 - The model carries no residual offset, and its transistor comparison is
   one cycle at +40 mT.
 - The sequencer is checked as RTL. Its routed netlist was timed but not

@@ -54,22 +54,22 @@ around it. The INL and agreement rows come from the real-number model.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4512 V | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.280 V/T | tt | chain | extracted core |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4501 V | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.252 V/T | tt | chain | extracted core |
 | Sensitivity | 10.64 V/T to 11.76 V/T | 11.056 V/T | slow_cold | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.168 V/T | slow_hot | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.404 V/T | fast_hot | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.161 V/T | slow_hot | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.375 V/T | fast_hot | chain | extracted core |
 | Power | at most 2.0 mW | 0.892 mW | tt | chain | extracted core |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.130 mT | tt | offset | extracted core |
-| Residual offset, stretch | at most 0.1 mT | 0.130 mT, missed (2 samples of 16 over) | tt | offset | extracted core |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.119 mT | tt | offset | extracted core |
+| Residual offset, stretch | at most 0.1 mT | 0.119 mT, missed (2 samples of 16 over) | tt | offset | extracted core |
 | Dynamic range of one averaged output (estimate) | at least 52 dB | 53.2 dB | slow_hot | noise | extracted core |
 | Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
-| Phase margin, averager, differential loop (hold and dump) | at least 55° | 72.0° to 81.8° | all four | stability_avg | schematic |
+| Phase margin, averager, differential loop (hold and dump) | at least 55° | 71.2° to 81.8° | all four | stability_avg | schematic |
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
 | INL over ±40 mT | at most 0.05 % FS | 0.0023 % FS at most (slow_hot); 0.0004 % to 0.0009 % at the other corners | all four | model | model, extracted core |
 | INL, stretch | at most 0.02 % FS | 0.0023 % FS at most, met | all four | model | model, extracted core |
-| Model against transistors, sensitivity | at most 2 % | 0.013 % to 0.37 % | all four | model | model, extracted core |
+| Model against transistors, sensitivity | at most 2 % | 0.0011 % to 0.125 % | all four | model | model, extracted core |
 | Sequencer bench, failed checks | 0 | 0 of 104,402 checks | | sequencer | RTL |
 | Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 2.196 ns | | flow | routed |
@@ -85,7 +85,7 @@ figures at every crossing are in doc/crossings.rst.
 
 | Own row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.024 mT to -0.0002 mT | all four | chain, extracted core |
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.044 mT to +0.0001 mT | all four | chain, extracted core |
 | Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current, schematic |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain, schematic |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain, schematic |
@@ -99,8 +99,8 @@ following table for nominal devices in the two operating cycles.
 | Core swing a side from vcm_gain (core_swing_side_v) | 85 mV | 89 mV | 84 mV | 111 mV |
 | Peak differential core output (core_peak_diff_v) | 0.147 V | 0.140 V | 0.140 V | 0.150 V |
 | Core output common mode against vcm_gain (core_cm_error_mv) | -7.6 mV | +18.6 mV | -9.7 mV | -29.4 mV |
-| Core baseline drift over the second cycle (core_baseline_drift_mv) | 2.3 mV | 2.9 mV | 7.0 mV | 15.9 mV |
-| Output step at an averager chopper toggle, -40 mT (achop_step_mv) | 0.30 mV | 0.016 mV | 0.09 mV | 0.37 mV |
+| Core baseline drift over the second cycle (core_baseline_drift_mv) | 0.3 mV | 2.9 mV | 8.1 mV | 13.6 mV |
+| Output step at an averager chopper toggle, -40 mT (achop_step_mv) | 0.080 mV | 0.060 mV | 0.016 mV | 0.079 mV |
 
 The swing a side stays above the ±70 mV of the headroom estimate. It read 138 mV at tt and 215 mV at fast_hot before the
 offset-storing bridge was mended (Pudspin design errors, entry 17). Its
@@ -116,11 +116,9 @@ its centre for the INL budget. The ota_gain curves of the model bench in
 the clean-clone run of commit 80bbe1a give a fall of 2.3 %, 0.8 %, 5.3 % and
 3.1 % at ±0.15 V differential (tt, slow_cold, slow_hot, fast_hot), so with
 nominal devices the swing is inside that budget at every corner, and the
-model's INL, which uses these curves, is at most 0.0023 % FS. With mismatch
-the gain stays inside that budget at tt and fast_hot, and slow_hot is
-open (section 6 and item large-offset). A
-baseline drift of 15.9 mV is 0.04 mT of offset at most, because it moves
-the two chop phases alike.
+model's INL, which uses these curves, is at most 0.0023 % FS. Section 6
+gives the swing with mismatch. A baseline drift of 13.6 mV is 0.04 mT of
+offset at most, because it moves the two chop phases alike.
 
 The output used to step at each averager chopper toggle, in the sign of
 the output and by 0.6 to 1.0 thousandths of it at tt, and the output did
@@ -129,9 +127,9 @@ not move over the other half-periods of a state. The steps added about
 agreement was 0.37 % at tt and 0.36 % at fast_hot against 0.01 % at the
 slow corners. The first three attempts below refuted three suspects, and
 the fourth found the cause in the chopper's input switches (Pudspin design
-errors, entry 20). With the smallest switch there, the step reads 0.010 mV
-at tt (chain, extracted core, commit 0af6bbf) and the model agrees with the
-chain within 0.063 % at tt (model bench, same commit). Attempts 2 to 4 were
+errors, entry 20). With the balanced switch there (tgate_chop) the step
+reads 0.080 mV at most (tt), a quarter of its former size, and the model
+agrees with the chain within 0.125 % at every corner. Attempts 2 to 4 were
 runs on copies, not kept in the project: attempts 2 and 3 of the chain deck
 at tt up to the first cycle with extra probes, attempt 4 of the channel
 with the core replaced by a fixed 0.2 V output, over five states at tt.
@@ -141,9 +139,9 @@ with the core replaced by a fixed 0.2 V output, over five states at tt.
 | 1 | The averager OTA's gain differs between its two output polarities | Servo curves of the model bench, clean-clone run of commit 80bbe1a | Odd within 1 µV at ±0.45 V at every corner, 75 dB to 80.5 dB, so under 0.05 mV of step: refuted |
 | 2 | Gate-drain charge of the averager OTA's input pair, moved by its fold nodes at each toggle | Fold nodes probed; 10 fF from each fold node to the opposite input, which cancels that charge | The fold nodes move 1.4 mV a toggle (14 aC), and the step at 0.40 V of output is 0.307 mV with the capacitors against 0.307 mV without: refuted |
 | 3 | Charge error of the trapezoidal rule on the floating virtual grounds | Same run with Gear integration, and the current of every branch of a virtual ground integrated over the toggle | Steps of 0.049, 0.091 and 0.169 mV against 0.049, 0.090 and 0.171 mV: refuted. The charge enters through the OTA's input chopper, 0.08 fC to 0.46 fC a toggle at 0.05 V to 0.11 V of output, and not through Cs, the dump switch or the wiring (read on a netlist whose core had wider fingers, with the same averager) |
-| 4 | Channel charge of the chopper's input switches (mid-rail gates) | Averager run with a fixed core output, its steps read at 0.01 V to 0.49 V of output; the input switches opened 2 ns and 30 ns before the output switches; the input switches made the smallest gate | Steps of 0.21 mV at 0.39 V of output, with the floating OTA gates 1.8 mV apart between break and make; the timing changed the steps by under 10 %, and the smallest gate brought them to 0.017 mV at most: cause found and mended |
+| 4 | Channel charge of the chopper's input switches (mid-rail gates) | Averager run with a fixed core output, its steps read at 0.01 V to 0.49 V of output; the input switches opened 2 ns and 30 ns before the output switches; the input switches made the smallest gate, and a gate with the mid-rail NMOS and a quarter of its PMOS; tt, slow_cold and fast_hot | Steps of 0.21 mV at 0.39 V of output, with the floating OTA gates 1.8 mV apart between break and make; the timing changed the steps by under 10 %. The smallest gate brought them to 0.017 mV at tt but rang at slow_cold (up to 0.46 mV), and the balanced gate to 0.07 mV, 0.07 mV and 0.10 mV at most: cause found, and the balanced gate taken |
 
-The sensitivity over the four corners lies between -1.3 % and +1.8 % of
+The sensitivity over the four corners lies between -1.3 % and +1.6 % of
 11.2 V/T, after the averager's 65th Ci unit centred it.
 
 ## 2 Offset budget
@@ -155,10 +153,10 @@ at tt where the run has samples.
 | Contributor | Run | Worst | Sigma |
 |---|---|---|---|
 | Spinning residual of the plate model | `make plate` (ideal bias) | 2e-13 mT | |
-| Core: chopper, settling after reset, charge at the chop edges | offset: core_offset_mt, the demodulated core output at the 64 sampling instants | 0.0011 mT | |
-| Core baseline drift | chain: core_baseline_drift_mv over the second cycle, times T/2 | 0.007 mT (tt), 0.045 mT (fast_hot) | |
-| Averager: top-plate switches, OTA chopper, dump | offset: offset_mt less core_offset_mt | 0.130 mT | 0.069 mT |
-| Whole channel | offset: offset_mt | 0.130 mT | 0.069 mT |
+| Core: chopper, settling after reset, charge at the chop edges | offset: core_offset_mt, the demodulated core output at the 64 sampling instants | 0.0009 mT | 0.0004 mT |
+| Core baseline drift | chain: core_baseline_drift_mv over the second cycle, times T/2 | 0.001 mT (tt), 0.039 mT (fast_hot) | |
+| Averager: top-plate switches, OTA chopper, dump | offset: offset_mt less core_offset_mt | 0.120 mT | 0.060 mT |
+| Whole channel | offset: offset_mt | 0.119 mT | 0.060 mT |
 
 The averager holds nearly all of the offset, so it is the lever. Its
 contributors are the charge of the switches on the top plates of Cs (s1e to
@@ -173,14 +171,16 @@ stretch row are listed below.
 | Before attempt 1 | review fixes R3-1, R3-2, R3-6, R3-8, R3-9 | 0.159 mT | 0.077 mT | 4 | schematic |
 | Attempt 1 | the two top-plate switches of Cs to vcm_avg open 10 ns before a third switch that joins the two plates, so their charge lands as common mode | 0.150 mT | 0.059 mT | 1 | extracted core |
 | Attempt 2 | the offset-storing bridge lies across Cf, so the core no longer runs 0.1 V off centre, and Ci has 65 units | 0.130 mT | 0.069 mT | 2 | extracted core |
+| Attempt 3 | the averager chopper's input switches carry a quarter of their former charge (tgate_chop) | 0.119 mT | 0.060 mT | 2 | extracted core |
 
 The core's share rose from under 0.001 mT on the schematic core to
 0.023 mT on the extracted one, and fell back to 0.0011 mT once the bridge
 no longer left the core off centre. Attempt 2 lowered the worst sample but
-not the spread, so the averager alone sets the offset. The next lever is
-the charge of the two transfer switches (s2) on the top plates, which
-reaches Ci at every transfer and which no chopper reverses. The stretch row
-stays missed after two attempts.
+not the spread, so the averager alone sets the offset, and attempt 3
+lowered both by about a tenth. The next lever is the charge of the two
+transfer switches (s2) on the top plates, which reaches Ci at every
+transfer and which no chopper reverses. The stretch row stays missed after
+three attempts.
 
 ## 3 Noise
 
@@ -243,10 +243,10 @@ of its sweep cancel it. The table gives the figures of the clean-clone run.
 | Core gain at 1 kHz | 202.55 | 202.24 | 202.30 | 203.03 |
 | Core Cin:Cf | 202.88 | 202.50 | 202.49 | 203.33 |
 | Core f_c | 125.5 kHz | 121.6 kHz | 94.9 kHz | 124.7 kHz |
-| Transistor sensitivity, one cycle at +40 mT | 11.280 V/T | 11.055 V/T | 11.162 V/T | 11.400 V/T |
+| Transistor sensitivity, one cycle at +40 mT | 11.252 V/T | 11.054 V/T | 11.152 V/T | 11.362 V/T |
 | Model sensitivity | 11.238 V/T | 11.054 V/T | 11.161 V/T | 11.358 V/T |
 | INL (inl_pct_fs) | 0.00054 % | 0.00039 % | 0.0023 % | 0.00090 % |
-| Agreement (sensitivity_error_pct) | 0.37 % | 0.013 % | 0.01 % | 0.36 % |
+| Agreement (sensitivity_error_pct) | 0.125 % | 0.0011 % | 0.079 % | 0.038 % |
 
 An earlier clean-clone run (commit 557f729) read an INL of 10 % at
 slow_hot, because the servo of the averager OTA's curve fell into a state
