@@ -214,11 +214,12 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        output step at an averager chopper toggle fell only from 0.38 mV to
        0.31 mV at -40 mT (chain, tt). It grew with the output and came
        from the channel charge of the chopper's input switches, which are
-       now the smallest gate (Pudspin design errors, entry 20). With
-       nominal devices it now reads 0.010 mV at tt, 0.063 mV at slow_hot
-       and 0.003 mV at fast_hot. With mismatch the averager OTA's offset
-       steps the output at each toggle, and the dump and the output window
-       share one chopper state, which cancels it.
+       now a balanced gate with a quarter of that charge (Pudspin design
+       errors, entry 20). With nominal devices it now reads 0.080 mV at
+       tt, 0.060 mV at slow_cold, 0.016 mV at slow_hot and 0.079 mV at
+       fast_hot. With mismatch the averager OTA's offset steps the output
+       at each toggle, and the dump and the output window share one
+       chopper state, which cancels it.
      - chain: achop_step_mv, also over 16 mismatch samples at tt,
        fast_hot and slow_hot (make mismatch).
 
