@@ -260,18 +260,18 @@ Every sign-off run plants it and reruns the model bench at all four
 corners. Its first form, at minimum width, left no readable curve of that
 OTA at slow_cold, where the servo input stayed at about 50 mV over the
 whole sweep, so the bench failed there with no value and the clean-clone
-run of commit 2211229 counted the fault as not caught. The model bench run
-by `signoff sim` on patched copies of the present form reads the figures
-below.
+run of commit 2211229 counted the fault as not caught. In the clean-clone
+run of commit 0b30462 the present form read the figures below, the gain
+from the two points of its OTA curve around zero output.
 
 | Figure | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| OTA curve gain near zero output, against 81 dB without the fault at tt | 10.6 dB | 10.4 dB | 9.2 dB | 10.7 dB |
+| OTA curve gain near zero output, against 81.0 dB without the fault at tt | 10.4 dB | 10.2 dB | 9.0 dB | 10.6 dB |
 | INL (inl_pct_fs) | 9.41 % | 9.64 % | 10.34 % | 9.18 % |
-| Agreement (sensitivity_error_pct) | 27.1 % | 25.8 % | 34.3 % | 28.4 % |
+| Agreement (sensitivity_error_pct) | 27.0 % | 25.8 % | 34.3 % | 28.2 % |
 
-The transistor chain hardly moves under this fault (11.045 V/T against
-11.055 V/T at slow_cold), so it is caught through the model's reading of
+The transistor chain hardly moves under this fault (11.050 V/T against
+11.054 V/T at slow_cold), so it is caught through the model's reading of
 the OTA's DC curve, whose common-mode stand-in is held within 0.1 V of its
 bias, and not through the channel.
 
