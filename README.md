@@ -29,7 +29,7 @@ d_cosim.
 ## 1 Results
 
 The figures below were printed by `bash .ci/run` on a clean clone of this
-design with an empty HOME (commit 8306f53, which has the circuits, benches
+design with an empty HOME (commit 0b30462, which has the circuits, benches
 and models of this design), which runs `signoff run` on
 signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. That run
 ended SIGNOFF PASS for pudspin and crossings and SIGNOFF OPEN for ccia (the
@@ -37,12 +37,12 @@ core_settling row, held open as written below), and every planted fault of
 an ordinary run was caught: the feedback fault (miller_double), the logic
 fault (sense_early), the model fault (averager_narrow_sink, whose model
 bench ran at all four corners) and the layout fault of the core. It took
-55.8 minutes on 8 cores. Its figures equal those of the clean-clone runs of
-commits 3593501 and 2211229, which have the same circuits. The run of
-commit 2211229 ended SIGNOFF FAIL for pudspin, because the first form of
-the model fault left no readable curve at slow_cold (section 4). The
-averager fault on the whole chain (averager_half_ci) runs only in a release
-run, which was not run.
+61.5 minutes on 8 cores, beside a mismatch run of the chain at a lower
+priority. Against the clean-clone run of commit 8306f53, whose averager
+chopper had mid-rail input switches, the sensitivity is 0.25 % lower at tt
+and fast_hot and the model agrees with the chain within 0.125 % in place of
+0.37 % (see the chopper step below). The averager fault on the whole chain
+(averager_half_ci) runs only in a release run, which was not run.
 
 The table gives each row with its limit, its figure, the corner and the
 bench. The chain, offset, noise and model figures come from the extracted
@@ -470,6 +470,7 @@ each row.
 | the same, commit 3593501, beside a one-corner model fault run (Intel) | about 130 CPU-min | 102 min wall |
 | the same, commit 2211229, with the model fault at four corners, beside runs at the lowest priority (AMD) | about 130 CPU-min | 277 CPU-min (16,628 s user), 53.8 min wall |
 | the same, commit 8306f53, the same way (AMD) | about 130 CPU-min | 288 CPU-min (17,285 s user), 55.8 min wall |
+| the same, commit 0b30462, beside a slow_hot mismatch chain run at nice 10 (AMD) | about 130 CPU-min | 292 CPU-min (17,518 s user), 61.5 min wall |
 | make numerics at tt, default and reltol=1e-4 chains, beside other runs (Intel) | | 7,649 CPU-s, 1 h 24 min wall |
 | sequencer through the stock flow, two cores | 5 CPU-min for the three logic benches | 4 to 5 minutes wall |
 
