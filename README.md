@@ -338,8 +338,9 @@ most), and the other 14 are open (item large-offset).
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
 with the default run within 0.1 % on sensitivity and 0.02 mT on offset.
-On the present design (extracted core) the default run read 11.2797 V/T
-and -0.00024 mT, the tight run 11.2806 V/T and -0.00033 mT: they differ by
+On the design of commit 8306f53, whose averager chopper had mid-rail input
+switches (extracted core), the default run read 11.2797 V/T and
+-0.00024 mT, the tight run 11.2806 V/T and -0.00033 mT: they differ by
 0.0089 % and 0.0001 mT, and agree. The two runs took 1 h 24 min wall
 together, 7,649 CPU-s, beside other runs. The comparison tool is tested
 (tests/numerics.test).
@@ -412,7 +413,7 @@ The Makefile carries these commands.
 | `make lvs` | DRC and LVS of the core through signoff |
 | `make pex-chain` | the chain at tt on the freshly extracted core; fails without it |
 | `make numerics` | the chain at tt again at reltol=1e-4, compared within 0.1 % and 0.02 mT |
-| `make mismatch` | the chain over 16 mismatch samples at tt and at fast_hot |
+| `make mismatch` | the chain over 16 mismatch samples at tt, fast_hot and slow_hot |
 | `make spin-static` | bias-in switch drop and plate current at ss, 1.62 V, −40 °C |
 | `make plate` | the plate model spun through eight states with ideal bias |
 | `make sequencer` | the sequencer's self-checking Verilator bench, its Icarus reset test and the stock OpenROAD flow |
