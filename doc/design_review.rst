@@ -192,10 +192,15 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        138 mV at tt and 215 mV at fast_hot on the extracted core, because
        the offset-storing bridge diverged there and left the core about
        0.1 V off centre. With the bridge across Cf it reads 85 mV at tt and
-       111 mV at fast_hot with nominal devices, and up to 125 mV over 7
-       mismatch samples at tt, still above the 70 mV estimate, so it stays
-       open.
-     - chain: core_swing_side_v; make mismatch at tt and fast_hot.
+       111 mV at fast_hot with nominal devices, and over 16 mismatch
+       samples up to 125 mV at tt and slow_hot and 147 mV at fast_hot,
+       above the 70 mV estimate. The estimate kept the core OTA's gain
+       within 10 % over the swing. At the largest peak (0.212 V, slow_hot)
+       it falls 11.9 %, which moves the closed-loop gain by 0.013 %, a
+       quarter of the INL row, and every sample meets the sensitivity and
+       offset rows.
+     - chain: core_swing_side_v and core_peak_diff_v; make mismatch at tt,
+       fast_hot and slow_hot (README section 6).
    * - R3-8
      - rst_n had no synchroniser, so a release on a rising edge could skip
        the settle phase.
