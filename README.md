@@ -338,15 +338,15 @@ window share one chopper state, which cancels them.
 The core's open-loop gain falls over the swing (ota_gain curves of the
 model bench, clean-clone run of commit 0b30462): by 5.0 % at the 0.208 V
 peak at tt, 6.4 % at the 0.206 V peak at fast_hot and 11.9 % at the
-0.212 V peak at slow_hot, where it passes the 10 % that the headroom
-estimate allowed. That 10 % was a margin for the INL row, not a limit. The
-core's loop gain at slow_hot leaves a gain error of 0.094 % (core gain at
-1 kHz of 202.30 against a Cin:Cf of 202.49), so a fall of 11.9 % adds
-0.013 % to that error at the peak. The peak comes from the plate's offset in
-one spin state, and the spinning averages it with the other states, so its
-share of the INL is under 0.013 % FS, a quarter of the INL row and under
-the 0.02 % of its stretch row. The chain's sensitivity and offset in those
-samples meet their rows.
+0.212 V peak at slow_hot, beyond the 10 % that the headroom estimate
+allowed for the INL budget. At slow_hot the core's loop gain leaves a gain
+error of 0.094 % (core gain at 1 kHz of 202.30 against a Cin:Cf of
+202.49), so a fall of 11.9 % at the peak adds 0.013 % to it. Most of the
+extra swing with mismatch is offset, which the output chopper and the
+averager cancel. Through the curve it changes the gain, which the chain's
+sensitivity in those samples includes, more than the linearity in the
+field. Even taken whole as curvature, 0.013 % is a quarter of the INL row
+and under its 0.02 % stretch row.
 
 `make numerics` repeats the chain at tt with reltol=1e-4 and compares it
 with the default run within 0.1 % on sensitivity and 0.02 mT on offset.
