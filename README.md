@@ -449,7 +449,7 @@ message before anything is simulated.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bias_gen, plate_source, tgate, tgate_bias, tgate_mid, tgate_small, tgate_sample, tgate_sense, driver, inverter, ota_gain, ota_avg |
+| xschem/ | leaf cells: bias_gen, plate_source, tgate, tgate_bias, tgate_mid, tgate_small, tgate_sample, tgate_chop, tgate_sense, driver, inverter, ota_gain, ota_avg |
 | spice/ | upper levels: spin_matrix, ccia, averager, pudspin |
 | layout/ | the Magic script of the core |
 | rtl/ | sequencer and its co-simulation wrapper |
