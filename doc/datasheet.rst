@@ -247,8 +247,9 @@ Extraction         Magic, capacitance only, 8 s
 7 Not verified
 ==============
 
-The following items were not run or not met, and each stays open in the
-project's list of open items.
+The following items were not run in full, not met, or rest on an estimate.
+The coupling of the core's MIM array and the core settling row also stand
+in the project's list of open items.
 
 - The noise figure is an estimate. ngspice has no periodic noise analysis
   and its devices are silent in a transient run, so the noise of one
