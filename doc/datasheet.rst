@@ -258,12 +258,12 @@ in the project's list of open items.
   drivers and averager are simulated as schematics with the junction areas
   of the kit's symbols.
 - The whole channel over mismatch (chain, extracted core, `make
-  mismatch`, 16 samples a corner) was run at slow_hot on this design
-  (11.101 V/T to 11.241 V/T, sigma 0.41 %), but at tt (11.209 V/T to
-  11.367 V/T, sigma 0.49 %) and fast_hot (11.341 V/T to 11.483 V/T) on the
-  design before the averager chopper's input switches were balanced, whose
-  sensitivity read 0.25 % higher at those corners. The residual offset
-  over 16 samples, the locked row, is from the offset bench of this design.
+  mismatch`, 16 samples a corner) was run at tt (11.182 V/T to 11.336 V/T,
+  sigma 0.46 %) and slow_hot (11.101 V/T to 11.241 V/T, sigma 0.41 %) on
+  this design, but at fast_hot (11.341 V/T to 11.483 V/T) on the design
+  before the averager chopper's input switches were balanced, whose
+  sensitivity read 0.25 % higher there. The residual offset over 16
+  samples, the locked row, is from the offset bench of this design.
 - The offset stretch row (0.1 mT) is missed.
 - The extracted coupling from each core output to its own virtual ground is
   2.38 fF against the 0.5 fF of the gain budget, and stays open as out of

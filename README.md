@@ -310,25 +310,25 @@ netlist every time.
 `make mismatch` runs the chain over 16 fixed-seed mismatch samples at tt,
 fast_hot and slow_hot (`signoff sim signoff/pudspin.toml chain --corner
 CORNER --samples 16`, extracted core with every other block as a
-schematic). The runs at tt and fast_hot were made on the design of commit
-8306f53, whose averager chopper had mid-rail input switches, and the run
-at slow_hot on the present design (commit 0b30462), each beside other runs
+schematic). The runs at tt and slow_hot were made on the present design
+(commit 0b30462), and the run at fast_hot on the design of commit 8306f53,
+whose averager chopper had mid-rail input switches, each beside other runs
 at a lower priority. The core figures do not depend on those switches:
-11 samples at slow_hot were also run on the earlier design, and their core
-peaks agree within 0.2 mV. The
+11 samples at slow_hot and 16 at tt were also run on the earlier design,
+and their core peaks agree within 0.2 mV at slow_hot and 1.3 mV at tt. The
 table gives the chain's figures over the 16 samples of each corner.
 
-| Figure | tt (8306f53) | fast_hot (8306f53) | slow_hot (0b30462) |
+| Figure | tt (0b30462) | fast_hot (8306f53) | slow_hot (0b30462) |
 |---|---|---|---|
-| Sensitivity (sensitivity_v_per_t) | 11.209 V/T to 11.367 V/T, sigma 0.49 % | 11.341 V/T to 11.483 V/T, sigma 0.42 % | 11.101 V/T to 11.241 V/T, sigma 0.41 % |
-| Offset of the ±40 mT chain (offset_mt) | -0.089 mT to +0.126 mT, sigma 0.061 mT | -0.132 mT to +0.088 mT, sigma 0.066 mT | -0.103 mT to +0.071 mT, sigma 0.052 mT |
+| Sensitivity (sensitivity_v_per_t) | 11.182 V/T to 11.336 V/T, sigma 0.46 % | 11.341 V/T to 11.483 V/T, sigma 0.42 % | 11.101 V/T to 11.241 V/T, sigma 0.41 % |
+| Offset of the ±40 mT chain (offset_mt) | -0.083 mT to +0.117 mT, sigma 0.056 mT | -0.132 mT to +0.088 mT, sigma 0.066 mT | -0.103 mT to +0.071 mT, sigma 0.052 mT |
 | Core swing a side in the operating cycles (core_swing_side_v) | 80 mV to 125 mV | 105 mV to 147 mV | 80 mV to 125 mV |
 | Peak differential core output (core_peak_diff_v) | 0.133 V to 0.208 V | 0.149 V to 0.206 V | 0.136 V to 0.212 V |
-| Core output common mode against vcm_gain (core_cm_error_mv) | -23.6 mV to +2.0 mV | -44.2 mV to -21.0 mV | -25.7 mV to -0.4 mV |
-| Output step at an averager chopper toggle (achop_step_mv) | 0.44 mV to 11.2 mV | 0.31 mV to 11.1 mV | 0.09 mV to 11.0 mV |
+| Core output common mode against vcm_gain (core_cm_error_mv) | -23.6 mV to +1.2 mV | -44.2 mV to -21.0 mV | -25.7 mV to -0.4 mV |
+| Output step at an averager chopper toggle (achop_step_mv) | 0.17 mV to 11.0 mV | 0.31 mV to 11.1 mV | 0.09 mV to 11.0 mV |
 
 Every sample meets the sensitivity row (10.64 V/T to 11.76 V/T) and the
-chain offset row (±0.3 mT). The sensitivity spreads by 0.41 % to 0.49 %,
+chain offset row (±0.3 mT). The sensitivity spreads by 0.41 % to 0.46 %,
 inside the 1 % aimed at, so the centred corners keep their room. The plate
 current, the main part of that spread, is also held by its own row in every
 run. With mismatch the averager OTA's own offset changes sign at each
