@@ -35,11 +35,10 @@ xcin vgn yn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65 $ 16.25 Cs
 
 * OTA with its chopper, toggled once a spin state. The straight and crossed
 * pairs have drivers of their own, so they never short the two sides.
-* The input switches carry little channel charge. The charge that one
-* leaves on an OTA gate at a toggle is carried to the other side, and its
-* share grows with that side's output level, so mid-rail switches here
-* stepped the output by 0.7 per mil of itself at every toggle. The smallest
-* switch is too weak at slow_cold, where the loop then rang at each toggle.
+* The input switches are balanced for little channel charge, because the
+* charge that one leaves on an OTA gate crosses to the other side at the
+* next toggle in proportion to the output. The smallest switch rang at
+* slow_cold.
 xcip1 vgp ia_p achop_s achop_s_b vdd vss tgate_chop
 xcin1 vgn ia_n achop_s achop_s_b vdd vss tgate_chop
 xcix1 vgp ia_n achop_x achop_x_b vdd vss tgate_chop
