@@ -87,7 +87,7 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - The CPU time of the chain was unproven.
      - Major
      - The chain is a ramp, a reset and two cycles.
-     - The CPU time of one chain run is measured and kept in the README.
+     - The CPU time of one chain run is measured and kept in the README, section 5.
    * - R2-1
      - Reset does not store the core OTA offset. After release the OTA needs
        its offset between its inputs, which moves the output by 231 times
@@ -152,12 +152,12 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        core_baseline_drift_mv, and make numerics repeats it at
        reltol=1e-4.
      - chain_offset (own row, every corner); make numerics at tt on the
-       extracted core: 0.0089 % and 0.0001 mT apart (README, section 6).
+       extracted core: 0.0089 % and 0.0001 mT apart (Pudspin design attempts and runs, section 6).
    * - R3-4
      - The offset reached 0.191 mT over 16 samples, and 5 of 16 missed the
        0.1 mT stretch row.
      - Major
-     - An offset budget by contributor (README, section 2): the core's
+     - An offset budget by contributor (Pudspin design attempts and runs, section 2): the core's
        share is under 0.001 mT, so the averager holds nearly all of it.
        The two top-plate switches of Cs to vcm now open while a third
        switch still joins the plates, so their charge lands as common mode.
@@ -200,7 +200,7 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        quarter of the INL row, and every sample meets the sensitivity and
        offset rows.
      - chain: core_swing_side_v and core_peak_diff_v; make mismatch at tt,
-       fast_hot and slow_hot (README section 6).
+       fast_hot and slow_hot (Pudspin design attempts and runs, section 6).
    * - R3-8
      - rst_n had no synchroniser, so a release on a rising edge could skip
        the settle phase.
