@@ -47,13 +47,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Benches
 #------------------------------------------------------------------------------
 
-chain: netlists cosim core-layout
+chain: netlists cosim core-extraction
 	tclsh tools/channel.tcl chain $(CORNER) $(VDD) $(TEMP) $(BFIELD)
 
-noise: netlists core-layout
+noise: netlists core-extraction
 	tclsh tools/channel.tcl noise $(CORNER) $(VDD) $(TEMP)
 
-offset: netlists cosim core-layout
+offset: netlists cosim core-extraction
 	signoff sim $(CONFIG) offset --corner tt
 
 # bias-in switch drop and plate current at the slow, cold corner
@@ -63,26 +63,29 @@ spin-static: netlists
 plate:
 	cd bench && ngspice -b plate_spin.spice | grep ' = '
 
-# the chain again at reltol=1e-4, which must agree within 0.1 % on
-# sensitivity and 0.02 mT on offset; both runs take copies of the
-# configuration, so their folders are their own, and the tight run gets
-# four hours, because it took over an hour on a loaded machine
-numerics: netlists cosim core-layout
+# the chain again at reltol=1e-4 and at the trtol of 1 that XSPICE forces,
+# which must agree within 0.1 % on sensitivity and 0.02 mT on offset; both
+# runs take copies of the configuration, so their folders are their own,
+# and the tight run gets four hours, because it took over an hour on a
+# loaded machine
+numerics: netlists cosim core-extraction
 	@mkdir -p $(BUILD)/numerics
-	cp $(CONFIG) $(BUILD)/numerics/default.toml
+	cp $(CONFIG) $(BUILD)/numerics/default-$(CORNER_NAME).toml
 	sed -e 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' \
-	  -e 's/^minutes = 90$$/minutes = 240/' $(CONFIG) > $(BUILD)/numerics/tight.toml
-	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight.toml
-	grep -q '^minutes = 240' $(BUILD)/numerics/tight.toml
-	signoff sim $(BUILD)/numerics/default.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default.log & \
-	signoff sim $(BUILD)/numerics/tight.toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/tight.log; \
+	  -e '/^init *= \["set xtrtol=/d' \
+	  -e 's/^minutes = 90$$/minutes = 240/' $(CONFIG) > $(BUILD)/numerics/tight-$(CORNER_NAME).toml
+	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight-$(CORNER_NAME).toml
+	! grep -q 'xtrtol' $(BUILD)/numerics/tight-$(CORNER_NAME).toml
+	grep -q '^minutes = 240' $(BUILD)/numerics/tight-$(CORNER_NAME).toml
+	signoff sim $(BUILD)/numerics/default-$(CORNER_NAME).toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default-$(CORNER_NAME).log & \
+	signoff sim $(BUILD)/numerics/tight-$(CORNER_NAME).toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/tight-$(CORNER_NAME).log; \
 	wait
-	cat $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
-	tclsh tools/numerics.tcl $(BUILD)/numerics/default.log $(BUILD)/numerics/tight.log
+	cat $(BUILD)/numerics/default-$(CORNER_NAME).log $(BUILD)/numerics/tight-$(CORNER_NAME).log
+	tclsh tools/numerics.tcl $(BUILD)/numerics/default-$(CORNER_NAME).log $(BUILD)/numerics/tight-$(CORNER_NAME).log
 
 # the chain on the freshly drawn and extracted core; signoff sim reports a
 # missing layout but exits 0, so the figures are looked for
-pex-chain: core-layout netlists cosim
+pex-chain: core-extraction netlists cosim
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) | tee $(BUILD)/pex-chain.log
 	@grep -q '^chain .*sensitivity_v_per_t=' $(BUILD)/pex-chain.log || \
@@ -92,7 +95,7 @@ pex-chain: core-layout netlists cosim
 sequencer: sequencer-bench reset-test flow
 
 # whole-chain spread over 16 fixed-seed mismatch samples
-mismatch: netlists cosim core-layout
+mismatch: netlists cosim core-extraction
 	signoff sim $(CONFIG) chain --corner tt,fast_hot,slow_hot --samples 16 \
 	  --out $(BUILD)/signoff/mismatch
 
@@ -103,7 +106,7 @@ mismatch: netlists cosim core-layout
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists cosim core-layout
+signoff: netlists cosim core-extraction
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 	signoff run $(CROSSINGS)
@@ -112,7 +115,7 @@ signoff: netlists cosim core-layout
 # target. The crossings run beside the channel, whose last long runs leave
 # cores idle, and print when it has finished. The core's configuration
 # plants a fault in a copy of the build, so it runs alone.
-test: netlists cosim core-layout unit
+test: netlists cosim core-extraction unit
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p $(BUILD)/test

@@ -2,7 +2,7 @@
 # layout.mk    Core layout, DRC and LVS
 #==============================================================================
 
-.PHONY: core-layout lvs core-picture
+.PHONY: core-layout core-extraction lvs core-picture
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -20,6 +20,19 @@ $(BUILD)/layout/ccia.gds: layout/ccia.tcl
 	  < /dev/null > $(@D)/magic.log 2>&1
 	@if grep -q "^Error" $(@D)/magic.log || test ! -s $@; then \
 	  grep -A3 "^Error" $(@D)/magic.log; rm -f $@; exit 1; fi
+
+#------------------------------------------------------------------------------
+# Extraction
+#------------------------------------------------------------------------------
+
+core-extraction: $(BUILD)/merged/ccia.spice
+
+# Magic's extraction through signoff, with the fingers of each device merged,
+# is the netlist that the channel's benches simulate.
+$(BUILD)/merged/ccia.spice: $(BUILD)/layout/ccia.gds tools/merge_parallel.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	signoff extract signoff/ccia.toml ccia
+	tclsh tools/merge_parallel.tcl $(BUILD)/extracted/ccia.spice $@
 
 #------------------------------------------------------------------------------
 # DRC and LVS

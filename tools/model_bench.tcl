@@ -32,9 +32,11 @@ proc simulate {name body} {
     global root work env
     set folder [file join $work $name]
     file mkdir $folder
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $channel
+    # A .spiceinit in the run folder hides signoff's, so its own is copied.
+    if {![info exists env(SPICE_USERINIT_DIR)]} {
+        error "$name: SPICE_USERINIT_DIR is not set, so the simulator settings are unknown"
+    }
+    file copy -force [file join $env(SPICE_USERINIT_DIR) .spiceinit] [file join $folder .spiceinit]
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel [model::deck "model $name" $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $body $root]
     close $channel
