@@ -84,10 +84,12 @@ fast_hot     ff       1.98 V  105 °C       low
 
 The following table gives the channel's characteristics over the four
 corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 0b30462, which runs the
-sign-off of every configuration and has the circuits of this design. The source column says whether a figure
-comes from the real-number model, from the schematics, or from the
-extracted core with every other block as a schematic.
+continuous integration on a clean clone of commit 5f779ce, which runs the
+sign-off of every configuration and has the circuits of this design. The
+source column says whether a figure comes from the real-number model, from
+the schematics, or from the extracted core (with its parallel fingers
+merged) with every other block as a schematic. The core settling figure
+comes from the extracted core alone.
 
 .. list-table::
    :header-rows: 1
@@ -100,22 +102,22 @@ extracted core with every other block as a schematic.
      - Source (bench)
    * - Sensitivity
      - all four corners
-     - 11.054 V/T to 11.375 V/T (11.252 V/T at tt)
+     - 11.055 V/T to 11.363 V/T (11.251 V/T at tt)
      - 10.64 V/T to 11.76 V/T
      - extracted (chain)
    * - Differential output at +40 mT
      - tt
-     - 0.4501 V
+     - 0.4500 V
      - 0.4256 V to 0.4704 V
      - extracted (chain)
    * - Residual offset, untrimmed
      - tt, worst of 16 mismatch samples
-     - 0.119 mT (sigma 0.060 mT)
+     - 0.133 mT (sigma 0.066 mT)
      - at most 0.3 mT
      - extracted (offset)
    * - Offset with nominal devices
      - all four corners, ±40 mT
-     - -0.044 mT to +0.0001 mT
+     - -0.038 mT to +0.0004 mT
      -
      - extracted (chain)
    * - Dynamic range of one averaged output (estimate)
@@ -135,7 +137,7 @@ extracted core with every other block as a schematic.
      - model (model)
    * - Model against transistors, sensitivity
      - all four corners
-     - 0.125 % at most
+     - 0.116 % at most
      - at most 2 %
      - model and extracted (model)
    * - Phase margin, core, differential and common-mode loops
@@ -150,7 +152,7 @@ extracted core with every other block as a schematic.
      - schematic (stability_avg)
    * - Core settling error at the end of a half-period
      - all four corners, 40 mT
-     - 0.060 % at most (slow_hot)
+     - 0.073 % at most (slow_hot)
      - at most 0.1 %
      - extracted (core)
    * - Core closed-loop bandwidth
@@ -177,7 +179,7 @@ Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
 The plots of this section were drawn by doc/plots.tcl (`make plots
-PLOT_CORNER=tt`) from the clean-clone run of commit 0b30462. The model's
+PLOT_CORNER=tt`) from the clean-clone run of commit 5f779ce. The model's
 transfer curve at tt and its deviation from the line through the end
 points are shown below.
 
@@ -248,8 +250,8 @@ Extraction         Magic, capacitance only, 8 s
 ==============
 
 The following items were not run in full, not met, or rest on an estimate.
-The coupling of the core's MIM array and the core settling row also stand
-in the project's list of open items.
+The coupling of the core's MIM array also stands in the project's list of
+open items.
 
 - The noise figure is an estimate. ngspice has no periodic noise analysis
   and its devices are silent in a transient run, so the noise of one
@@ -272,11 +274,13 @@ in the project's list of open items.
   plane after the metals, so the top plate does not shield metal4 from
   metal3. With the plane ordered between the metals one unit carries
   0.57 fF in place of 2.61 fF.
-- The core settling row is met on the extracted core, but signoff holds it
-  on the schematic, because its deck drives the core through blocks that
-  have no layout.
+- The core settling row is judged on the extracted core alone. The plate
+  source, the bias generator and the drivers around it are bench sources
+  with their output impedance, and the spin matrix is reduced to the
+  switches of state 0.
 - The output steps by up to 0.080 mV at each averager chopper toggle with
-  nominal devices. The steps come from the channel charge of the chopper's
+  nominal devices (tight runs, Pudspin design attempts and runs, section
+  6.1). The steps come from the channel charge of the chopper's
   input switches, whose balanced size cut them to a quarter. They follow
   the output and add a little gain, which the sensitivity figures include
   and the model lacks. With mismatch the averager OTA's offset also steps

@@ -4,8 +4,12 @@ Pudspin design review table
 
 The architecture was reviewed before design by reviewers who had no part in it and
 worked concrete cases through it. A second reading of the architecture and the
-specification added the cases R2-1 and R2-2, and a review of the first
-circuit added R3-1 to R3-9. The table lists each fault, its
+specification added the cases R2-1 and R2-2, a review of the first
+circuit added R3-1 to R3-9, and a review of the drawn channel added R4-1 to
+R4-3. That last review read the changes made since R3 (the bridge across
+Cf and its vcm phase, tgate_chop, the 65th Ci unit, the two-phase drive and
+the reset synchroniser), found no fault in them that it could show, and did
+not read the OTA internals, the layout or the benches. The table lists each fault, its
 severity, the fix taken into the design, and the bench figure that now shows
 it. Figures named here are printed by the benches of signoff/pudspin.toml.
 
@@ -227,4 +231,34 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        chopper state, which cancels it.
      - chain: achop_step_mv, also over 16 mismatch samples at tt,
        fast_hot and slow_hot (make mismatch).
-
+   * - R4-1
+     - signoff/ccia.toml ended SIGNOFF OPEN, because its deck drove the core
+       through bias_gen, plate_source, the drivers and the plate and sampling
+       switches, which have no layout, so signoff held core_settling on the
+       schematic.
+     - Major
+     - The core bench instantiates ccia alone. The plate model, bench sources
+       with the output impedance of the plate source, the bias generator and
+       the drivers, and kit devices of the switch cells' sizes stand around
+       it.
+     - core_settling on the extracted core at every corner, signoff run
+       signoff/ccia.toml (SIGNOFF PASS in the clean-clone run of commit
+       5f779ce).
+   * - R4-2
+     - A clean-clone CI of commit ce811f4 took 13,334 CPU-s and 43.8 min on 8
+       cores, which would exceed the 120 minutes of CI on a 2-core machine.
+       XSPICE devices had set trtol to 1, and the extracted core carried every
+       finger as a device (348 transistors against 55).
+     - Major
+     - Every channel bench simulates the core's extraction with parallel
+       fingers merged (67 transistors), and every run but the offset bench
+       takes xtrtol=5. The offset bench keeps trtol 1, because its mismatch
+       samples moved by up to 0.07 mT at xtrtol=5.
+     - make numerics at tt and slow_hot; the offset samples against a tight
+       run (Pudspin design attempts and runs, section 6.1); the cost of the
+       clean-clone run of commit 5f779ce (README, section 5).
+   * - R4-3
+     - No release run had been made.
+     - Minor
+     - signoff run --release on every configuration.
+     - The release runs of commit 5f779ce, recorded in the README, section 1.

@@ -555,6 +555,139 @@ switches (extracted core), the default run read 11.2797 V/T and
 together, 7,649 CPU-s, beside other runs. The comparison tool is tested
 (tests/numerics.test).
 
+6.1 Simulator settings of the sign-off runs
+-------------------------------------------
+
+XSPICE devices make ngspice lower trtol from 7 to 1, which doubles the time
+points of a clocked run. The chain was run at tt and slow_hot on the
+design of commit ce811f4 with each setting of the following table, the
+first row with Magic's netlist of the core and the others with its
+parallel fingers merged (tools/merge_parallel.tcl). Two chains ran at once
+beside up to eight other runs on the AMD machine, so the CPU times compare
+within a few percent only. The merge leaves the figures as they were, and
+xtrtol=5 moves them by under 0.03 % and 0.003 mT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core netlist and setting
+     - Sensitivity, tt
+     - Offset, tt
+     - Sensitivity, slow_hot
+     - Offset, slow_hot
+     - CPU a chain
+   * - Magic's netlist, trtol 1
+     - 11.252 V/T
+     - +0.0001 mT
+     - 11.161 V/T
+     - -0.0300 mT
+     - 736 s
+   * - merged, trtol 1
+     - 11.252 V/T
+     - +0.0009 mT
+     - 11.161 V/T
+     - -0.0291 mT
+     - 457 s
+   * - merged, xtrtol=3
+     - 11.254 V/T
+     - -0.0010 mT
+     - 11.162 V/T
+     - -0.0259 mT
+     - 339 s
+   * - merged, xtrtol=5
+     - 11.251 V/T
+     - -0.0005 mT
+     - 11.164 V/T
+     - -0.0300 mT
+     - 280 s
+   * - merged, xtrtol=7
+     - 11.241 V/T
+     - -0.0003 mT
+     - 11.163 V/T
+     - -0.0276 mT
+     - 269 s
+   * - merged, trtol 1 and reltol=1e-4 (make numerics)
+     - 11.252 V/T
+     - -0.0001 mT
+     - 11.163 V/T
+     - -0.0297 mT
+     -
+
+``make numerics`` on commit 5f779ce compares the sign-off setting
+(xtrtol=5) with trtol 1 at reltol=1e-4. It read 0.0089 % and 0.0004 mT
+apart at tt and 0.0090 % and 0.0003 mT at slow_hot, and both agree.
+xtrtol=7 was not taken, because its sensitivity at tt lies 0.098 % from
+the tight run, at the edge of the 0.1 % bound.
+
+Two small figures of the chain that no row holds do move with the setting.
+The output step at an averager chopper toggle (achop_step_mv) read
+0.0825 mV at tt and 0.026 mV at slow_hot in the tight runs, 0.077 mV and
+0.016 mV at trtol 1, and 0.144 mV and 0.052 mV at xtrtol=5, so the sign-off
+runs print it about 0.06 mV high. The core's baseline drift over the second
+cycle (core_baseline_drift_mv) read between -2.2 mV and +3.5 mV at tt over
+the settings of the table, against 0.63 mV in the tight run. Both are
+quoted from a tight run where a figure is needed.
+
+The offset bench behaves otherwise. Its mismatch samples read the
+averager's switch charge, which the step control at the switching edges
+sets. The first two samples of the offset bench at tt were run with the
+merged netlist at each setting of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Sample 1
+     - Sample 2
+     - Largest difference from the tight run
+     - CPU a sample
+   * - trtol 1, reltol=1e-4 (tight)
+     - 0.1020 mT
+     - 0.0887 mT
+     -
+     - 490 s
+   * - trtol 1
+     - 0.1033 mT
+     - 0.0836 mT
+     - 0.0051 mT
+     - 250 s
+   * - xtrtol=3
+     - 0.1395 mT
+     - 0.1300 mT
+     - 0.0413 mT
+     - 197 s
+   * - xtrtol=5
+     - 0.0355 mT
+     - 0.0363 mT
+     - 0.0665 mT
+     - 168 s
+   * - xtrtol=3, reltol=3e-4
+     - 0.1054 mT
+     - 0.0715 mT
+     - 0.0172 mT
+     - 327 s
+   * - xtrtol=5, reltol=1e-4
+     - 0.0891 mT
+     - 0.0829 mT
+     - 0.0129 mT
+     - 320 s
+   * - xtrtol=7, reltol=1e-4
+     - 0.1014 mT
+     - 0.0913 mT
+     - 0.0026 mT
+     - 352 s
+   * - xtrtol=10, reltol=1e-4
+     - 0.1023 mT
+     - 0.0837 mT
+     - 0.0050 mT
+     - 320 s
+
+At the default reltol only trtol 1 keeps the samples within the 0.02 mT of
+make numerics, and it is also the cheapest setting that does. The offset
+deck therefore sets xtrtol=1 itself, and every other run takes xtrtol=5.
+The offset figures recorded before commit 5f779ce were read at trtol 1,
+which XSPICE set, so they keep their meaning.
+
 7 Core layout and the coupling attempts
 =======================================
 

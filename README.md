@@ -24,25 +24,27 @@ iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ─�
                                            hall_plate (bench model)
 ```
 
-The core ccia is drawn (layout/ccia.tcl), and every channel bench simulates
-its Magic extraction, capacitance only. The other analog blocks are
-transistor schematics, and the sequencer runs as its RTL in ngspice's
-d_cosim.
+The core ccia is drawn (layout/ccia.tcl). Every channel bench simulates its
+Magic extraction, capacitance only, with the parallel fingers of each
+device merged into one instance (`make core-extraction`), and the core's
+own bench (signoff/ccia.toml) simulates Magic's extraction as it is. The
+other analog blocks are transistor schematics, and the sequencer runs as
+its RTL in ngspice's d_cosim.
 
 ## 1 Results
 
 The figures of this section were printed by `bash .ci/run` on a clean clone
-of this design with an empty HOME, at commit 0b30462, which holds the
-circuits, benches and models of this design. The script runs `signoff run`
-on signoff/pudspin.toml, signoff/crossings.toml and signoff/ccia.toml. The
-run ended SIGNOFF PASS for pudspin and crossings and SIGNOFF OPEN for ccia,
-whose core_settling row is held open as described below. Every planted
-fault of an ordinary run was caught: the feedback fault (miller_double),
-the logic fault (sense_early), the model fault (averager_narrow_sink, whose
-model bench ran at all four corners) and the layout fault of the core. The
-run took 61.5 minutes on 8 cores, beside a mismatch run of the chain at a
-lower priority. The averager fault on the whole chain (averager_half_ci)
-runs only in a release run, which was not run.
+of commit 5f779ce with an empty HOME, on the AMD machine of section 5. The
+script runs `signoff run` on signoff/pudspin.toml, signoff/crossings.toml
+and signoff/ccia.toml, and each ended SIGNOFF PASS. Every planted fault of
+an ordinary run was caught: the feedback fault (miller_double), the logic
+fault (sense_early), the model fault (averager_narrow_sink, whose model
+bench ran at all four corners) and the layout fault of the core
+(layout_feedback_link, caught by LVS). The run took 29.0 minutes on
+8 cores. A release run (`signoff run --release`) of each configuration on
+the same clone also ended SIGNOFF PASS for all three, and it caught the
+averager fault on the whole chain (averager_half_ci), which runs only in a
+release run, besides the four faults above.
 
 The following table gives each sign-off row with its limit, its figure, the
 corner, the bench and the netlist that the figure was read on. The chain,
@@ -50,19 +52,19 @@ offset, noise and model figures come from the extracted core with every
 other block as a schematic (signoff's own table calls these rows schematic,
 because most blocks are). The stability, plate-current and crossing figures
 come from block benches on schematics, and the settling figure from the
-extracted core with schematic bias, drivers and switches around it. The INL
-and agreement rows come from the real-number model.
+extracted core alone, with bench sources and kit devices around it. The
+INL and agreement rows come from the real-number model.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4501 V | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.252 V/T | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.056 V/T | slow_cold | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.161 V/T | slow_hot | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.375 V/T | fast_hot | chain | extracted core |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4500 V | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.251 V/T | tt | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.055 V/T | slow_cold | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.164 V/T | slow_hot | chain | extracted core |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.363 V/T | fast_hot | chain | extracted core |
 | Power | at most 2.0 mW | 0.892 mW | tt | chain | extracted core |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.119 mT | tt | offset | extracted core |
-| Residual offset, stretch | at most 0.1 mT | 0.119 mT, missed (2 samples of 16 over) | tt | offset | extracted core |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.133 mT (sigma 0.066 mT) | tt | offset | extracted core |
+| Residual offset, stretch | at most 0.1 mT | 0.133 mT, missed (3 samples of 16 over) | tt | offset | extracted core |
 | Dynamic range of one averaged output (estimate) | at least 52 dB | 53.2 dB | slow_hot | noise | extracted core |
 | Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
@@ -70,15 +72,20 @@ and agreement rows come from the real-number model.
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
 | INL over ±40 mT | at most 0.05 % FS | 0.0023 % FS at most (slow_hot), 0.0004 % to 0.0009 % at the other corners | all four | model | model, extracted core |
 | INL, stretch | at most 0.02 % FS | 0.0023 % FS at most, met | all four | model | model, extracted core |
-| Model against transistors, sensitivity | at most 2 % | 0.0011 % to 0.125 % | all four | model | model, extracted core |
+| Model against transistors, sensitivity | at most 2 % | 0.0078 % to 0.116 % | all four | model | model, extracted core |
 | Sequencer bench, failed checks | 0 | 0 of 104,402 checks | | sequencer | RTL |
 | Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 2.196 ns | | flow | routed |
 | Hold slack, slow and fast, 5 % derate | at least 0 | 0.112 ns | | flow | routed |
 | Routing violations | 0 | 0 | | flow | routed |
-| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0039 % to 0.060 % (worst at slow_hot), held open | all four | core (signoff/ccia.toml) | extracted core |
+| Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0012 % to 0.073 % (worst at slow_hot) | all four | core (signoff/ccia.toml) | extracted core alone |
 
-The sensitivity over the four corners lies between -1.3 % and +1.6 % of
+The offset samples differ from those of earlier runs, because a merged
+device draws one mismatch value for all its fingers where Magic's netlist
+drew one a finger. The spread is the same (sigma 0.066 mT against
+0.060 mT), and the averager holds all but 0.0013 mT of the worst sample.
+
+The sensitivity over the four corners lies between -1.3 % and +1.5 % of
 11.2 V/T, after the averager's 65th Ci unit centred it. The averager
 chopper's input switches were balanced after the clean-clone run of commit
 8306f53, and the output step that they caused, with its effect on the
@@ -97,20 +104,18 @@ figures at every crossing are given in Pudspin block crossings, section 3.
 
 | Own row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.044 mT to +0.0001 mT | all four | chain | extracted core |
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.038 mT to +0.0004 mT | all four | chain | extracted core |
 | Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current | schematic |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain | schematic |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain | schematic |
 | Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | all 11 met | ten crossings | block benches | schematic |
 
-Two items stand in signoff/pending. signoff holds core_settling on the
-schematic, because its deck drives the core through blocks that have no
-layout, so that row stands there although every corner meets it on the
-extracted core. The project's item core-coupling is the coupling from each
-core output to its own virtual ground, which the extraction gives as
-2.38 fF against the 0.5 fF of the gain budget and which is out of reach
-with the kit's extraction rules. The three attempts on one MIM unit that
-show this are recorded in Pudspin design attempts and runs, section 7.
+One item stands in signoff/pending, the project's own core-coupling: the
+coupling from each core output to its own virtual ground, which the
+extraction gives as 2.38 fF against the 0.5 fF of the gain budget and which
+is out of reach with the kit's extraction rules. The three attempts on one
+MIM unit that show this are recorded in Pudspin design attempts and runs,
+section 7.
 
 ## 2 Set-up
 
@@ -140,9 +145,10 @@ The Makefile carries the commands in the following table.
 | `make noise CORNER=tt TEMP=105` | `.noise` of plate, spin matrix and core in one static phase, and the estimated noise of one averaged output |
 | `make offset` | the fixed-seed mismatch bench, 16 samples at tt |
 | `make core-layout` | the core drawn by Magic into build/layout/ccia.gds |
+| `make core-extraction` | Magic's extraction of the core with parallel fingers merged, the netlist of the channel benches |
 | `make lvs` | DRC and LVS of the core through signoff |
 | `make pex-chain` | the chain at tt on the freshly extracted core; fails without it |
-| `make numerics` | the chain at tt again at reltol=1e-4, compared within 0.1 % and 0.02 mT |
+| `make numerics CORNER_NAME=tt` | the chain at a sign-off corner again at reltol=1e-4 and trtol 1, compared within 0.1 % and 0.02 mT |
 | `make mismatch` | the chain over 16 mismatch samples at tt, fast_hot and slow_hot |
 | `make spin-static` | bias-in switch drop and plate current at ss, 1.62 V, −40 °C |
 | `make plate` | the plate model spun through eight states with ideal bias |
@@ -176,36 +182,56 @@ The folders of the project hold the files in the following table.
 | flow/ | the OpenROAD flow script of the sequencer, its settings, constraints and report readers |
 | model/ | the real-number model, its block-run decks and its one-cycle chain |
 | bench/ | the Hall plate model, the ngspice benches, and the sequencer bench and reset test |
-| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, model bench and its figure and INL procedures) |
+| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, model bench and its figure and INL procedures) |
 | tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design errors, crossings, record of design attempts and runs, layout picture |
 
 ## 5 Measured cost
 
-One ngspice run has one thread. The figures below were measured with
-/usr/bin/time, or read from the runs' own logs, on two machines of 8 cores
-(nproc), an Intel Xeon at 2.00 GHz and an AMD EPYC. The following table
-gives the runs that a user starts, each with its budget where one was set
-and the machine it ran on.
+One ngspice run has one thread. The figures of this section were measured
+on an AMD EPYC with 8 cores (nproc 8, one thread a core), with
+/usr/bin/time around the whole run and, for each process, a sampler that
+read its CPU time from /proc once a second (processes that ended within a
+second are missed). The following table gives the CPU time of each bench
+and fault in the clean-clone run of commit 5f779ce of section 1.
 
-| Run | Budget | Measured |
+| Bench or fault | Runs | CPU time | Share |
+|---|---|---|---|
+| offset, 16 mismatch samples at tt | 16 | 6,046 s | 60 % |
+| chain, four corners | 4 | 1,653 s | 16 % |
+| model, block runs and one-cycle chain at four corners | 4 | 1,036 s | 10 % |
+| fault averager_narrow_sink, the model bench at four corners | 4 | 866 s | 9 % |
+| flow, the sequencer through the stock flow | 1 | 199 s | 2 % |
+| signoff/ccia.toml: DRC, LVS, core bench at four corners, layout fault | | 73 s | 0.7 % |
+| noise, stability, plate current, sequencer, reset test, faults miller_double and sense_early | | 44 s | 0.4 % |
+| signoff/crossings.toml, four block benches at ten crossings | | 12 s | 0.1 % |
+| netlists, co-simulation model, layout, extraction, unit tests, signoff itself | | about 100 s | 1 % |
+| whole `bash .ci/run` (/usr/bin/time) | | 10,106 s (10,044 s user, 62 s system), 29.0 min wall | |
+
+The whole runs measured on this machine are given in the following table.
+A run with every core busy costs more CPU time than the same runs made two
+or three at a time: an offset sample took 378 s in the clean-clone run
+and 250 s with two running beside a few others.
+
+| Run | CPU time | Wall |
 |---|---|---|
-| chain at tt on the extracted core, nearly alone (AMD) | | 782 s user, 13.0 min wall |
-| offset sample (reset and one cycle), two at once (AMD) | 2.5 CPU-min | 378 s user each |
-| model bench at slow_hot, block runs and one-cycle chain (AMD) | 6 CPU-min | 375 s user |
-| extraction of the core (`signoff extract signoff/ccia.toml ccia`, Intel) | | 8.0 s user, 8.2 s wall |
-| whole `bash .ci/run` on a clean clone, empty HOME, commit 0b30462, beside a slow_hot mismatch chain run at nice 10 (AMD) | about 130 CPU-min | 292 CPU-min (17,518 s user), 61.5 min wall |
-| `make numerics` at tt, default and reltol=1e-4 chains, beside other runs (Intel) | | 7,649 CPU-s, 1 h 24 min wall |
-| sequencer through the stock flow, two cores | 5 CPU-min for the three logic benches | 4 to 5 minutes wall |
+| `bash .ci/run`, clean clone of commit ce811f4, empty HOME, 8 cores, before the levers below | 13,334 s | 43.8 min |
+| `bash .ci/run`, clean clone of commit 5f779ce, empty HOME, 8 cores | 10,106 s | 29.0 min |
+| `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | TWO_CORE_CPU | TWO_CORE_WALL |
+| `signoff run --release signoff/pudspin.toml` on the same clone, 8 cores | 7,862 s | 21.1 min |
+| `signoff run --release` of signoff/ccia.toml and signoff/crossings.toml | 73 s and 34 s | 22 s and 6 s |
 
-The offset bench (16 samples), the chain at four corners and the model's
-chain at four corners are most of a whole run. A whole run with the model
-fault at four corners did not finish within two hours on the Intel machine,
-and on a 2-core machine of either kind it would take about four times as
-long as on 8 cores. The earlier whole runs, the runs made eight at once,
-and the cost of the extracted core against the schematic one are recorded
-in Pudspin design attempts and runs, section 8.
+Two levers gave the cut from commit ce811f4. Every channel bench simulates
+the core's extraction with parallel fingers merged (67 transistors against
+Magic's 348), which took a chain at tt from 736 s to 457 s with the same
+figures, and every run but the offset bench takes xtrtol=5 in place of the
+trtol of 1 that XSPICE devices force, which took it to 280 s. The offset
+bench keeps trtol 1, because its mismatch samples moved by up to 0.07 mT at
+xtrtol=5. The runs behind both choices are recorded in Pudspin design
+attempts and runs, section 6.1, and the earlier cost records in section 8.
+The offset bench holds 60 % of a whole run, and its 16 samples of reset and
+one cycle are what the offset row asks for.
 
 ## 6 Deviations from the architecture
 
