@@ -245,3 +245,28 @@ about cancel at VDD/2. The same runs then read steps of at most 0.07 mV at
 tt and slow_cold and 0.10 mV at fast_hot, and the averager loop, with the
 switch now in its stability bench, keeps 71.2 degrees of phase margin at
 slow_cold.
+
+21. Core bench held on the schematic
+====================================
+
+The core's own configuration ended SIGNOFF OPEN, because its settling deck
+drove the core through the plate source, the bias generator, the drivers
+and the spin-matrix and sampling switches, and signoff judges a row of a
+drawn block on its extraction only when every listed cell of the deck is
+drawn. The row had been kept open as a fault of signoff. The deck now holds
+the core alone, with the plate model, bench sources that have the output
+impedance of the blocks they replace, and kit devices of the switch cells'
+sizes, and the row is met on the extraction at every corner (0.073 % at
+most, slow_hot).
+
+22. Offset samples set by the step control
+==========================================
+
+With xtrtol=5, which halves the time points of a chain and leaves its
+sensitivity within 0.03 %, the first two offset samples read 0.036 mT
+against 0.102 mT and 0.089 mT in a run at reltol=1e-4 and trtol 1. The
+samples read the charge that the averager's switches leave on its top
+plates, which depends on how finely the step control follows each switching
+edge. At xtrtol=3 they read 0.140 mT and 0.130 mT, and at trtol 1 within
+0.005 mT of the tight run. The offset deck keeps trtol 1 (set xtrtol=1),
+and every other run takes xtrtol=5.
