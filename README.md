@@ -211,14 +211,17 @@ and fault in the clean-clone run of commit 5f779ce of section 1.
 
 The whole runs measured on this machine are given in the following table.
 A run with every core busy costs more CPU time than the same runs made two
-or three at a time: an offset sample took 378 s in the clean-clone run
-and 250 s with two running beside a few others.
+at a time: an offset sample took 378 s in the clean-clone run on 8 cores
+and 220 s to 260 s in the run pinned to 2 cores, which ended SIGNOFF PASS
+for all three configurations with the same figures. A machine with 2 cores
+is therefore expected to need about an hour, within the 7,200 CPU-s aimed
+at, while on 8 cores the run takes 29 minutes at 10,106 CPU-s.
 
 | Run | CPU time | Wall |
 |---|---|---|
 | `bash .ci/run`, clean clone of commit ce811f4, empty HOME, 8 cores, before the levers below | 13,334 s | 43.8 min |
 | `bash .ci/run`, clean clone of commit 5f779ce, empty HOME, 8 cores | 10,106 s | 29.0 min |
-| `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | TWO_CORE_CPU | TWO_CORE_WALL |
+| `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | 6,459 s | 60.5 min |
 | `signoff run --release signoff/pudspin.toml` on the same clone, 8 cores | 7,862 s | 21.1 min |
 | `signoff run --release` of signoff/ccia.toml and signoff/crossings.toml | 73 s and 34 s | 22 s and 6 s |
 
