@@ -63,6 +63,9 @@ spin-static: netlists
 plate:
 	cd bench && ngspice -b plate_spin.spice | grep ' = '
 
+NUMERICS_DEFAULT = $(BUILD)/numerics/default-$(CORNER_NAME)
+NUMERICS_TIGHT   = $(BUILD)/numerics/tight-$(CORNER_NAME)
+
 # the chain again at reltol=1e-4 and at the trtol of 1 that XSPICE forces,
 # which must agree within 0.1 % on sensitivity and 0.02 mT on offset; both
 # runs take copies of the configuration, so their folders are their own,
@@ -70,18 +73,18 @@ plate:
 # loaded machine
 numerics: netlists cosim core-extraction
 	@mkdir -p $(BUILD)/numerics
-	cp $(CONFIG) $(BUILD)/numerics/default-$(CORNER_NAME).toml
+	cp $(CONFIG) $(NUMERICS_DEFAULT).toml
 	sed -e 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' \
 	  -e '/^init *= \["set xtrtol=/d' \
-	  -e 's/^minutes = 90$$/minutes = 240/' $(CONFIG) > $(BUILD)/numerics/tight-$(CORNER_NAME).toml
-	grep -q 'reltol=1e-4' $(BUILD)/numerics/tight-$(CORNER_NAME).toml
-	! grep -q 'xtrtol' $(BUILD)/numerics/tight-$(CORNER_NAME).toml
-	grep -q '^minutes = 240' $(BUILD)/numerics/tight-$(CORNER_NAME).toml
-	signoff sim $(BUILD)/numerics/default-$(CORNER_NAME).toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/default-$(CORNER_NAME).log & \
-	signoff sim $(BUILD)/numerics/tight-$(CORNER_NAME).toml chain --corner $(CORNER_NAME) > $(BUILD)/numerics/tight-$(CORNER_NAME).log; \
+	  -e 's/^minutes = 90$$/minutes = 240/' $(CONFIG) > $(NUMERICS_TIGHT).toml
+	grep -q 'reltol=1e-4' $(NUMERICS_TIGHT).toml
+	! grep -q 'xtrtol' $(NUMERICS_TIGHT).toml
+	grep -q '^minutes = 240' $(NUMERICS_TIGHT).toml
+	signoff sim $(NUMERICS_DEFAULT).toml chain --corner $(CORNER_NAME) > $(NUMERICS_DEFAULT).log & \
+	signoff sim $(NUMERICS_TIGHT).toml chain --corner $(CORNER_NAME) > $(NUMERICS_TIGHT).log; \
 	wait
-	cat $(BUILD)/numerics/default-$(CORNER_NAME).log $(BUILD)/numerics/tight-$(CORNER_NAME).log
-	tclsh tools/numerics.tcl $(BUILD)/numerics/default-$(CORNER_NAME).log $(BUILD)/numerics/tight-$(CORNER_NAME).log
+	cat $(NUMERICS_DEFAULT).log $(NUMERICS_TIGHT).log
+	tclsh tools/numerics.tcl $(NUMERICS_DEFAULT).log $(NUMERICS_TIGHT).log
 
 # the chain on the freshly drawn and extracted core; signoff sim reports a
 # missing layout but exits 0, so the figures are looked for
