@@ -79,186 +79,13 @@ set outer_gap     5.0
 set rows_a_above {1 4 6 7 9}
 set rows_a_below {2 3 5 8 9}
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Cells of an earlier run would be loaded and drawn over, so start empty
 set build_dir [file normalize [lindex $argv end]]
 file delete -force $build_dir/cells
 file mkdir $build_dir/cells
 cd $build_dir/cells
-
-#------------------------------------------------------------------------------
-# Drawing helpers
-#------------------------------------------------------------------------------
-
-proc u {x} { return [expr {int(round($x * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-proc centred {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# via1 with both metals extended along y, so fingers 0.44 um apart can
-# each take one
-proc via1 {x y {along y}} {
-    centred via1 $x $y 0.26 0.26
-    if {$along eq "y"} {
-        centred metal1 $x $y 0.26 0.36
-    } else {
-        centred metal1 $x $y 0.36 0.26
-    }
-    centred metal2 $x $y 0.26 0.36
-}
-
-proc via2 {x y} {
-    centred via2   $x $y 0.28 0.28
-    centred metal2 $x $y 0.28 0.38
-    centred metal3 $x $y 0.38 0.33
-}
-
-proc via3 {x y} {
-    centred via3   $x $y 0.32 0.32
-    centred metal4 $x $y 0.33 0.33
-    centred metal3 $x $y 0.42 0.32
-}
-
-proc hline {layer x1 x2 y w} {
-    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
-}
-
-proc vline {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [u $x] [u $y]
-}
-
-#------------------------------------------------------------------------------
-# Generated cells and their terminals
-#------------------------------------------------------------------------------
-
-# Rectangles of a generated cell by layer, in um, read back from its .mag
-proc cell_rects {cell} {
-    load $cell
-    save $cell
-    set rects [dict create]
-    set layer ""
-    set in [open $cell.mag]
-    foreach line [split [read $in] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
-                [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        }
-    }
-    close $in
-    return $rects
-}
-
-proc bounds {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    dict for {layer list} $rects {
-        if {$layer in {checkpaint labels properties}} { continue }
-        foreach r $list {
-            lassign $r a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc centre_x {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
-proc centre_y {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}] }
-
-# Body contact on the top side of the guard ring, at its left end, where
-# it stays clear of the gate stub
-proc guard_top {rects} {
-    set best {}
-    foreach layer {psubdiffcont nsubdiffcont} {
-        if {![dict exists $rects $layer]} { continue }
-        foreach r [dict get $rects $layer] {
-            if {$best eq "" || [lindex $r 1] > [lindex $best 1]} { set best $r }
-        }
-    }
-    set y [centre_y $best]
-    set x [lindex $best 0]
-    foreach r [dict get $rects metal1] {
-        if {[lindex $r 1] < $y && [lindex $r 3] > $y} { set x [expr {min($x, [lindex $r 0])}] }
-    }
-    return [list [expr {$x + 0.18}] $y]
-}
-
-proc generate {device args} {
-    return [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
-}
-
-# A device is a dict: cell, bbox, and terminals {x y side kind net}, where
-# side "up" goes to the channel above the row and "down" to the one below
-proc mos {key netmap {fingers 0}} {
-    lassign [dict get $::sizes $key] model width length nf
-    if {$fingers} {
-        set width [expr {$width * $fingers / $nf}]
-        set nf $fingers
-    }
-    set finger_w [expr {$width / double($nf)}]
-    set cell [generate $model w $finger_w l $length nf $nf topc 1 botc 0 \
-        viagt 100 viagb 0 viagl 0 viagr 0]
-    set rects [cell_rects $cell]
-    set terms {}
-
-    set diffc [expr {[string match n* $model] ? "ndiffc" : "pdiffc"}]
-    set columns [lsort -real -index 0 [dict get $rects $diffc]]
-    set index 0
-    foreach r $columns {
-        set net [dict get $netmap [expr {$index % 2 ? "d" : "s"}]]
-        lappend terms [list [centre_x $r] [expr {[lindex $r 1] + 0.12}] down mos $net]
-        incr index
-    }
-
-    set gates [lsort -real -index 0 [dict get $rects polycont]]
-    set gy [centre_y [lindex $gates 0]]
-    set gx1 [expr {[lindex $gates 0 0] - 0.06}]
-    set gx2 [expr {[lindex $gates end 2] + 0.06}]
-    lappend terms [list [centre_x [lindex $gates 0]] $gy up gate [dict get $netmap g] $gx1 $gx2]
-
-    lassign [guard_top $rects] bx by
-    lappend terms [list $bx $by up body [dict get $netmap b]]
-    return [dict create cell $cell bbox [bounds $rects] terms $terms]
-}
-
-proc resistor {key top bottom} {
-    lassign [dict get $::sizes $key] model width length nx
-    set cell [generate $model l $length nx $nx viagt 100]
-    set rects [cell_rects $cell]
-    set terms {}
-    foreach r [dict get $rects xpolycontact] {
-        if {[centre_y $r] > 0} {
-            lappend terms [list [centre_x $r] [centre_y $r] up res $top]
-        } else {
-            lappend terms [list [centre_x $r] [centre_y $r] down res $bottom]
-        }
-    }
-    lassign [guard_top $rects] bx by
-    lappend terms [list $bx $by up body vss]
-    return [dict create cell $cell bbox [bounds $rects] terms $terms]
-}
-
-proc miller {top bottom} {
-    lassign [dict get $::sizes CC] model width length
-    set cell [generate $model w $width l $length]
-    set rects [cell_rects $cell]
-    set capm [lindex [dict get $rects mimcap] 0]
-    set x [expr {[lindex $capm 0] + 2.0}]
-    set terms [list [list $x 0 up mim_top $top] [list $x 0 down mim_bottom $bottom]]
-    return [dict create cell $cell bbox [bounds $rects] terms $terms]
-}
 
 #------------------------------------------------------------------------------
 # Top cell
@@ -273,26 +100,7 @@ box values 0 0 0 0
 # MIM array
 #------------------------------------------------------------------------------
 
-# The unit keeps the generator's plates and loses its bottom-plate tab, so
-# the top-plate strap can run along a row. The dummy keeps the tab and
-# shorts it to its top plate.
-lassign [dict get $sizes UNIT] model width length
-set unit_gen [generate $model w $width l $length]
-set unit_rects [cell_rects $unit_gen]
-set capm [lindex [dict get $unit_rects mimcap] 0]
-set unit_offset [expr {-[centre_x $capm]}]
-
-load $unit_gen
-flatten mim_unit
-load mim_unit
-box values [u 1.97] [u -3] [u 3.5] [u 3]
-erase metal3
-erase metal4
-erase via3
-load $unit_gen
-flatten mim_dummy
-load mim_dummy
-rect metal4 1.5 -0.5 2.98 0.5
+set unit_offset [mim_units UNIT]
 load ccia
 
 set centre_row [expr {$rows_per_side + 1}]
@@ -410,11 +218,6 @@ vline metal4 [unit_x $col_cf_b] $y [unit_y [expr {$centre_row + 1}]] 0.8
 
 # Feedback bottom plates and bridge top plates leave on metal1, which keeps
 # the outputs far from the virtual-ground metal and passes under the buses.
-proc stack_down {x y} {
-    via2 $x $y
-    via1 $x $y x
-    centred metal3 $x $y 0.56 0.46
-}
 set x [expr {[unit_x $col_cf_a] + 1.5}]
 vline metal3 $x [expr {$y - 2.0}] $gap_down 0.6
 stack_down $x $gap_down
@@ -426,11 +229,6 @@ hline metal1 $x $x_core_p $gap_up 0.4
 
 # Bridge units: top and bottom plates meet the gap's middle, where only a
 # via stack clears the MiM spacing, and leave on two metal1 tracks
-proc jog_out {x gap line x_end} {
-    stack_down $x $gap
-    vline metal1 $x $gap $line 0.4
-    hline metal1 $x $x_end $line 0.4
-}
 set bridge_top_a    [expr {$gap_up + 0.6}]
 set bridge_bottom_a [expr {$gap_up - 0.6}]
 set bridge_top_b    [expr {$gap_down - 0.6}]
@@ -473,13 +271,6 @@ foreach col [list 2 [expr {$last_col - 2}]] {
 # Device rows
 #------------------------------------------------------------------------------
 
-proc tg {key a b en en_b} {
-    set n [string map {P N} $key]
-    set p [string map {N P} $key]
-    return [list [mos $n [list s $a d $b g $en b vss]] \
-                 [mos $p [list s $a d $b g $en_b b vdd]]]
-}
-
 set dummy [list s vdd d vdd g vdd b vdd]
 set device_rows [list \
     [concat \
@@ -519,8 +310,8 @@ set device_rows [list \
         [resistor RZ miller_p gatep] \
         [resistor RZ miller_n gaten] \
         [resistor RS sink_n vss] \
-        [miller miller_p core_p] [miller miller_p core_p] \
-        [miller miller_p core_p] [miller miller_p core_p]] \
+        [mim CC miller_p core_p] [mim CC miller_p core_p] \
+        [mim CC miller_p core_p] [mim CC miller_p core_p]] \
     [list \
         [mos MO1  {s vdd d core_p g ibias b vdd}] \
         [mos MB1  {s vdd d ibias g ibias b vdd}] \
@@ -556,8 +347,8 @@ set device_rows [list \
         [tg SWN brb_bottom vcm bridge2 bridge2_b] \
         [tg SWN core_p brb_bottom bridge1 bridge1_b] \
         [list [mos PSR {s prb d core_p g prb b prb}]]] \
-    [list [miller miller_n core_n] [miller miller_n core_n] \
-          [miller miller_n core_n] [miller miller_n core_n]]]
+    [list [mim CC miller_n core_n] [mim CC miller_n core_n] \
+          [mim CC miller_n core_n] [mim CC miller_n core_n]]]
 
 load ccia
 
@@ -569,180 +360,21 @@ load ccia
 # never share a channel, because their rows are far apart.
 set rank {vga vgb tail pra prb vcm bra brb bra_bottom brb_bottom vss vdd}
 
-proc net_order {nets} {
-    set ordered {}
-    foreach net $::rank { if {$net in $nets} { lappend ordered $net } }
-    foreach net [lsort $nets] { if {$net ni $ordered} { lappend ordered $net } }
-    return $ordered
-}
-
-set row_count [llength $device_rows]
-set channel_nets {}
-for {set c 0} {$c <= $row_count} {incr c} {
-    set upper {}
-    set lower {}
-    if {$c == 0} {
-        foreach t $array_stubs { lappend upper [lindex $t 4] }
-    } else {
-        foreach device [lindex $device_rows [expr {$c - 1}]] {
-            foreach t [dict get $device terms] {
-                if {[lindex $t 2] eq "down"} { lappend upper [lindex $t 4] }
-            }
-        }
-    }
-    if {$c < $row_count} {
-        foreach device [lindex $device_rows $c] {
-            foreach t [dict get $device terms] {
-                if {[lindex $t 2] eq "up"} { lappend lower [lindex $t 4] }
-            }
-        }
-    }
-    lappend channel_nets [list [net_order [lsort -unique $upper]] [net_order [lsort -unique $lower]]]
-}
-
-# risers: every net on more than one track, and the array's nets
-set track_count [dict create]
-foreach channel $channel_nets {
-    foreach net [concat {*}$channel] { dict incr track_count $net }
-}
 set riser_x [dict create vga $x_vga vgb $x_vgb core_p $x_core_p core_n $x_core_n \
     bra $x_bra brb $x_brb bra_bottom $x_bra_bottom brb_bottom $x_brb_bottom]
 set left_nets  {vss ibias vcm reset reset_b bridge2 bridge2_b foldp sink_p tail vbn vbnc}
 set right_nets {vdd pra prb bridge1 bridge1_b foldn sink_n vbpc gatep gaten miller_p miller_n}
-set left 0
-set right 0
-dict for {net count} $track_count {
-    if {[dict exists $riser_x $net] || $count < 2} { continue }
-    if {$net in $left_nets || ($net ni $right_nets && $left <= $right)} {
-        incr left
-        dict set riser_x $net [expr {$x_vga + $left * $riser_pitch}]
-    } else {
-        incr right
-        dict set riser_x $net [expr {$x_vgb - $right * $riser_pitch}]
-    }
-}
-set rows_x0 [expr {$x_vga + ($left + 1) * $riser_pitch + 0.5}]
-set rows_x1 [expr {$x_vgb - ($right + 1) * $riser_pitch - 0.5}]
+set channels [channel_nets $device_rows $array_stubs]
+lassign [assign_risers $channels $riser_x $x_vga $x_vgb $left_nets $right_nets] \
+    riser_x rows_x0 rows_x1
 
 #------------------------------------------------------------------------------
 # Placement and wiring
 #------------------------------------------------------------------------------
 
-proc draw_terminal {t x0 y0} {
-    lassign $t x y side kind net gx1 gx2
-    set x [expr {$x + $x0}]
-    set y [expr {$y + $y0}]
-    switch $kind {
-        mos - res { via1 $x $y y }
-        gate {
-            hline metal1 [expr {$gx1 + $x0}] [expr {$gx2 + $x0}] $y 0.26
-            via1 $x $y x
-        }
-        body { via1 $x $y x }
-        array { via2 $x $y }
-        mim_top {
-            set y [expr {$::plate_top + $y0 + 1.7}]
-            vline metal4 $x [expr {$::capm_top + $y0 - 1.0}] $y 0.6
-            via3 $x $y
-            via2 $x $y
-            centred metal3 $x $y 0.56 0.46
-        }
-        mim_bottom {
-            set y [expr {$::plate_bottom + $y0 - 0.35}]
-            vline metal3 $x [expr {$::plate_bottom + $y0 + 0.5}] \
-                [expr {$::plate_bottom + $y0 - 0.6}] 0.6
-            via2 $x $y
-        }
-    }
-    return [list $x $y $side $net]
-}
-
-set miller_rects [cell_rects [dict get [lindex $device_rows end 0] cell]]
-lassign [bounds $miller_rects] - plate_bottom - plate_top
-set capm_top [lindex [dict get $miller_rects mimcap] 0 3]
-load ccia
-
-proc is_cap_row {row} {
-    foreach device $row {
-        if {[string match *mim* [dict get $device cell]]} { return 1 }
-    }
-    return 0
-}
-
-set tracks {}
-set y_cursor [expr {$array_bottom - 1.6}]
-set placed_stubs [lmap t $array_stubs { draw_terminal $t 0 0 }]
-for {set c 0} {$c <= $row_count} {incr c} {
-    lassign [lindex $channel_nets $c] upper lower
-    set channel_tracks [dict create]
-    set y $y_cursor
-    foreach net $upper {
-        set y [expr {$y - $track_pitch}]
-        dict set channel_tracks down,$net $y
-    }
-    foreach net $lower {
-        set y [expr {$y - $track_pitch}]
-        dict set channel_tracks up,$net $y
-    }
-    set stubs $placed_stubs
-    set placed_stubs {}
-
-    if {$c < $row_count} {
-        set row [lindex $device_rows $c]
-        set margin [expr {[is_cap_row $row] ? 3.2 : 1.2}]
-        set row_top [expr {$y - $margin}]
-        set x $rows_x0
-        set row_bottom $row_top
-        foreach device $row {
-            lassign [dict get $device bbox] bx1 by1 bx2 by2
-            set x0 [expr {$x - $bx1}]
-            set y0 [expr {$row_top - $by2}]
-            place [dict get $device cell] $x0 $y0
-            foreach t [dict get $device terms] {
-                set s [draw_terminal $t $x0 $y0]
-                if {[lindex $s 2] eq "up"} {
-                    lappend stubs $s
-                } else {
-                    lappend placed_stubs $s
-                }
-            }
-            set x [expr {$x0 + $bx2 + $device_gap}]
-            set row_bottom [expr {min($row_bottom, $y0 + $by1)}]
-        }
-        if {$x - $device_gap > $rows_x1} { error "row $c runs into the risers" }
-        set y_cursor [expr {$row_bottom - ([is_cap_row $row] ? 2.2 : 1.2)}]
-    }
-
-    # stubs and tracks of this channel
-    set spans [dict create]
-    foreach s $stubs {
-        lassign $s sx sy side net
-        set ty [dict get $channel_tracks $side,$net]
-        vline metal2 $sx $sy $ty 0.28
-        via2 $sx $ty
-        dict lappend spans $side,$net $sx
-    }
-    dict for {key xs} $spans {
-        set net [lindex [split $key ,] 1]
-        set ty [dict get $channel_tracks $key]
-        if {[dict exists $riser_x $net]} {
-            set rx [dict get $riser_x $net]
-            lappend xs $rx
-            via3 $rx $ty
-        }
-        hline metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ty 0.4
-        lappend tracks [list $net $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-}
-
-# risers
-dict for {net rx} $riser_x {
-    set ys [lmap t $tracks { if {[lindex $t 0] ne $net} continue; lindex $t 1 }]
-    if {[dict exists $riser_top $net]} { lappend ys [dict get $riser_top $net] }
-    vline metal4 $rx [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
-        [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.6
-}
+set tracks [draw_rows $device_rows $channels $array_stubs [expr {$array_bottom - 1.6}] \
+    $riser_x $rows_x0 $rows_x1]
+draw_risers $riser_x $riser_top $tracks
 
 #------------------------------------------------------------------------------
 # Ports
@@ -756,20 +388,12 @@ foreach net $ports {
     if {$net eq "sense_p" || $net eq "sense_n"} {
         set x [expr {$net eq "sense_p" ? $x_sense_p : $x_sense_n}]
         set y [unit_y $centre_row]
-        set layer metal3
-    } elseif {[dict exists $riser_x $net]} {
-        set x [dict get $riser_x $net]
-        set y [lindex [lsearch -inline -index 0 $tracks $net] 1]
-        set layer metal4
+        box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+        label $net c metal3
+        port make $index
     } else {
-        set track [lsearch -inline -index 0 $tracks $net]
-        set x [lindex $track 2]
-        set y [lindex $track 1]
-        set layer metal3
+        port_label $net $index $riser_x $tracks
     }
-    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
-    label $net c $layer
-    port make $index
 }
 
 #------------------------------------------------------------------------------
