@@ -9,6 +9,7 @@ BFIELD ?= 0.04
 
 CONFIG      := signoff/pudspin.toml
 CORE_CONFIG := signoff/ccia.toml
+AVG_CONFIG  := signoff/averager.toml
 CROSSINGS   := signoff/crossings.toml
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -47,13 +48,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # Benches
 #------------------------------------------------------------------------------
 
-chain: netlists cosim core-extraction
+chain: netlists cosim extractions
 	tclsh tools/channel.tcl chain $(CORNER) $(VDD) $(TEMP) $(BFIELD)
 
-noise: netlists core-extraction
+noise: netlists extractions
 	tclsh tools/channel.tcl noise $(CORNER) $(VDD) $(TEMP)
 
-offset: netlists cosim core-extraction
+offset: netlists cosim extractions
 	signoff sim $(CONFIG) offset --corner tt
 
 # bias-in switch drop and plate current at the slow, cold corner
@@ -71,7 +72,7 @@ NUMERICS_TIGHT   = $(BUILD)/numerics/tight-$(CORNER_NAME)
 # runs take copies of the configuration, so their folders are their own,
 # and the tight run gets four hours, because it took over an hour on a
 # loaded machine
-numerics: netlists cosim core-extraction
+numerics: netlists cosim extractions
 	@mkdir -p $(BUILD)/numerics
 	cp $(CONFIG) $(NUMERICS_DEFAULT).toml
 	sed -e 's/^options = "num_threads=1"/options = "num_threads=1 reltol=1e-4"/' \
@@ -86,19 +87,19 @@ numerics: netlists cosim core-extraction
 	cat $(NUMERICS_DEFAULT).log $(NUMERICS_TIGHT).log
 	tclsh tools/numerics.tcl $(NUMERICS_DEFAULT).log $(NUMERICS_TIGHT).log
 
-# the chain on the freshly drawn and extracted core; signoff sim reports a
+# the chain on the freshly drawn and extracted blocks; signoff sim reports a
 # missing layout but exits 0, so the figures are looked for
-pex-chain: core-extraction netlists cosim
+pex-chain: extractions netlists cosim
 	@mkdir -p $(BUILD)
 	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) | tee $(BUILD)/pex-chain.log
 	@grep -q '^chain .*sensitivity_v_per_t=' $(BUILD)/pex-chain.log || \
-	  { echo "pex-chain: no chain figures on the extracted core" >&2; exit 1; }
+	  { echo "pex-chain: no chain figures on the extracted blocks" >&2; exit 1; }
 
 # sequencer bench, reset test and the stock flow
 sequencer: sequencer-bench reset-test flow
 
 # whole-chain spread over 16 fixed-seed mismatch samples
-mismatch: netlists cosim core-extraction
+mismatch: netlists cosim extractions
 	signoff sim $(CONFIG) chain --corner tt,fast_hot,slow_hot --samples 16 \
 	  --out $(BUILD)/signoff/mismatch
 
@@ -109,16 +110,17 @@ mismatch: netlists cosim core-extraction
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists cosim core-extraction
+signoff: netlists cosim extractions
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(AVG_CONFIG)
 	signoff run $(CROSSINGS)
 
 # Every configuration runs even when one fails, and any failing fails the
 # target. The crossings run beside the channel, whose last long runs leave
-# cores idle, and print when it has finished. The core's configuration
-# plants a fault in a copy of the build, so it runs alone.
-test: netlists cosim core-extraction unit
+# cores idle, and print when it has finished. The configurations of the
+# drawn blocks plant faults in copies of the build, so they run alone.
+test: netlists cosim extractions unit
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p $(BUILD)/test
@@ -128,6 +130,7 @@ test: netlists cosim core-extraction unit
 	wait $$crossings || status=1; \
 	cat $(BUILD)/test/crossings.log; \
 	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(AVG_CONFIG) || status=1; \
 	exit $$status
 
 clean:

@@ -1,8 +1,9 @@
 #==============================================================================
-# layout.mk    Core layout, DRC and LVS
+# layout.mk    Layouts of the core and the averager, DRC and LVS
 #==============================================================================
 
-.PHONY: core-layout core-extraction lvs core-picture
+.PHONY: core-layout core-extraction averager-layout averager-extraction extractions lvs \
+        core-picture averager-picture
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -11,21 +12,25 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 #------------------------------------------------------------------------------
 
 core-layout: $(BUILD)/layout/ccia.gds
+averager-layout: $(BUILD)/layout/averager.gds
 
 # Magic exits with 0 after a script error, so the log is checked and the
 # old GDS is removed first.
-$(BUILD)/layout/ccia.gds: layout/ccia.tcl
-	@mkdir -p $(@D) && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccia.tcl $(abspath $(@D)) \
-	  < /dev/null > $(@D)/magic.log 2>&1
-	@if grep -q "^Error" $(@D)/magic.log || test ! -s $@; then \
-	  grep -A3 "^Error" $(@D)/magic.log; rm -f $@; exit 1; fi
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p $(@D)/$* && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl $(abspath $(@D)/$*) \
+	  < /dev/null > $(@D)/$*/magic.log 2>&1
+	@if grep -q "^Error" $(@D)/$*/magic.log || test ! -s $(@D)/$*/$*.gds; then \
+	  grep -A3 "^Error" $(@D)/$*/magic.log; rm -f $@; exit 1; fi
+	mv $(@D)/$*/$*.gds $@
 
 #------------------------------------------------------------------------------
 # Extraction
 #------------------------------------------------------------------------------
 
+extractions: core-extraction averager-extraction
 core-extraction: $(BUILD)/merged/ccia.spice
+averager-extraction: $(BUILD)/merged/averager.spice
 
 # Magic's extraction through signoff, with the fingers of each device merged,
 # is the netlist that the channel's benches simulate.
@@ -34,18 +39,26 @@ $(BUILD)/merged/ccia.spice: $(BUILD)/layout/ccia.gds tools/merge_parallel.tcl $(
 	signoff extract signoff/ccia.toml ccia
 	tclsh tools/merge_parallel.tcl $(BUILD)/extracted/ccia.spice $@
 
+$(BUILD)/merged/averager.spice: $(BUILD)/layout/averager.gds spice/averager.spice \
+    tools/merge_parallel.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	signoff extract signoff/averager.toml averager
+	tclsh tools/merge_parallel.tcl $(BUILD)/extracted/averager.spice $@
+
 #------------------------------------------------------------------------------
 # DRC and LVS
 #------------------------------------------------------------------------------
 
-lvs: core-layout netlists
+lvs: core-layout averager-layout netlists
 	signoff run signoff/ccia.toml --only drc,lvs
+	signoff run signoff/averager.toml --only drc,lvs
 
 #------------------------------------------------------------------------------
 # Picture
 #------------------------------------------------------------------------------
 
 core-picture: doc/ccia_layout.png
+averager-picture: doc/averager_layout.png
 
-doc/ccia_layout.png: $(BUILD)/layout/ccia.gds doc/ccia_layout.py
-	$(PYTHON_EXE) doc/ccia_layout.py $< $@
+doc/%_layout.png: $(BUILD)/layout/%.gds doc/layout_picture.py
+	$(PYTHON_EXE) doc/layout_picture.py $< $@

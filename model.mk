@@ -26,7 +26,7 @@ $(MODEL_DIR)/obj/Vpudspin_model: model/pudspin_model.sv
 
 # CORNER is a sign-off corner: tt, slow_cold, slow_hot or fast_hot. signoff
 # sim exits 0 when a run gives no figures, so the sweep is looked for.
-model-inl: netlists cosim core-extraction model-build
+model-inl: netlists cosim extractions model-build
 	signoff sim $(CONFIG) model --corner $(CORNER) | tee $(MODEL_DIR)/model-inl-$(CORNER).log
 	@grep -c '^point ' $(MODEL_RUN)/command.log | grep -qx 41 || \
 	  { echo "model-inl: no 41-point sweep in $(MODEL_RUN)/command.log" >&2; exit 1; }

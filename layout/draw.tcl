@@ -378,7 +378,7 @@ proc draw_rows {device_rows channels array_stubs y_top riser_x rows_x0 rows_x1} 
                 set x [expr {$x0 + $bx2 + $::device_gap}]
                 set row_bottom [expr {min($row_bottom, $y0 + $by1)}]
             }
-            if {$x - $::device_gap > $rows_x1} { error "row $c runs into the risers" }
+            if {$x - $::device_gap > $rows_x1} { error "row $c runs into the risers ([format %.1f [expr {$x - $::device_gap}]] against [format %.1f $rows_x1], rows from [format %.1f $rows_x0])" }
             set y_cursor [expr {$row_bottom - ([is_cap_row $row] ? 2.2 : 1.2)}]
         }
 

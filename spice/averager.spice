@@ -56,10 +56,4 @@ xdvp yp vcm dump dump_b vdd vss tgate_mid
 xdvn yn vcm dump dump_b vdd vss tgate_mid
 xdfp outp vgp dump dump_b vdd vss tgate_mid
 xdfn outn vgn dump dump_b vdd vss tgate_mid
-
-* estimated wire loads
-cw_vgp vgp  vss 30f
-cw_vgn vgn  vss 30f
-cw_op  outp vss 60f
-cw_on  outn vss 60f
 .ends averager

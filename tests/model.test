@@ -180,11 +180,12 @@ test parameters_garbled {a parameter that is no number fails} -body {
 # Decks
 #------------------------------------------------------------------------------
 
-test chain_body {every include is inlined, without the rig's copy of the core} -body {
+test chain_body {every include is inlined, without the rig's copies of the drawn blocks} -body {
     set body [model::chain_body $root]
-    list [string match {*.subckt ccia *} $body] [string match {*.subckt hall_plate *} $body] \
+    list [string match {*.subckt ccia *} $body] [string match {*.subckt averager *} $body] \
+        [string match {*.subckt hall_plate *} $body] \
         [string match {*ROOT/build/cosim/sequencer_cosim.so*} $body] [string match {*$ROOT*} $body]
-} -result {0 1 1 0}
+} -result {0 0 1 1 0}
 
 test inline_missing {an include that is not there fails} -body {
     model::inline [file join $cases nothing.spice] $root

@@ -198,12 +198,14 @@ proc model::chain_body {root} {
     return [inline [file join $root model chain.spice] $root]
 }
 
+# The drawn blocks come from signoff's netlist, so the rig's copies of
+# their schematics are left out.
 proc model::inline {path root} {
     set text [read_text $path include]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> name]} {
-            if {$name ne "spice/ccia.spice"} {
+            if {$name ni {spice/ccia.spice spice/averager.spice}} {
                 lappend lines [inline [file join $root $name] $root]
             }
             continue

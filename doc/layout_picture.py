@@ -1,7 +1,8 @@
 #==============================================================================
-# ccia_layout.py    Writes doc/ccia_layout.png from the core GDS
+# layout_picture.py    Picture of a drawn block from its GDS
 #==============================================================================
-# This script generated doc/ccia_layout.png. Run by `make core-picture`.
+# This script generated doc/ccia_layout.png and doc/averager_layout.png.
+# Run by `make core-picture` and `make averager-picture`.
 
 import os
 import sys
