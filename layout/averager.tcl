@@ -112,14 +112,16 @@ for {set k 1} {$k <= $rows_per_side} {incr k} {
 }
 
 # Outer risers, nearest the array first. Only the virtual grounds leave
-# the array on metal4, so every other escape passes under them.
+# the array on metal4, so every other escape passes under them. A Cs top
+# plate must never run beside its bottom plate, whose coupling would add
+# to Cs alone, so the Ci output plate runs between them.
 set x_vgp [expr {$array_x0 - 4.2}]
-set x_yp  [expr {$x_vgp - $outer_pitch}]
-set x_tap [expr {$x_vgp - 2 * $outer_pitch}]
+set x_tap [expr {$x_vgp - $outer_pitch}]
+set x_yp  [expr {$x_vgp - 2 * $outer_pitch}]
 set x_sap [expr {$x_vgp - 3 * $outer_pitch}]
 set x_vgn [expr {[unit_x $last_col] + 5.0}]
-set x_yn  [expr {$x_vgn + $outer_pitch}]
-set x_tan [expr {$x_vgn + 2 * $outer_pitch}]
+set x_tan [expr {$x_vgn + $outer_pitch}]
+set x_yn  [expr {$x_vgn + 2 * $outer_pitch}]
 set x_san [expr {$x_vgn + 3 * $outer_pitch}]
 
 # dummy ring
@@ -318,7 +320,6 @@ set device_rows [list \
         [mos M5  {s fold_p d oa_p g vbpc b vdd}] \
         [mos MB1 {s vdd d ibias g ibias b vdd}] \
         [mos MB2 {s vdd d vbn g ibias b vdd}] \
-        [mos MB7 {s pbc d vbpc g vbpc b vdd}] \
         [mos M6  {s fold_n d oa_n g vbpc b vdd}] \
         [mos M4  {s vdd d fold_n g ibias b vdd}]] \
     [list \
@@ -326,7 +327,8 @@ set device_rows [list \
         [mos M7  {s sink_p d oa_p g vbnc b vss}] \
         [mos MB5 {s nbc d vbnc g vbnc b vss}] \
         [mos M8  {s sink_n d oa_n g vbnc b vss}] \
-        [mos M10 {s vss d sink_n g vctrl b vss}]] \
+        [mos M10 {s vss d sink_n g vctrl b vss}] \
+        [mos MB7 {s pbc d vbpc g vbpc b vdd}]] \
     [list \
         [mim UNIT vctrl oa_p] [mim UNIT vctrl oa_p] \
         [mim UNIT cap_ctrl_p cap_out_p] [mim UNIT cap_ctrl_p cap_out_p] \
@@ -359,8 +361,16 @@ load averager
 # Channels, risers and wiring
 #------------------------------------------------------------------------------
 
-# Track order in a channel, top to bottom
-set rank {vgp vgn tap tan sap san ia_p ia_n tail fold_p fold_n vcm vss vdd}
+# Track order in a channel, top to bottom. The supplies come first, so
+# they lie between a channel's two groups of tracks, an empty track parts
+# the outputs from the virtual grounds and OTA inputs, and vcm parts the
+# Cs top plates from their bottom plates.
+set rank {vss vdd outp outn - vgp vgn ia_p ia_n tap tan vcm sap san inp inn}
+
+# The OTA inputs take a charge from every line that couples to them, so
+# their risers run between grounded shields, and the first slot beside the
+# outer risers stays free.
+set guarded {ia_p ia_n}
 
 set riser_x [dict create vgp $x_vgp yp $x_yp tap $x_tap sap $x_sap \
     vgn $x_vgn yn $x_yn tan $x_tan san $x_san]
@@ -369,12 +379,14 @@ set left_nets  {vss ibias vcm s1e s1e_b s2 s2_b achop_s achop_s_b dump dump_b in
 set right_nets {vdd s1ed s1ed_b s1 s1_b achop_x achop_x_b hold hold_b inn
                 ia_n fold_n oa_n sink_n vbnc vbpc tail}
 set channels [channel_nets $device_rows $array_stubs]
-lassign [assign_risers $channels $riser_x $x_vgp $x_vgn $left_nets $right_nets] \
-    riser_x rows_x0 rows_x1
+lassign [assign_risers $channels $riser_x [expr {$x_vgp + $riser_pitch}] \
+    [expr {$x_vgn - $riser_pitch}] $left_nets $right_nets $guarded] \
+    riser_x rows_x0 rows_x1 shields
 
 set tracks [draw_rows $device_rows $channels $array_stubs [expr {$array_bottom - 1.6}] \
     $riser_x $rows_x0 $rows_x1]
 draw_risers $riser_x $riser_top $tracks
+draw_shields $shields $tracks {vss vdd}
 
 #------------------------------------------------------------------------------
 # Ports

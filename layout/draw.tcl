@@ -238,9 +238,18 @@ proc mim_units {key} {
 # Device rows, channels and risers
 #------------------------------------------------------------------------------
 
+# Nets in rank order, then the rest by name. A "-" in rank is an empty
+# track between the nets on either side of it.
 proc net_order {nets} {
     set ordered {}
-    foreach net $::rank { if {$net in $nets} { lappend ordered $net } }
+    foreach net $::rank {
+        if {$net eq "-"} {
+            if {[llength $ordered] && [lindex $ordered end] ne "-"} { lappend ordered - }
+        } elseif {$net in $nets} {
+            lappend ordered $net
+        }
+    }
+    if {[lindex $ordered end] eq "-"} { set ordered [lrange $ordered 0 end-1] }
     foreach net [lsort $nets] { if {$net ni $ordered} { lappend ordered $net } }
     return $ordered
 }
@@ -275,27 +284,39 @@ proc channel_nets {device_rows array_stubs} {
 }
 
 # A riser for every net on more than one track, inward from the outer
-# risers x_left and x_right; returns riser_x and the span left for rows
-proc assign_risers {channels riser_x x_left x_right left_nets right_nets} {
+# risers x_left and x_right; a guarded net has a shield slot on each side.
+# Returns riser_x, the span left for rows and the shields {x net}.
+proc assign_risers {channels riser_x x_left x_right left_nets right_nets {guarded {}}} {
     set track_count [dict create]
     foreach channel $channels {
-        foreach net [concat {*}$channel] { dict incr track_count $net }
+        foreach net [concat {*}$channel] {
+            if {$net ne "-"} { dict incr track_count $net }
+        }
     }
+    set shields {}
     set left 0
     set right 0
     dict for {net count} $track_count {
         if {[dict exists $riser_x $net] || $count < 2} { continue }
+        set slots [expr {$net in $guarded ? 2 : 1}]
         if {$net in $left_nets || ($net ni $right_nets && $left <= $right)} {
-            incr left
-            dict set riser_x $net [expr {$x_left + $left * $::riser_pitch}]
+            incr left $slots
+            set x [expr {$x_left + $left * $::riser_pitch}]
+            incr left [expr {$slots - 1}]
         } else {
-            incr right
-            dict set riser_x $net [expr {$x_right - $right * $::riser_pitch}]
+            incr right $slots
+            set x [expr {$x_right - $right * $::riser_pitch}]
+            incr right [expr {$slots - 1}]
+        }
+        dict set riser_x $net $x
+        if {$slots == 2} {
+            lappend shields [list [expr {$x - $::riser_pitch}] $net] \
+                            [list [expr {$x + $::riser_pitch}] $net]
         }
     }
     set rows_x0 [expr {$x_left + ($left + 1) * $::riser_pitch + 0.5}]
     set rows_x1 [expr {$x_right - ($right + 1) * $::riser_pitch - 0.5}]
-    return [list $riser_x $rows_x0 $rows_x1]
+    return [list $riser_x $rows_x0 $rows_x1 $shields]
 }
 
 proc draw_terminal {t x0 y0} {
@@ -414,6 +435,29 @@ proc draw_risers {riser_x riser_top tracks} {
         if {[dict exists $riser_top $net]} { lappend ys [dict get $riser_top $net] }
         vline metal4 $rx [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
             [expr {[tcl::mathfunc::max {*}$ys] + 0.3}] 0.6
+    }
+}
+
+# A shield on metal4 beside a guarded riser, a little longer than it, tied
+# to the first supply track that crosses it
+proc draw_shields {shields tracks ties} {
+    foreach shield $shields {
+        lassign $shield x net
+        set ys [lmap t $tracks { if {[lindex $t 0] ne $net} continue; lindex $t 1 }]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+        set tie ""
+        foreach t $tracks {
+            lassign $t tie_net ty tx1 tx2
+            if {$tie_net in $ties && $ty > $y1 && $ty < $y2
+                    && $x >= $tx1 - 0.3 && $x <= $tx2 + 0.3} {
+                set tie $ty
+                break
+            }
+        }
+        if {$tie eq ""} { error "the shield of $net at x = $x crosses no supply track" }
+        vline metal4 $x $y1 $y2 0.6
+        via3 $x $tie
     }
 }
 
