@@ -18,7 +18,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
 CORNER_NAME ?= tt
 
-.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch sequencer unit test signoff clean
+.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch offset-split \
+        sequencer unit test signoff clean
 
 all: netlists cosim
 
@@ -102,6 +103,39 @@ sequencer: sequencer-bench reset-test flow
 mismatch: netlists cosim extractions
 	signoff sim $(CONFIG) chain --corner tt,fast_hot,slow_hot --samples 16 \
 	  --out $(BUILD)/signoff/mismatch
+
+# The averager's offset over 16 samples at tt with mismatch on one group
+# of its drawn devices at a time, each group named by the net pairs of its
+# switches (tools/mismatch_only.tcl); ota is every device outside them.
+SPLIT_TOP_PLATE = tap,vcm tan,vcm tap,tan tap,vgp tan,vgn
+SPLIT_TRANSFER  = tap,vgp tan,vgn
+SPLIT_BOTTOM    = inp,sap inn,san sap,san
+SPLIT_CHOPPER   = vgp,ia_p vgn,ia_n vgp,ia_n vgn,ia_p oa_n,outp oa_p,outn oa_p,outp oa_n,outn
+SPLIT_DUMP      = yp,outp yn,outn yp,vcm yn,vcm outp,vgp outn,vgn
+SPLIT_CAPS      = tap,sap tan,san vgp,yp vgn,yn
+SPLIT_GROUPS    = all top_plate transfer bottom chopper dump caps ota
+
+offset-split: netlists averager-extraction
+	@mkdir -p $(BUILD)/split
+	cp $(BUILD)/merged/averager.spice $(BUILD)/split/all.spice
+	tclsh tools/mismatch_only.tcl $(BUILD)/merged/averager.spice $(BUILD)/split/top_plate.spice $(SPLIT_TOP_PLATE)
+	tclsh tools/mismatch_only.tcl $(BUILD)/merged/averager.spice $(BUILD)/split/transfer.spice $(SPLIT_TRANSFER)
+	tclsh tools/mismatch_only.tcl $(BUILD)/merged/averager.spice $(BUILD)/split/bottom.spice $(SPLIT_BOTTOM)
+	tclsh tools/mismatch_only.tcl $(BUILD)/merged/averager.spice $(BUILD)/split/chopper.spice $(SPLIT_CHOPPER)
+	tclsh tools/mismatch_only.tcl $(BUILD)/merged/averager.spice $(BUILD)/split/dump.spice $(SPLIT_DUMP)
+	tclsh tools/mismatch_only.tcl $(BUILD)/merged/averager.spice $(BUILD)/split/caps.spice $(SPLIT_CAPS)
+	tclsh tools/mismatch_only.tcl -except $(BUILD)/merged/averager.spice $(BUILD)/split/ota.spice \
+	  $(SPLIT_TOP_PLATE) $(SPLIT_BOTTOM) $(SPLIT_CHOPPER) $(SPLIT_DUMP) $(SPLIT_CAPS)
+	for group in $(SPLIT_GROUPS); do \
+	  sed -e "s#^parasitics = \"c\"#parasitics = \"c\"\nextracted  = \"$(BUILD)/split/$$group.spice\"#" \
+	    -e '/^\[\[fault\]\]/,$$d' $(AVG_CONFIG) > $(BUILD)/split/$$group.toml; \
+	  grep -q "^extracted  = \"$(BUILD)/split/$$group.spice\"" $(BUILD)/split/$$group.toml || exit 1; \
+	done
+	for group in $(SPLIT_GROUPS); do \
+	  signoff sim $(BUILD)/split/$$group.toml averager_offset --corner tt \
+	    --out $(BUILD)/split/$$group > $(BUILD)/split/$$group.log & \
+	done; wait
+	@for group in $(SPLIT_GROUPS); do echo "== $$group"; grep -i "averager_offset" $(BUILD)/split/$$group.log; done
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

@@ -25,8 +25,8 @@ set sizes {
     M9    {nfet_01v8        4    1      2}
     M10   {nfet_01v8        4    1      2}
     MB1   {pfet_01v8       16    1      2}
-    MB2   {pfet_01v8        8    1      1}
-    MB3   {nfet_01v8        2    1      1}
+    MB2   {pfet_01v8       32    1      4}
+    MB3   {nfet_01v8        8    1      4}
     MB4   {pfet_01v8        8    1      1}
     MB5   {nfet_01v8        8    2      2}
     MB6   {nfet_01v8        2    1      1}
@@ -288,10 +288,10 @@ set device_rows [list \
     [concat \
         [tg MDN inp sap s1 s1_b] \
         [tg TSN tap vcm s1e s1e_b] \
-        [tg TSN tap vgp s2 s2_b] \
+        [list [mos TSN {s tap d vgp g s2 b vss}]] \
         [tg TSN tap tan s1ed s1ed_b] \
         [tg MDN sap san s2 s2_b] \
-        [tg TSN tan vgn s2 s2_b] \
+        [list [mos TSN {s tan d vgn g s2 b vss}]] \
         [tg TSN tan vcm s1e s1e_b] \
         [tg MDN inn san s1 s1_b]] \
     [concat \
@@ -361,11 +361,11 @@ load averager
 # Channels, risers and wiring
 #------------------------------------------------------------------------------
 
-# Track order in a channel, top to bottom. The supplies come first, so
-# they lie between a channel's two groups of tracks, an empty track parts
-# the outputs from the virtual grounds and OTA inputs, and vcm parts the
-# Cs top plates from their bottom plates.
-set rank {vss vdd outp outn - vgp vgn ia_p ia_n tap tan vcm sap san inp inn}
+# Track order in a channel, top to bottom. An empty track parts the
+# outputs from the virtual grounds, the OTA inputs lie between the two
+# supplies, away from the bias lines that the CMFB kicks at every
+# transfer, and vcm parts the Cs top plates from their bottom plates.
+set rank {vss outp outn - vgp vgn ia_p ia_n vdd tap tan vcm sap san inp inn}
 
 # The OTA inputs take a charge from every line that couples to them, so
 # their risers run between grounded shields, and the first slot beside the
@@ -374,10 +374,12 @@ set guarded {ia_p ia_n}
 
 set riser_x [dict create vgp $x_vgp yp $x_yp tap $x_tap sap $x_sap \
     vgn $x_vgn yn $x_yn tan $x_tan san $x_san]
+# Both OTA inputs rise on the side of the input pair, so their tracks
+# cross the same stubs.
 set left_nets  {vss ibias vcm s1e s1e_b s2 s2_b achop_s achop_s_b dump dump_b inp
-                ia_p fold_p oa_p sink_p vbn vctrl}
+                ia_p ia_n fold_p oa_p sink_p vbn vctrl}
 set right_nets {vdd s1ed s1ed_b s1 s1_b achop_x achop_x_b hold hold_b inn
-                ia_n fold_n oa_n sink_n vbnc vbpc tail}
+                fold_n oa_n sink_n vbnc vbpc tail}
 set channels [channel_nets $device_rows $array_stubs]
 lassign [assign_risers $channels $riser_x [expr {$x_vgp + $riser_pitch}] \
     [expr {$x_vgn - $riser_pitch}] $left_nets $right_nets $guarded] \

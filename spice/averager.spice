@@ -24,10 +24,17 @@ xs1ep tap vcm s1e s1e_b vdd vss tgate_sample
 xs1en tan vcm s1e s1e_b vdd vss tgate_sample
 xs1ed tap tan s1ed s1ed_b vdd vss tgate_sample
 
-* transfer: input plates shorted, top plates onto the virtual grounds
+* Transfer: input plates shorted, top plates onto the virtual grounds. The
+* top-plate switches are NMOS alone, because the mismatch of the charge
+* they leave on the virtual grounds reaches Ci at every transfer and no
+* chopper reverses it; the PMOS half of a tgate carried most of it. The
+* virtual grounds sit at VDD/2, which leaves an LVT NMOS 0.25 V of
+* overdrive at slow_cold.
 xs2s sap san s2 s2_b vdd vss tgate_mid
-xs2p tap vgp s2 s2_b vdd vss tgate_sample
-xs2n tan vgn s2 s2_b vdd vss tgate_sample
+xs2p tap s2 vgp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.69047619047619 nrs=0.69047619047619 sa=0 sb=0 sd=0 mult=1 m=1
+xs2n tan s2 vgn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
++ nrd=0.69047619047619 nrs=0.69047619047619 sa=0 sb=0 sd=0 mult=1 m=1
 
 * integrating capacitors
 xcip vgp yp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=65 m=65 $ 16.25 Cs
