@@ -270,3 +270,41 @@ plates, which depends on how finely the step control follows each switching
 edge. At xtrtol=3 they read 0.140 mT and 0.130 mT, and at trtol 1 within
 0.005 mT of the tight run. The offset deck keeps trtol 1 (set xtrtol=1),
 and every other run takes xtrtol=5.
+
+23. Cs coupling of the drawn averager
+=====================================
+
+The first drawn averager read +2.95 % of gain against 64·Cs/Ci on its
+extraction (+2.55 % to +3.41 % over the corners) and lifted the chain to
+11.62 V/T at tt. Each Cs unit carried 4.6 fF to 5.3 fF between its plates
+against 2.84 fF on each Ci unit, because the riser of each Cs bottom plate
+ran 1.2 µm beside the riser of its top plate for about 70 µm, and thick
+metal4 couples strongly side by side. The outer risers are now ordered
+virtual ground, top plate, Ci output plate, bottom plate, so no Cs plate
+runs beside its twin, and vcm parts the two plates in the channels. The
+error fell to +0.03 % at tt.
+
+24. Clock lines beside the averager OTA inputs
+==============================================
+
+The same layout read 0.855 mT of offset with nominal devices. The riser of
+achop_x_b ran beside that of ia_n, and the riser of dump_b beside that of
+ia_p, with about 1.1 fF to 2.1 fF each, and neither edge is matched on the
+other input. The input risers now rise on the side of the input pair
+between grounded metal4 shields, the outputs are kept one empty track away
+from the inputs, and the inputs lie between the supply tracks of each
+channel. The nominal offset fell to 0.009 mT.
+
+25. Output common mode turned into offset by the layout
+=======================================================
+
+With the couplings of entry 24 mended, the drawn averager still spread
+0.072 mT sigma over 16 samples, against 0.052 mT on its schematic. The
+split by device group (make offset-split) put 0.061 mT in the mismatch of
+the OTA's bias devices, almost all of it in the vbn reference (MB2 and
+MB3), which is also the reference of the switched-capacitor CMFB. A vbn
+error moves the output common mode by some 10 mV, and the offset followed
+it at about 5.8 mT per volt on the extraction while the schematic read none
+for a 25 mV shift, so the remaining small asymmetries of the layout convert
+the common mode. The vbn mirror was made four times larger, which halves
+its mismatch (Pudspin design attempts and runs, section 9).

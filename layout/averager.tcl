@@ -54,6 +54,7 @@ set track_pitch   0.7
 set riser_pitch   1.1
 set device_gap    1.5
 set outer_pitch   1.2
+set outer_gap     3.3
 
 # Ci rows of each side above and below the centre row, counted from it.
 # Thirteen columns by five rows give a side's 65 units. The two sides'
@@ -115,11 +116,11 @@ for {set k 1} {$k <= $rows_per_side} {incr k} {
 # the array on metal4, so every other escape passes under them. A Cs top
 # plate must never run beside its bottom plate, whose coupling would add
 # to Cs alone, so the Ci output plate runs between them.
-set x_vgp [expr {$array_x0 - 4.2}]
+set x_vgp [expr {$array_x0 - 4.2 - $outer_gap}]
 set x_tap [expr {$x_vgp - $outer_pitch}]
 set x_yp  [expr {$x_vgp - 2 * $outer_pitch}]
 set x_sap [expr {$x_vgp - 3 * $outer_pitch}]
-set x_vgn [expr {[unit_x $last_col] + 5.0}]
+set x_vgn [expr {[unit_x $last_col] + 5.0 + $outer_gap}]
 set x_tan [expr {$x_vgn + $outer_pitch}]
 set x_yn  [expr {$x_vgn + 2 * $outer_pitch}]
 set x_san [expr {$x_vgn + 3 * $outer_pitch}]
@@ -319,7 +320,6 @@ set device_rows [list \
         [mos M3  {s vdd d fold_p g ibias b vdd}] \
         [mos M5  {s fold_p d oa_p g vbpc b vdd}] \
         [mos MB1 {s vdd d ibias g ibias b vdd}] \
-        [mos MB2 {s vdd d vbn g ibias b vdd}] \
         [mos M6  {s fold_n d oa_n g vbpc b vdd}] \
         [mos M4  {s vdd d fold_n g ibias b vdd}]] \
     [list \
@@ -328,7 +328,8 @@ set device_rows [list \
         [mos MB5 {s nbc d vbnc g vbnc b vss}] \
         [mos M8  {s sink_n d oa_n g vbnc b vss}] \
         [mos M10 {s vss d sink_n g vctrl b vss}] \
-        [mos MB7 {s pbc d vbpc g vbpc b vdd}]] \
+        [mos MB7 {s pbc d vbpc g vbpc b vdd}] \
+        [mos MB2 {s vdd d vbn g ibias b vdd}]] \
     [list \
         [mim UNIT vctrl oa_p] [mim UNIT vctrl oa_p] \
         [mim UNIT cap_ctrl_p cap_out_p] [mim UNIT cap_ctrl_p cap_out_p] \
@@ -367,19 +368,20 @@ load averager
 # transfer, and vcm parts the Cs top plates from their bottom plates.
 set rank {vss outp outn - vgp vgn ia_p ia_n vdd tap tan vcm sap san inp inn}
 
-# The OTA inputs take a charge from every line that couples to them, so
-# their risers run between grounded shields, and the first slot beside the
-# outer risers stays free.
-set guarded {ia_p ia_n}
+# The OTA inputs take a charge from every line that couples to them, and a
+# clock edge on an output reaches Ci through the hold switch, so the risers
+# of both run between grounded shields. The first slot beside the outer
+# risers stays free.
+set guarded {ia_p ia_n oa_p oa_n outp outn}
 
 set riser_x [dict create vgp $x_vgp yp $x_yp tap $x_tap sap $x_sap \
     vgn $x_vgn yn $x_yn tan $x_tan san $x_san]
 # Both OTA inputs rise on the side of the input pair, so their tracks
 # cross the same stubs.
 set left_nets  {vss ibias vcm s1e s1e_b s2 s2_b achop_s achop_s_b dump dump_b inp
-                ia_p ia_n fold_p oa_p sink_p vbn vctrl}
+                ia_p ia_n fold_p oa_p outp sink_p vbn vctrl}
 set right_nets {vdd s1ed s1ed_b s1 s1_b achop_x achop_x_b hold hold_b inn
-                fold_n oa_n sink_n vbnc vbpc tail}
+                fold_n oa_n outn sink_n vbnc vbpc tail}
 set channels [channel_nets $device_rows $array_stubs]
 lassign [assign_risers $channels $riser_x [expr {$x_vgp + $riser_pitch}] \
     [expr {$x_vgn - $riser_pitch}] $left_nets $right_nets $guarded] \

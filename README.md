@@ -24,12 +24,15 @@ iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ─�
                                            hall_plate (bench model)
 ```
 
-The core ccia is drawn (layout/ccia.tcl). Every channel bench simulates its
-Magic extraction, capacitance only, with the parallel fingers of each
-device merged into one instance (`make core-extraction`), and the core's
-own bench (signoff/ccia.toml) simulates Magic's extraction as it is. The
-other analog blocks are transistor schematics, and the sequencer runs as
-its RTL in ngspice's d_cosim.
+Two blocks are drawn: the core ccia (layout/ccia.tcl) and the averager
+(layout/averager.tcl), whose scripts share their drawing procedures
+(layout/draw.tcl). Every channel bench simulates the Magic extractions of
+both, capacitance only, with the parallel fingers of each device merged
+into one instance (`make extractions`). Each drawn block also has its own
+configuration (signoff/ccia.toml, signoff/averager.toml) whose benches hold
+that block alone and simulate Magic's extraction as it is. The bias
+generator, plate source, spin matrix and drivers are transistor schematics,
+and the sequencer runs as its RTL in ngspice's d_cosim.
 
 ## 1 Results
 
@@ -145,9 +148,11 @@ The Makefile carries the commands in the following table.
 | `make noise CORNER=tt TEMP=105` | `.noise` of plate, spin matrix and core in one static phase, and the estimated noise of one averaged output |
 | `make offset` | the fixed-seed mismatch bench, 16 samples at tt |
 | `make core-layout` | the core drawn by Magic into build/layout/ccia.gds |
-| `make core-extraction` | Magic's extraction of the core with parallel fingers merged, the netlist of the channel benches |
-| `make lvs` | DRC and LVS of the core through signoff |
-| `make pex-chain` | the chain at tt on the freshly extracted core; fails without it |
+| `make averager-layout` | the averager drawn by Magic into build/layout/averager.gds |
+| `make extractions` | Magic's extractions of the core and the averager with parallel fingers merged, the netlists of the channel benches (also `make core-extraction`, `make averager-extraction`) |
+| `make lvs` | DRC and LVS of both drawn blocks through signoff |
+| `make pex-chain` | the chain at tt on the freshly extracted blocks; fails without them |
+| `make offset-split` | the averager's offset over 16 samples at tt with mismatch on one group of its drawn devices at a time |
 | `make numerics CORNER_NAME=tt` | the chain at a sign-off corner again at reltol=1e-4 and trtol 1, compared within 0.1 % and 0.02 mT |
 | `make mismatch` | the chain over 16 mismatch samples at tt, fast_hot and slow_hot |
 | `make spin-static` | bias-in switch drop and plate current at ss, 1.62 V, −40 °C |
@@ -159,7 +164,7 @@ The Makefile carries the commands in the following table.
 | `make sequencer-log` | Icarus runs of the sequencer, rst_n released half a clock from an edge and on a rising edge |
 | `make plots` | the datasheet plots from the last sign-off run; PLOT_CORNER names the model's corner |
 | `make model-inl CORNER=slow_hot` | the model bench at one sign-off corner, with its 41 points |
-| `make core-picture` | doc/ccia_layout.png from the GDS, through KLayout |
+| `make core-picture`, `make averager-picture` | doc/ccia_layout.png and doc/averager_layout.png from the GDS, through KLayout |
 | `make netlists` | xschem netlists of the leaf cells into build/xschem |
 | `make cosim` | the Verilator model of the sequencer for ngspice's d_cosim |
 | `make unit` | the Tcl unit tests |
@@ -177,12 +182,12 @@ The folders of the project hold the files in the following table.
 |---|---|
 | xschem/ | leaf cells: bias_gen, plate_source, tgate, tgate_bias, tgate_mid, tgate_small, tgate_sample, tgate_chop, tgate_sense, driver, inverter, ota_gain, ota_avg |
 | spice/ | upper levels: spin_matrix, ccia, averager, pudspin |
-| layout/ | the Magic script of the core |
+| layout/ | the Magic scripts of the core and the averager, and their shared drawing procedures |
 | rtl/ | sequencer and its co-simulation wrapper |
 | flow/ | the OpenROAD flow script of the sequencer, its settings, constraints and report readers |
 | model/ | the real-number model, its block-run decks and its one-cycle chain |
 | bench/ | the Hall plate model, the ngspice benches, and the sequencer bench and reset test |
-| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, model bench and its figure and INL procedures) |
+| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, mismatch selection for the offset split, model bench and its figure and INL procedures) |
 | tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design errors, crossings, record of design attempts and runs, layout picture |
