@@ -13,10 +13,6 @@ vbf bfield 0 0
 .tran 0.1u {tstop} 0 1u
 
 .control
-* Mismatch offsets moved by up to 0.07 mT at xtrtol=5 against a run at
-* reltol=1e-4 and trtol=1, and by 0.005 mT at most at trtol=1, so this deck
-* keeps the trtol of 1 that XSPICE devices set.
-set xtrtol=1
 run
 let vout = v(outp) - v(outn)
 let core = v(xdut.xccia.core_p) - v(xdut.xccia.core_n)

@@ -308,3 +308,19 @@ it at about 5.8 mT per volt on the extraction while the schematic read none
 for a 25 mV shift, so the remaining small asymmetries of the layout convert
 the common mode. The vbn mirror was made four times larger, which halves
 its mismatch (Pudspin design attempts and runs, section 9).
+
+26. Chopper clock beside the channel output
+===========================================
+
+With the averager bench clean, the channel still read 0.195 mT of offset
+with nominal devices at tt and 0.301 mT in the ±40 mT chain at fast_hot,
+over the 0.3 mT of the chain_offset row. The riser of achop_x_b ran beside
+the riser of outp for most of the averager's height, 15.4 fF against
+0.21 fF on outn. Each toggle put 28 fC on one output, which reaches Ci
+through the hold switch. The bench of the averager alone had missed it,
+because its sources drive the chopper phases with ideal timing and the
+channel's drivers do not turn the two phases of a pair at the same
+instant. The outputs and the OTA outputs now rise between grounded shields
+like the inputs, every control line couples at most 0.23 fF to any
+sensitive net of the averager, and the channel reads 0.009 mT at tt and
+0.034 mT at fast_hot.

@@ -831,3 +831,157 @@ entry 19). The time step is set by the logic. Each edge of the sequencer's
 outputs starts a burst of short steps, and the drivers' 2 ns input edges
 and 10 ns turn-on delay add points at every switching event. The crossings
 run beside the channel's sign-off.
+
+9 Averager layout and the offset on the drawn averager
+=======================================================
+
+The averager is drawn by layout/averager.tcl. Cs and Ci of both sides are
+one array of 13 by 11 units with a dummy ring: five full rows of Ci a side,
+whose row numbers above and below the centre row have equal sums, so each
+side's Ci has its centroid on the centre row and the middle column, and a
+centre row with two pairs of Cs units a side placed symmetrically about
+the middle column. The two sides' Ci share one centroid, and each side's
+Cs shares it too. The input pair is a cross-quad with dummies. The runs
+below were made on the averager's own benches (bench/averager_gain.spice
+and bench/averager_offset.spice, the averager alone with bench sources) and
+on the channel's offset deck, at tt, on the extraction with merged fingers
+that the channel benches simulate.
+
+9.1 Layout attempts
+-------------------
+
+The following table gives the figures of the layout as each of its faults
+was found and mended. Design errors 23 to 26 give the causes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Gain error against 64·Cs/Ci
+     - Nominal offset, averager alone
+     - Nominal offset, channel
+   * - First drawn (commit 4344f6d)
+     - +2.95 % (+2.55 % to +3.41 % over the corners)
+     - 0.855 mT
+     - samples 1 to 8 of 16 at 0.26 mT to 0.44 mT, chain 11.618 V/T
+   * - Cs plates kept apart on the outer risers
+     - +0.03 %
+     - 0.437 mT
+     -
+   * - OTA inputs shielded, tracks ordered (commit 8f3bac6)
+     - -0.001 %
+     - 0.009 mT
+     - 0.195 mT, chain at fast_hot 0.301 mT
+   * - Outputs and OTA outputs shielded (commit 2cf7fef)
+     - +0.05 % at most over the corners
+     - 0.009 mT
+     - 0.009 mT, chain at fast_hot 0.034 mT
+
+9.2 Split of the averager's offset
+----------------------------------
+
+``make offset-split`` runs the averager's offset bench over its 16 samples
+at tt with mismatch on one group of drawn devices at a time: every other
+device is given mult=1e12, which the kit's models divide their mismatch
+by and which changes nothing else (tools/mismatch_only.tcl). Every device
+still draws, so each sample keeps its draws from group to group. The
+following table gives the split on the layout of commit 8f3bac6, before
+the attempts of section 9.3. The OTA's share was split further by hand
+with the same tool.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Sigma
+     - Worst of 16
+   * - All
+     - every device
+     - 0.072 mT
+     - 0.133 mT
+   * - Top-plate switches
+     - s1e, s1ed and the transfer switches s2
+     - 0.033 mT
+     - 0.068 mT
+   * - Transfer switches alone
+     - s2 to the virtual grounds
+     - 0.033 mT
+     - 0.069 mT
+   * - Bottom-plate switches
+     - s1 and the s2 switch across the bottom plates
+     - 0.0003 mT
+     - 0.009 mT
+   * - OTA chopper
+     - input and output choppers
+     - 0.009 mT
+     - 0.022 mT
+   * - Dump
+     - dump and hold switches
+     - 0.002 mT
+     - 0.011 mT
+   * - Capacitors
+     - Cs and Ci units
+     - 0.0004 mT
+     - 0.009 mT
+   * - OTA
+     - every other device
+     - 0.060 mT
+     - 0.104 mT
+   * - OTA bias devices
+     - MB1 to MB7 and the tail M0
+     - 0.061 mT
+     - 0.127 mT
+   * - vbn reference, MB2 and MB3
+     - each alone
+     - 0.034 mT and 0.032 mT
+     - 0.064 mT and 0.087 mT
+   * - OTA loads, pair and CMFB
+     - M3 to M10; M1 and M2; the CMFB switches and capacitors
+     - 0.014 mT, 0.0007 mT, 0.0004 mT
+     -
+
+The OTA's bias, not its switches, held the largest share, through vbn,
+which is also the reference of the switched-capacitor CMFB. In the 16
+samples with MB3 alone mismatched, the offset followed the output common
+mode at about -5.8 mT per volt, while the schematic read no offset for a
+25 mV shift of it, so the layout's small asymmetries turn the common mode
+into offset (design errors, entry 25). The transfer switches came second,
+and in them the PMOS half of each tgate carried most of the charge
+mismatch.
+
+9.3 Attempts on the offset rows
+-------------------------------
+
+The following table gives the attempts toward the averager's stretch row
+(0.107 mT, the averager alone) and the channel's stretch row (0.1 mT, worst
+of 16 at tt). Each line is one change, kept for the lines below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Averager alone, worst of 16 (sigma)
+     - Channel, worst of 16 (sigma)
+   * - Before
+     - layout of commit 8f3bac6
+     - 0.133 mT (0.072 mT)
+     -
+   * - 1
+     - vbn mirror of ota_avg four times larger (MB2 32/1, MB3 8/1, 20 µA)
+     - 0.108 mT (0.053 mT)
+     -
+   * - 2
+     - transfer switches s2 to the virtual grounds NMOS alone
+     - 0.052 mT (0.025 mT)
+     -
+   * - With the output shields of section 9.1
+     - (commit 2cf7fef)
+     - 0.068 mT (0.028 mT)
+     - see section 9.4
+
+Attempt 2 cut the transfer switches' share to the NMOS alone, whose gate
+sees 0.81 V of drive at slow_cold. The gain row holds at every corner
+(+0.02 % to +0.05 %), and the sensitivity, dynamic range and phase margins
+of the channel were rerun after both changes (section 9.4).
