@@ -21,7 +21,7 @@ plots:
 	-ngspice -b $(PLOT_DIR)/state_change.spice > $(PLOT_DIR)/state_change.log 2>&1
 	@test -s $(PLOT_DIR)/state_change.txt || { echo "plots: no core output read" >&2; exit 1; }
 	tclsh doc/plots.tcl state_change doc/state_change.png \
-	  "Core output over a state change, tt, extracted core, +40 mT" \
+	  "Core output over a state change, tt, extracted core and averager, +40 mT" \
 	  $(PLOT_DIR)/state_change.txt 500 560
 	tclsh doc/plots.tcl noise doc/noise.png \
 	  "Input-referred noise density of one phase, slow_hot, extracted core" \

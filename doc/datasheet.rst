@@ -84,12 +84,13 @@ fast_hot     ff       1.98 V  105 °C       low
 
 The following table gives the channel's characteristics over the four
 corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 5f779ce, which runs the
+continuous integration on a clean clone of commit 89eea50, which runs the
 sign-off of every configuration and has the circuits of this design. The
 source column says whether a figure comes from the real-number model, from
-the schematics, or from the extracted core (with its parallel fingers
-merged) with every other block as a schematic. The core settling figure
-comes from the extracted core alone.
+the schematics, or from the extracted core and averager (with their
+parallel fingers merged) with every other block as a schematic. The core
+settling figure comes from the extracted core alone and the averager's
+figures from the extracted averager alone.
 
 .. list-table::
    :header-rows: 1
@@ -102,22 +103,22 @@ comes from the extracted core alone.
      - Source (bench)
    * - Sensitivity
      - all four corners
-     - 11.055 V/T to 11.363 V/T (11.251 V/T at tt)
+     - 11.089 V/T to 11.401 V/T (11.282 V/T at tt)
      - 10.64 V/T to 11.76 V/T
      - extracted (chain)
    * - Differential output at +40 mT
      - tt
-     - 0.4500 V
+     - 0.4516 V
      - 0.4256 V to 0.4704 V
      - extracted (chain)
    * - Residual offset, untrimmed
      - tt, worst of 16 mismatch samples
-     - 0.133 mT (sigma 0.066 mT)
+     - 0.144 mT (sigma 0.058 mT)
      - at most 0.3 mT
      - extracted (offset)
    * - Offset with nominal devices
      - all four corners, ±40 mT
-     - -0.038 mT to +0.0004 mT
+     - -0.002 mT to +0.034 mT
      -
      - extracted (chain)
    * - Dynamic range of one averaged output (estimate)
@@ -127,7 +128,7 @@ comes from the extracted core alone.
      - extracted (noise)
    * - Supply power
      - tt
-     - 0.892 mW
+     - 0.919 mW
      - at most 2.0 mW
      - extracted (chain)
    * - INL over ±40 mT, in % of the 40 mT output
@@ -137,7 +138,7 @@ comes from the extracted core alone.
      - model (model)
    * - Model against transistors, sensitivity
      - all four corners
-     - 0.116 % at most
+     - 0.46 % at most
      - at most 2 %
      - model and extracted (model)
    * - Phase margin, core, differential and common-mode loops
@@ -147,7 +148,7 @@ comes from the extracted core alone.
      - schematic (stability_gain)
    * - Phase margin, averager, differential and common-mode loops
      - all four corners, CMFB in hold
-     - 71.2° and 86.5° at least
+     - 71.5° and 86.6° at least
      - at least 55°
      - schematic (stability_avg)
    * - Core settling error at the end of a half-period
@@ -165,6 +166,16 @@ comes from the extracted core alone.
      - 0.37 % sigma
      - at most 0.8 %
      - schematic (plate_current)
+   * - Averager gain against 64·Cs/Ci, ±112 mV input
+     - all four corners
+     - +0.027 % to +0.061 %
+     - within ±1.0 %
+     - extracted (averager_gain)
+   * - Averager offset, referred to the field
+     - tt, worst of 16 mismatch samples
+     - 0.085 mT (sigma 0.026 mT)
+     - at most 0.107 mT (stretch)
+     - extracted (averager_offset)
 
 The sequencer's checks are given in the following table.
 
@@ -179,7 +190,7 @@ Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
 The plots of this section were drawn by doc/plots.tcl (`make plots
-PLOT_CORNER=tt`) from the clean-clone run of commit 5f779ce. The model's
+PLOT_CORNER=tt`) from the clean-clone run of commit 89eea50. The model's
 transfer curve at tt and its deviation from the line through the end
 points are shown below.
 
@@ -229,22 +240,40 @@ released, so the first output is never a partial sum.
 6 Layout
 ========
 
-The core (ccia) is the drawn block. It is drawn by one Magic Tcl script,
-and DRC (KLayout's deck and Magic's full rules) and LVS (Netgen) are clean.
-Cin, Cf and the two bridge capacitors are one common-centroid MIM array of
-20 by 21 equal units with a dummy ring, and the input pair is a cross-quad
-with dummies. The table gives its size.
+The core (ccia) and the averager are drawn, each by one Magic Tcl script,
+and DRC (KLayout's deck and Magic's full rules) and LVS (Netgen) are clean
+for both. Every channel figure of section 4 comes from their extractions.
 
-=================  ==========================================
-Item               Value
-=================  ==========================================
-Area               88,549 µm² (214 µm by 413 µm)
-MIM units          506, of which 102 are dummies
-Extraction         Magic, capacitance only, 8 s
-=================  ==========================================
+In the core, Cin, Cf and the two bridge capacitors are one common-centroid
+MIM array of 20 by 21 equal units with a dummy ring, and the input pair is
+a cross-quad with dummies.
+
+In the averager, Cs and Ci of both sides are one MIM array of 13 by 11
+equal units with a dummy ring. Each side's 65 Ci units fill five rows whose
+distances above and below the centre row have equal sums, and each side's
+four Cs units are two pairs in the centre row placed symmetrically about
+the middle column, so Cs and Ci of a side share one centroid. The OTA's
+input pair is a cross-quad with dummies. The risers of the OTA inputs, the
+OTA outputs and the channel outputs run between grounded shields, and no
+control line couples more than 0.23 fF to a virtual ground, an OTA input,
+a Cs plate or an output.
+
+The following table gives the size of each drawn block.
+
+=================  ================================  ==========================================================
+Item               Core (ccia)                       Averager
+=================  ================================  ==========================================================
+Area               88,549 µm² (214 µm by 413 µm)     46,891 µm² (138 µm by 339 µm)
+MIM units          506, of which 102 are dummies     203 in the array, 57 of them dummies, and 8 for the CMFB
+Transistors        348 fingers, 67 merged            140 fingers, 73 merged
+Extraction         Magic, capacitance only, 8 s      Magic, capacitance only, 2 s
+=================  ================================  ==========================================================
 
 .. image:: ccia_layout.png
    :width: 260px
+
+.. image:: averager_layout.png
+   :width: 200px
 
 7 Not verified
 ==============
@@ -256,9 +285,10 @@ open items.
 - The noise figure is an estimate. ngspice has no periodic noise analysis
   and its devices are silent in a transient run, so the noise of one
   averaged output is built from a .noise run in one static phase.
-- Only the core is drawn. The bias generator, plate source, spin matrix,
-  drivers and averager are simulated as schematics with the junction areas
-  of the kit's symbols.
+- The core and the averager are drawn. The bias generator, plate source,
+  spin matrix and drivers are simulated as schematics with the junction
+  areas of the kit's symbols, and the wiring between the blocks is an
+  estimate.
 - The whole channel over mismatch (chain, extracted core, `make
   mismatch`, 16 samples a corner) was run at tt (11.182 V/T to 11.336 V/T,
   sigma 0.46 %) and slow_hot (11.101 V/T to 11.241 V/T, sigma 0.41 %) on
@@ -266,7 +296,10 @@ open items.
   before the averager chopper's input switches were balanced, whose
   sensitivity read 0.25 % higher there. The residual offset over 16
   samples, the locked row, is from the offset bench of this design.
-- The offset stretch row (0.1 mT) is missed.
+- The offset stretch row (0.1 mT) is missed, at 0.144 mT. The spread is
+  the averager's own mismatch, but in the channel it is twice as wide as on
+  the averager's own bench, and the cause of that difference was not
+  found.
 - The extracted coupling from each core output to its own virtual ground is
   2.38 fF against the 0.5 fF of the gain budget, and stays open as out of
   reach with the kit's extraction rules. Most of it is a term between the

@@ -268,8 +268,10 @@ against 0.102 mT and 0.089 mT in a run at reltol=1e-4 and trtol 1. The
 samples read the charge that the averager's switches leave on its top
 plates, which depends on how finely the step control follows each switching
 edge. At xtrtol=3 they read 0.140 mT and 0.130 mT, and at trtol 1 within
-0.005 mT of the tight run. The offset deck keeps trtol 1 (set xtrtol=1),
-and every other run takes xtrtol=5.
+0.005 mT of the tight run. The offset deck kept trtol 1 (set xtrtol=1),
+and every other run took xtrtol=5. Once the transfer switches were NMOS
+alone, xtrtol=5 agreed within 0.011 mT, and the offset deck takes it too
+(Pudspin design attempts and runs, section 6.1).
 
 23. Cs coupling of the drawn averager
 =====================================

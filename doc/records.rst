@@ -688,6 +688,36 @@ deck therefore sets xtrtol=1 itself, and every other run takes xtrtol=5.
 The offset figures recorded before commit 5f779ce were read at trtol 1,
 which XSPICE set, so they keep their meaning.
 
+With the averager drawn and its transfer switches NMOS alone (section 9),
+the first four samples were run again at tt on the layout of commit
+2cf7fef, at trtol 1, at xtrtol=5 and in a tight run, four samples of each
+at once beside other runs. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Samples 1 to 4
+     - Largest difference from the tight run
+     - Wall time a sample, twelve runs at once
+   * - trtol 1, reltol=1e-4 (tight)
+     - -0.1182, -0.0305, +0.0435, -0.0216 mT
+     -
+     -
+   * - trtol 1
+     - -0.1206, -0.0298, +0.0445, -0.0205 mT
+     - 0.0024 mT
+     - 616 s to 668 s
+   * - xtrtol=5
+     - -0.1157, -0.0279, +0.0549, -0.0201 mT
+     - 0.0114 mT
+     - 449 s to 482 s
+
+The samples at xtrtol=5 now stay within the 0.02 mT of make numerics, so
+the offset deck takes the xtrtol=5 of every other run from commit 89eea50.
+The PMOS halves of the former transfer switches had carried the charge that
+the step control resolved differently (design errors, entry 22).
+
 7 Core layout and the coupling attempts
 =======================================
 
@@ -977,11 +1007,38 @@ of 16 at tt). Each line is one change, kept for the lines below it.
      - 0.052 mT (0.025 mT)
      -
    * - With the output shields of section 9.1
-     - (commit 2cf7fef)
-     - 0.068 mT (0.028 mT)
-     - see section 9.4
+     - (commit 2cf7fef; offset deck at xtrtol=5 from commit 89eea50)
+     - 0.068 mT (0.028 mT); 0.085 mT (0.026 mT) on Magic's netlist in the
+       clean-clone run of commit 89eea50
+     - 0.144 mT (0.058 mT), 2 of 16 over 0.1 mT, clean-clone run of commit
+       89eea50
 
 Attempt 2 cut the transfer switches' share to the NMOS alone, whose gate
 sees 0.81 V of drive at slow_cold. The gain row holds at every corner
-(+0.02 % to +0.05 %), and the sensitivity, dynamic range and phase margins
-of the channel were rerun after both changes (section 9.4).
+(+0.027 % to +0.061 %), and the sensitivity, dynamic range and phase
+margins of the channel were rerun after both changes (section 9.4).
+
+9.4 The channel on the drawn averager
+-------------------------------------
+
+The clean-clone run of commit 89eea50 (README, section 1) gives the
+channel on both drawn blocks: 11.089 V/T to 11.401 V/T over the corners
+(11.282 V/T at tt, 0.3 % above the run of commit 5f779ce on the schematic
+averager at every corner), 0.919 mW at tt (the larger vbn mirror adds
+15 µA), 53.2 dB of dynamic range at slow_hot (the noise bench holds no
+averager), phase margins of 71.5 degrees and more in the averager's loops
+(stability_avg, with the new vbn mirror) and the chain's offset with
+nominal devices within -0.002 mT and +0.034 mT.
+
+The channel's offset stretch row stays missed at 0.144 mT. The 16 samples
+(signed, mT) were -0.116, -0.028, +0.055, -0.020, -0.027, +0.036, -0.019,
++0.026, -0.046, +0.021, -0.083, +0.007, -0.038, +0.005, +0.029 and +0.144.
+The core's share (core_offset_mt) was 0.0018 mT at most. A run of the same
+16 samples with the averager free of mismatch (every device of its
+extraction at mult=1e12) read 0.016 mT at worst and 0.0035 mT sigma, so the
+spread is the averager's own. In the channel it is 0.058 mT sigma, twice
+the 0.026 mT of the averager's bench. On that bench, with nominal devices,
+the offset did not move for a 0.1 V shift of the input common mode, a
+10 mV square wave at the input in step with the chop, a 5 % change of the
+bias current or a 20 mV shift of vcm_avg, so none of these is the
+difference. Its cause was not found, and no third attempt was made.

@@ -37,69 +37,86 @@ and the sequencer runs as its RTL in ngspice's d_cosim.
 ## 1 Results
 
 The figures of this section were printed by `bash .ci/run` on a clean clone
-of commit 5f779ce with an empty HOME, on the AMD machine of section 5. The
-script runs `signoff run` on signoff/pudspin.toml, signoff/crossings.toml
-and signoff/ccia.toml, and each ended SIGNOFF PASS. Every planted fault of
-an ordinary run was caught: the feedback fault (miller_double), the logic
-fault (sense_early), the model fault (averager_narrow_sink, whose model
-bench ran at all four corners) and the layout fault of the core
-(layout_feedback_link, caught by LVS). The run took 29.0 minutes on
-8 cores. A release run (`signoff run --release`) of each configuration on
-the same clone also ended SIGNOFF PASS for all three, and it caught the
-averager fault on the whole chain (averager_half_ci), which runs only in a
-release run, besides the four faults above.
+of commit 89eea50 with an empty HOME, on the AMD machine of section 5. The
+script runs `signoff run` on signoff/pudspin.toml, signoff/crossings.toml,
+signoff/ccia.toml and signoff/averager.toml, and each ended SIGNOFF PASS.
+Every planted fault of an ordinary run was caught: the feedback fault
+(miller_double), the logic fault (sense_early), the model fault
+(averager_narrow_sink, whose model bench ran at all four corners), and the
+layout faults of the core (layout_feedback_link) and of the averager
+(averager_cs_side, a pair of Cs units drawn on the wrong side), both caught
+by LVS. The run took 22.8 minutes and 7,099 CPU-s on 8 cores. The averager
+fault on the whole chain (averager_half_ci) runs only in a release run, and
+no release run was made of this commit.
 
 The following table gives each sign-off row with its limit, its figure, the
 corner, the bench and the netlist that the figure was read on. The chain,
-offset, noise and model figures come from the extracted core with every
-other block as a schematic (signoff's own table calls these rows schematic,
-because most blocks are). The stability, plate-current and crossing figures
-come from block benches on schematics, and the settling figure from the
-extracted core alone, with bench sources and kit devices around it. The
-INL and agreement rows come from the real-number model.
+offset, noise and model figures come from the extracted core and the
+extracted averager, with the bias generator, plate source, spin matrix and
+drivers as schematics (signoff's own table calls these rows schematic,
+because those blocks are). The stability, plate-current and crossing
+figures come from block benches on schematics. The settling figure comes
+from the extracted core alone and the averager's gain and offset from the
+extracted averager alone, each with bench sources and kit devices around
+it. The INL and agreement rows come from the real-number model.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4500 V | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.251 V/T | tt | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.055 V/T | slow_cold | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.164 V/T | slow_hot | chain | extracted core |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.363 V/T | fast_hot | chain | extracted core |
-| Power | at most 2.0 mW | 0.892 mW | tt | chain | extracted core |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.133 mT (sigma 0.066 mT) | tt | offset | extracted core |
-| Residual offset, stretch | at most 0.1 mT | 0.133 mT, missed (3 samples of 16 over) | tt | offset | extracted core |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4516 V | tt | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.282 V/T | tt | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.089 V/T | slow_cold | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.195 V/T | slow_hot | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.401 V/T | fast_hot | chain | extracted core and averager |
+| Power | at most 2.0 mW | 0.919 mW | tt | chain | extracted core and averager |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.144 mT (sigma 0.058 mT) | tt | offset | extracted core and averager |
+| Residual offset, stretch | at most 0.1 mT | 0.144 mT, missed (2 samples of 16 over) | tt | offset | extracted core and averager |
 | Dynamic range of one averaged output (estimate) | at least 52 dB | 53.2 dB | slow_hot | noise | extracted core |
 | Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
-| Phase margin, averager, differential loop (hold and dump) | at least 55° | 71.2° to 81.8° | all four | stability_avg | schematic |
-| Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.5° to 87.6° | all four | stability_avg | schematic |
-| INL over ±40 mT | at most 0.05 % FS | 0.0023 % FS at most (slow_hot), 0.0004 % to 0.0009 % at the other corners | all four | model | model, extracted core |
-| INL, stretch | at most 0.02 % FS | 0.0023 % FS at most, met | all four | model | model, extracted core |
-| Model against transistors, sensitivity | at most 2 % | 0.0078 % to 0.116 % | all four | model | model, extracted core |
+| Phase margin, averager, differential loop (hold and dump) | at least 55° | 71.5° to 81.4° | all four | stability_avg | schematic |
+| Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.6° to 87.4° | all four | stability_avg | schematic |
+| INL over ±40 mT | at most 0.05 % FS | 0.0023 % FS at most (slow_hot), 0.0004 % to 0.0009 % at the other corners | all four | model | model, extracted core and averager |
+| INL, stretch | at most 0.02 % FS | 0.0023 % FS at most, met | all four | model | model, extracted core and averager |
+| Model against transistors, sensitivity | at most 2 % | 0.29 % to 0.46 % | all four | model | model, extracted core and averager |
 | Sequencer bench, failed checks | 0 | 0 of 104,402 checks | | sequencer | RTL |
 | Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 2.196 ns | | flow | routed |
 | Hold slack, slow and fast, 5 % derate | at least 0 | 0.112 ns | | flow | routed |
 | Routing violations | 0 | 0 | | flow | routed |
 | Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0012 % to 0.073 % (worst at slow_hot) | all four | core (signoff/ccia.toml) | extracted core alone |
+| Averager gain against 64·Cs/Ci, ±112 mV input (averager_gain) | within ±1.0 % | +0.027 % to +0.061 % | all four | averager_gain (signoff/averager.toml) | extracted averager alone |
+| Averager offset, stretch (averager_offset) | at most 0.107 mT | 0.085 mT (sigma 0.026 mT), met | tt | averager_offset (signoff/averager.toml) | extracted averager alone |
 
-The offset samples differ from those of earlier runs, because a merged
-device draws one mismatch value for all its fingers where Magic's netlist
-drew one a finger. The spread is the same (sigma 0.066 mT against
-0.060 mT), and the averager holds all but 0.0013 mT of the worst sample.
+The noise bench holds the plate, spin matrix and core in one static phase,
+so its figure does not depend on the averager. The drawn averager lifted
+the sensitivity by about 0.3 % at every corner against the schematic one
+(11.251 V/T at tt before), inside the ±1 % that its gain budget allows. The
+model, which takes the averager's ratio from its unit counts, now agrees
+within 0.46 % against 0.12 % before.
 
-The sensitivity over the four corners lies between -1.3 % and +1.5 % of
-11.2 V/T, after the averager's 65th Ci unit centred it. The averager
-chopper's input switches were balanced after the clean-clone run of commit
-8306f53, and the output step that they caused, with its effect on the
-sensitivity and on the model's agreement, is recorded in Pudspin design
-attempts and runs, section 1.2. The offset stretch row was missed after
-three attempts, which are recorded with the offset budget in section 2 of
-that document. The dynamic range is an estimate, and the estimate and its
+The drawn averager first read +2.95 % of gain and 0.855 mT of offset with
+nominal devices, from couplings of its layout, and the channel read
+0.195 mT until a chopper clock was parted from the output. Design errors 23
+to 26 give the causes and Pudspin design attempts and runs, section 9, the
+layout attempts. The averager's offset was then split by groups of its
+drawn devices: the bias devices of its OTA held the largest share (sigma
+0.061 mT of 0.072 mT), through the vbn reference of its CMFB, and the
+transfer switches the second (0.033 mT). Two attempts followed, a vbn
+mirror four times larger and transfer switches of NMOS alone, and they
+took the averager's own stretch row from 0.133 mT to 0.085 mT, met. The
+channel's stretch row stays missed at 0.144 mT. A channel run with the
+averager free of mismatch read 0.016 mT at worst (sigma 0.0035 mT), so the
+spread is the averager's own, but it is twice the spread of the averager's
+bench (0.058 mT against 0.026 mT sigma), and the cause of that difference
+was not found. A third attempt was not made. The earlier offset attempts
+and the offset budget are in section 2 of that document.
+
+The sensitivity over the four corners lies between -1.0 % and +1.8 % of
+11.2 V/T. The dynamic range is an estimate, and the estimate and its
 attempts toward 55 dB are recorded in section 3. The model's figures at
 each corner and the history of the model fault are in section 4, the
-sequencer's checks in section 5, and the chain over mismatch and at a tight
-tolerance in section 6.
+sequencer's checks in section 5, the chain over mismatch and at a tight
+tolerance in section 6, and the core layout in section 7.
 
 The project's own rows, printed by the same run, are given in the following
 table. The crossing rows are those of signoff/crossings.toml, and their
@@ -107,7 +124,7 @@ figures at every crossing are given in Pudspin block crossings, section 3.
 
 | Own row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.038 mT to +0.0004 mT | all four | chain | extracted core |
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.002 mT to +0.034 mT | all four | chain | extracted core and averager |
 | Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current | schematic |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain | schematic |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain | schematic |
@@ -196,50 +213,42 @@ The folders of the project hold the files in the following table.
 
 One ngspice run has one thread. The figures of this section were measured
 on an AMD EPYC with 8 cores (nproc 8, one thread a core), with
-/usr/bin/time around the whole run and, for each process, a sampler that
-read its CPU time from /proc once a second (processes that ended within a
-second are missed). The following table gives the CPU time of each bench
-and fault in the clean-clone run of commit 5f779ce of section 1.
+/usr/bin/time around the whole run. The following table gives the wall
+time of each configuration in the clean-clone run of commit 89eea50 of
+section 1, as signoff printed it. The per-process sampler of earlier runs
+was not run this time, so the split of the CPU time by bench is not
+measured for this commit. In the run of commit 5f779ce the offset bench
+held 60 % of the CPU time, the four chains 16 %, the model bench and the
+model fault 19 % (Pudspin design attempts and runs, section 8).
 
-| Bench or fault | Runs | CPU time | Share |
-|---|---|---|---|
-| offset, 16 mismatch samples at tt | 16 | 6,046 s | 60 % |
-| chain, four corners | 4 | 1,653 s | 16 % |
-| model, block runs and one-cycle chain at four corners | 4 | 1,036 s | 10 % |
-| fault averager_narrow_sink, the model bench at four corners | 4 | 866 s | 9 % |
-| flow, the sequencer through the stock flow | 1 | 199 s | 2 % |
-| signoff/ccia.toml: DRC, LVS, core bench at four corners, layout fault | | 73 s | 0.7 % |
-| noise, stability, plate current, sequencer, reset test, faults miller_double and sense_early | | 44 s | 0.4 % |
-| signoff/crossings.toml, four block benches at ten crossings | | 12 s | 0.1 % |
-| netlists, co-simulation model, layout, extraction, unit tests, signoff itself | | about 100 s | 1 % |
-| whole `bash .ci/run` (/usr/bin/time) | | 10,106 s (10,044 s user, 62 s system), 29.0 min wall | |
+| Part of the run | Wall |
+|---|---|
+| netlists, co-simulation model, layouts, extractions, unit tests | about 1 min |
+| signoff/pudspin.toml, rows (chain, offset, model, noise, stability, plate current, sequencer, flow) | 13.1 min |
+| signoff/pudspin.toml, faults miller_double, sense_early and averager_narrow_sink | 7.7 min |
+| signoff/crossings.toml, beside the channel | under 0.2 min |
+| signoff/ccia.toml: DRC, LVS, core bench at four corners, layout fault | 0.8 min |
+| signoff/averager.toml: DRC, LVS, gain at four corners, offset over 16 samples, layout fault | 1.2 min |
+| whole `bash .ci/run` (/usr/bin/time) | 22.8 min, 7,099 CPU-s (7,039 s user, 60 s system) |
 
 The whole runs measured on this machine are given in the following table.
-A run with every core busy costs more CPU time than the same runs made two
-at a time: an offset sample took 378 s in the clean-clone run on 8 cores
-and 220 s to 260 s in the run pinned to 2 cores, which ended SIGNOFF PASS
-for all three configurations with the same figures. A machine with 2 cores
-is therefore expected to need about an hour, within the 7,200 CPU-s aimed
-at, while on 8 cores the run takes 29 minutes at 10,106 CPU-s.
 
 | Run | CPU time | Wall |
 |---|---|---|
-| `bash .ci/run`, clean clone of commit ce811f4, empty HOME, 8 cores, before the levers below | 13,334 s | 43.8 min |
+| `bash .ci/run`, clean clone of commit ce811f4, empty HOME, 8 cores | 13,334 s | 43.8 min |
 | `bash .ci/run`, clean clone of commit 5f779ce, empty HOME, 8 cores | 10,106 s | 29.0 min |
 | `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | 6,459 s | 60.5 min |
-| `signoff run --release signoff/pudspin.toml` on the same clone, 8 cores | 7,862 s | 21.1 min |
-| `signoff run --release` of signoff/ccia.toml and signoff/crossings.toml | 73 s and 34 s | 22 s and 6 s |
+| `bash .ci/run`, clean clone of commit 89eea50, empty HOME, 8 cores | 7,099 s | 22.8 min |
 
-Two levers gave the cut from commit ce811f4. Every channel bench simulates
-the core's extraction with parallel fingers merged (67 transistors against
-Magic's 348), which took a chain at tt from 736 s to 457 s with the same
-figures, and every run but the offset bench takes xtrtol=5 in place of the
-trtol of 1 that XSPICE devices force, which took it to 280 s. The offset
-bench keeps trtol 1, because its mismatch samples moved by up to 0.07 mT at
-xtrtol=5. The runs behind both choices are recorded in Pudspin design
-attempts and runs, section 6.1, and the earlier cost records in section 8.
-The offset bench holds 60 % of a whole run, and its 16 samples of reset and
-one cycle are what the offset row asks for.
+The offset deck took the xtrtol=5 of the other runs from commit 89eea50,
+once its samples agreed within 0.011 mT with a run at reltol=1e-4 and trtol
+1 (Pudspin design attempts and runs, section 6.1); at trtol 1 an offset
+sample took about a third longer. Every channel bench simulates both drawn
+blocks with their parallel fingers merged (73 transistors in the averager
+against Magic's 140, and 67 in the core against 348), and the other runs
+take xtrtol=5, whose figures stay within make numerics. A run with every
+core busy costs more CPU time than the same runs made two at a time, so a
+2-core machine needs less CPU time for the same run and about an hour.
 
 ## 6 Deviations from the architecture
 
@@ -264,6 +273,11 @@ The channel departs from the architecture in the following points.
   plate at 14.09 mV/T (+0.7 %) and the core's Cin:Cf at 202.9 (+1.4 %), and
   the rest lies in the averager's transfers. The 65th unit centres the
   corners.
+- The averager's two top-plate transfer switches are LVT NMOS alone, not
+  tgates, because the PMOS half carried most of the mismatch of the charge
+  that reaches Ci at every transfer (Pudspin design attempts and runs,
+  section 9.3). The virtual grounds at VDD/2 leave them 0.81 V of gate
+  drive at slow_cold.
 - The bridge capacitor that stores the core offset lies across Cf and
   empties onto vcm, and bridge2 holds its plates on vcm outside the settle
   phase (Pudspin design errors, entry 17).
