@@ -71,46 +71,15 @@ set ci_units     65
 # side. The middle unit and the row's ends are dummies.
 set cs_pairs {p {5 6} p {8 9} n {3 4} n {10 11}}
 
-# Cells of an earlier run would be loaded and drawn over, so start empty
-set build_dir [file normalize [lindex $argv end]]
-file delete -force $build_dir/cells
-file mkdir $build_dir/cells
-cd $build_dir/cells
-
-#------------------------------------------------------------------------------
-# Top cell
-#------------------------------------------------------------------------------
-
-drc off
-snap internal
-load averager -force
-box values 0 0 0 0
-
 #------------------------------------------------------------------------------
 # MIM array
 #------------------------------------------------------------------------------
 
-set unit_offset [mim_units UNIT]
-load averager
-
-set centre_row [expr {$rows_per_side + 1}]
-set last_row [expr {2 * $rows_per_side + 2}]
-set last_col [expr {$array_cols + 1}]
-set array_x0 0.0
-set array_y0 [expr {$last_row * $pitch_y}]
-
-proc unit_x {col} { return [expr {$::array_x0 + $col * $::pitch_x}] }
-proc unit_y {row} { return [expr {$::array_y0 - $row * $::pitch_y}] }
-proc put_unit {cell col row} {
-    place $cell [expr {[unit_x $col] + $::unit_offset}] [unit_y $row]
-}
+set build_dir [open_top averager $argv]
+array_frame averager UNIT
 
 # side of each Ci row
-set row_side [dict create]
-for {set k 1} {$k <= $rows_per_side} {incr k} {
-    dict set row_side [expr {$centre_row - $k}] [expr {$k in $rows_p_above ? "p" : "n"}]
-    dict set row_side [expr {$centre_row + $k}] [expr {$k in $rows_p_below ? "p" : "n"}]
-}
+set row_side [row_sides $rows_p_above $rows_p_below p n]
 
 # Outer risers, nearest the array first. Only the virtual grounds leave
 # the array on metal4, so every other escape passes under them. A Cs top
@@ -125,27 +94,7 @@ set x_tan [expr {$x_vgn + $outer_pitch}]
 set x_yn  [expr {$x_vgn + 2 * $outer_pitch}]
 set x_san [expr {$x_vgn + 3 * $outer_pitch}]
 
-# dummy ring
-for {set col 0} {$col <= $last_col} {incr col} {
-    foreach row [list 0 $last_row] {
-        put_unit mim_dummy $col $row
-        if {$col < $last_col} {
-            rect metal3 [expr {[unit_x $col] + 4.0}] [expr {[unit_y $row] - $plate_half}] \
-                [expr {[unit_x [expr {$col + 1}]] - $plate_half + 0.1}] [expr {[unit_y $row] + $plate_half}]
-        }
-    }
-}
-for {set row 1} {$row < $last_row} {incr row} {
-    foreach col [list 0 $last_col] {
-        put_unit mim_dummy $col $row
-        via2 [expr {[unit_x $col] + 3.1}] [unit_y $row]
-    }
-}
-foreach col [list 0 $last_col] {
-    via2 [expr {[unit_x $col] + 3.1}] [unit_y 0]
-    via2 [expr {[unit_x $col] + 3.1}] [unit_y $last_row]
-    vline metal2 [expr {[unit_x $col] + 3.1}] [unit_y $last_row] [unit_y 0] 0.28
-}
+dummy_ring
 
 # bottom plates of neighbouring units, joined above and below the strap
 proc join_plates {col row} {
@@ -271,14 +220,8 @@ set riser_top [dict create \
     tap [dict get $track tap] tan [dict get $track tan] \
     sap [dict get $track sap] san [dict get $track san]]
 
-# Dummy ring to vss: stubs from the bottom row into the first channel
 set array_bottom [expr {[unit_y $last_row] - $plate_half}]
-set array_stubs {}
-foreach col [list 2 [expr {$last_col - 2}]] {
-    set x [expr {[unit_x $col] + 3.4}]
-    vline metal3 $x [expr {$array_bottom + 0.5}] [expr {$array_bottom - 0.6}] 0.5
-    lappend array_stubs [list $x [expr {$array_bottom - 0.4}] down array vss]
-}
+set array_stubs [ring_stubs]
 
 #------------------------------------------------------------------------------
 # Device rows
@@ -408,8 +351,5 @@ foreach net $ports {
 # Output
 #------------------------------------------------------------------------------
 
-select top cell
-puts "averager: [box width] x [box height] internal units"
-save averager
-gds write $build_dir/averager.gds
+write_top averager $build_dir
 quit -noprompt

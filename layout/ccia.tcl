@@ -81,46 +81,15 @@ set rows_a_below {2 3 5 8 9}
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# Cells of an earlier run would be loaded and drawn over, so start empty
-set build_dir [file normalize [lindex $argv end]]
-file delete -force $build_dir/cells
-file mkdir $build_dir/cells
-cd $build_dir/cells
-
-#------------------------------------------------------------------------------
-# Top cell
-#------------------------------------------------------------------------------
-
-drc off
-snap internal
-load ccia -force
-box values 0 0 0 0
-
 #------------------------------------------------------------------------------
 # MIM array
 #------------------------------------------------------------------------------
 
-set unit_offset [mim_units UNIT]
-load ccia
-
-set centre_row [expr {$rows_per_side + 1}]
-set last_row [expr {2 * $rows_per_side + 2}]
-set last_col [expr {$array_cols + 1}]
-set array_x0 0.0
-set array_y0 [expr {$last_row * $pitch_y}]
-
-proc unit_x {col} { return [expr {$::array_x0 + $col * $::pitch_x}] }
-proc unit_y {row} { return [expr {$::array_y0 - $row * $::pitch_y}] }
-proc put_unit {cell col row} {
-    place $cell [expr {[unit_x $col] + $::unit_offset}] [unit_y $row]
-}
+set build_dir [open_top ccia $argv]
+array_frame ccia UNIT
 
 # side of each row: a (vga, sense_p) or b (vgb, sense_n)
-set row_side [dict create]
-for {set k 1} {$k <= $rows_per_side} {incr k} {
-    dict set row_side [expr {$centre_row - $k}] [expr {$k in $rows_a_above ? "a" : "b"}]
-    dict set row_side [expr {$centre_row + $k}] [expr {$k in $rows_a_below ? "a" : "b"}]
-}
+set row_side [row_sides $rows_a_above $rows_a_below a b]
 
 set x_sense_p [expr {$array_x0 - 4.2}]
 set x_vga     [expr {$x_sense_p - 1.2}]
@@ -133,27 +102,7 @@ set x_core_n  [expr {$x_vgb + 2 * $outer_gap}]
 set x_brb_bottom [expr {$x_vga - 3 * $outer_gap}]
 set x_bra_bottom [expr {$x_vgb + 3 * $outer_gap}]
 
-# dummy ring
-for {set col 0} {$col <= $last_col} {incr col} {
-    foreach row [list 0 $last_row] {
-        put_unit mim_dummy $col $row
-        if {$col < $last_col} {
-            rect metal3 [expr {[unit_x $col] + 4.0}] [expr {[unit_y $row] - $plate_half}] \
-                [expr {[unit_x [expr {$col + 1}]] - $plate_half + 0.1}] [expr {[unit_y $row] + $plate_half}]
-        }
-    }
-}
-for {set row 1} {$row < $last_row} {incr row} {
-    foreach col [list 0 $last_col] {
-        put_unit mim_dummy $col $row
-        via2 [expr {[unit_x $col] + 3.1}] [unit_y $row]
-    }
-}
-foreach col [list 0 $last_col] {
-    via2 [expr {[unit_x $col] + 3.1}] [unit_y 0]
-    via2 [expr {[unit_x $col] + 3.1}] [unit_y $last_row]
-    vline metal2 [expr {[unit_x $col] + 3.1}] [unit_y $last_row] [unit_y 0] 0.28
-}
+dummy_ring
 
 # input capacitor rows: plates joined above and below the strap
 set escape_top 0
@@ -258,14 +207,8 @@ foreach {x y} [list $x_core_n $gap_down $x_core_p $gap_up $x_bra $bridge_top_a \
     via3 $x $y
 }
 
-# Dummy ring to vss: stubs from the bottom row into the first channel
 set array_bottom [expr {[unit_y $last_row] - $plate_half}]
-set array_stubs {}
-foreach col [list 2 [expr {$last_col - 2}]] {
-    set x [expr {[unit_x $col] + 3.4}]
-    vline metal3 $x [expr {$array_bottom + 0.5}] [expr {$array_bottom - 0.6}] 0.5
-    lappend array_stubs [list $x [expr {$array_bottom - 0.4}] down array vss]
-}
+set array_stubs [ring_stubs]
 
 #------------------------------------------------------------------------------
 # Device rows
@@ -400,8 +343,5 @@ foreach net $ports {
 # Output
 #------------------------------------------------------------------------------
 
-select top cell
-puts "ccia: [box width] x [box height] internal units"
-save ccia
-gds write $build_dir/ccia.gds
+write_top ccia $build_dir
 quit -noprompt

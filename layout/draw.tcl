@@ -235,6 +235,96 @@ proc mim_units {key} {
 }
 
 #------------------------------------------------------------------------------
+# Top cell and MIM array frame
+#------------------------------------------------------------------------------
+
+# Starts the top cell in an empty cells folder, because cells of an earlier
+# run would be loaded and drawn over. Returns the build folder.
+proc open_top {name argv} {
+    set build_dir [file normalize [lindex $argv end]]
+    file delete -force $build_dir/cells
+    file mkdir $build_dir/cells
+    cd $build_dir/cells
+    drc off
+    snap internal
+    load $name -force
+    box values 0 0 0 0
+    return $build_dir
+}
+
+# The array has a dummy ring around array_cols by 2 rows_per_side + 1
+# units; its frame is kept in globals for the unit procedures.
+proc array_frame {name unit_key} {
+    set ::unit_offset [mim_units $unit_key]
+    load $name
+    set ::centre_row [expr {$::rows_per_side + 1}]
+    set ::last_row [expr {2 * $::rows_per_side + 2}]
+    set ::last_col [expr {$::array_cols + 1}]
+    set ::array_x0 0.0
+    set ::array_y0 [expr {$::last_row * $::pitch_y}]
+}
+
+proc unit_x {col} { return [expr {$::array_x0 + $col * $::pitch_x}] }
+proc unit_y {row} { return [expr {$::array_y0 - $row * $::pitch_y}] }
+proc put_unit {cell col row} {
+    place $cell [expr {[unit_x $col] + $::unit_offset}] [unit_y $row]
+}
+
+# Side of each row off the centre row: first where its distance is in
+# above (rows above) or below (rows below), second otherwise
+proc row_sides {above below first second} {
+    set sides [dict create]
+    for {set k 1} {$k <= $::rows_per_side} {incr k} {
+        dict set sides [expr {$::centre_row - $k}] [expr {$k in $above ? $first : $second}]
+        dict set sides [expr {$::centre_row + $k}] [expr {$k in $below ? $first : $second}]
+    }
+    return $sides
+}
+
+proc dummy_ring {} {
+    for {set col 0} {$col <= $::last_col} {incr col} {
+        foreach row [list 0 $::last_row] {
+            put_unit mim_dummy $col $row
+            if {$col < $::last_col} {
+                rect metal3 [expr {[unit_x $col] + 4.0}] [expr {[unit_y $row] - $::plate_half}] \
+                    [expr {[unit_x [expr {$col + 1}]] - $::plate_half + 0.1}] \
+                    [expr {[unit_y $row] + $::plate_half}]
+            }
+        }
+    }
+    for {set row 1} {$row < $::last_row} {incr row} {
+        foreach col [list 0 $::last_col] {
+            put_unit mim_dummy $col $row
+            via2 [expr {[unit_x $col] + 3.1}] [unit_y $row]
+        }
+    }
+    foreach col [list 0 $::last_col] {
+        via2 [expr {[unit_x $col] + 3.1}] [unit_y 0]
+        via2 [expr {[unit_x $col] + 3.1}] [unit_y $::last_row]
+        vline metal2 [expr {[unit_x $col] + 3.1}] [unit_y $::last_row] [unit_y 0] 0.28
+    }
+}
+
+# The dummy ring to vss: stubs from the bottom row into the first channel
+proc ring_stubs {} {
+    set bottom [expr {[unit_y $::last_row] - $::plate_half}]
+    set stubs {}
+    foreach col [list 2 [expr {$::last_col - 2}]] {
+        set x [expr {[unit_x $col] + 3.4}]
+        vline metal3 $x [expr {$bottom + 0.5}] [expr {$bottom - 0.6}] 0.5
+        lappend stubs [list $x [expr {$bottom - 0.4}] down array vss]
+    }
+    return $stubs
+}
+
+proc write_top {name build_dir} {
+    select top cell
+    puts "$name: [box width] x [box height] internal units"
+    save $name
+    gds write $build_dir/$name.gds
+}
+
+#------------------------------------------------------------------------------
 # Device rows, channels and risers
 #------------------------------------------------------------------------------
 
