@@ -1018,6 +1018,43 @@ sees 0.81 V of drive at slow_cold. The gain row holds at every corner
 (+0.027 % to +0.061 %), and the sensitivity, dynamic range and phase
 margins of the channel were rerun after both changes (section 9.4).
 
+``make offset-split`` was run again on the layout of commit 2cf7fef, after
+both attempts. The following table gives the split. The OTA holds most of
+what is left, and the transfer switches a sixth of their former share. The
+signed offsets centre on +0.02 mT, the averager's offset with nominal
+devices on this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma
+     - Range of the signed offset
+   * - All
+     - 0.028 mT
+     - -0.016 mT to +0.068 mT
+   * - Top-plate switches
+     - 0.0046 mT
+     - +0.016 mT to +0.031 mT
+   * - Transfer switches alone
+     - 0.0047 mT
+     - +0.016 mT to +0.031 mT
+   * - Bottom-plate switches
+     - 0.0003 mT
+     - +0.020 mT to +0.021 mT
+   * - OTA chopper
+     - 0.0087 mT
+     - +0.012 mT to +0.038 mT
+   * - Dump
+     - 0.0022 mT
+     - +0.018 mT to +0.025 mT
+   * - Capacitors
+     - 0.0004 mT
+     - +0.020 mT to +0.022 mT
+   * - OTA
+     - 0.027 mT
+     - -0.027 mT to +0.054 mT
+
 9.4 The channel on the drawn averager
 -------------------------------------
 
@@ -1041,4 +1078,6 @@ the 0.026 mT of the averager's bench. On that bench, with nominal devices,
 the offset did not move for a 0.1 V shift of the input common mode, a
 10 mV square wave at the input in step with the chop, a 5 % change of the
 bias current or a 20 mV shift of vcm_avg, so none of these is the
-difference. Its cause was not found, and no third attempt was made.
+difference. Its cause was not found, and no third attempt was made. The
+next lever on the averager's own bench is the OTA again (sigma 0.027 mT of
+0.028 mT).
