@@ -239,6 +239,7 @@ The whole runs measured on this machine are given in the following table.
 | `bash .ci/run`, clean clone of commit 5f779ce, empty HOME, 8 cores | 10,106 s | 29.0 min |
 | `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | 6,459 s | 60.5 min |
 | `bash .ci/run`, clean clone of commit 89eea50, empty HOME, 8 cores | 7,099 s | 22.8 min |
+| `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | 6,847 s | 64.8 min |
 
 The offset deck took the xtrtol=5 of the other runs from commit 89eea50,
 once its samples agreed within 0.011 mT with a run at reltol=1e-4 and trtol
@@ -247,8 +248,10 @@ sample took about a third longer. Every channel bench simulates both drawn
 blocks with their parallel fingers merged (73 transistors in the averager
 against Magic's 140, and 67 in the core against 348), and the other runs
 take xtrtol=5, whose figures stay within make numerics. A run with every
-core busy costs more CPU time than the same runs made two at a time, so a
-2-core machine needs less CPU time for the same run and about an hour.
+core busy costs more CPU time than the same runs made two at a time, so
+the run pinned to 2 cores, which ended SIGNOFF PASS for all four
+configurations, took less CPU time and 64.8 minutes. For part of it an
+unrelated run of one fault shared the machine on the other six cores.
 
 ## 6 Deviations from the architecture
 
