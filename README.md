@@ -47,7 +47,10 @@ layout faults of the core (layout_feedback_link) and of the averager
 (averager_cs_side, a pair of Cs units drawn on the wrong side), both caught
 by LVS. The run took 22.8 minutes and 7,099 CPU-s on 8 cores. The averager
 fault on the whole chain (averager_half_ci) runs only in a release run, and
-no release run was made of this commit.
+no release run was made of this commit. That fault was run alone on the
+same clone, from a copy of the configuration that lists it without the
+release mark: its patched schematic and layout gave a chain of 22.84 V/T
+and 0.915 V at +40 mT, so function_typical failed and the fault was caught.
 
 The following table gives each sign-off row with its limit, its figure, the
 corner, the bench and the netlist that the figure was read on. The chain,
