@@ -135,7 +135,9 @@ offset-split: netlists averager-extraction
 	  signoff sim $(BUILD)/split/$$group.toml averager_offset --corner tt \
 	    --out $(BUILD)/split/$$group > $(BUILD)/split/$$group.log & \
 	done; wait
-	@for group in $(SPLIT_GROUPS); do echo "== $$group"; grep -i "averager_offset" $(BUILD)/split/$$group.log; done
+	@for group in $(SPLIT_GROUPS); do echo "== $$group"; \
+	  grep "^averager_offset tt mismatch:" $(BUILD)/split/$$group.log || \
+	    { echo "offset-split: no figures for $$group" >&2; exit 1; }; done
 
 #------------------------------------------------------------------------------
 # Tests and sign-off
