@@ -42,13 +42,19 @@ module reset_test;
 
   logic        clk = 1'b0;
   logic        rst_n;
+  logic [2:0]  tc = 3'd5;
   logic [31:0] en;
   logic        chop, reset, s1e, s1, s2, achop, dump, bridge1, bridge2, valid;
+  logic [2:0]  tc_q;
+  logic        pump, hold, preset;
 
   sequencer dut (.*);
 
-  // Icarus mishandles $isunknown on a concatenation, so the lines are one vector
-  wire [41:0] lines = {bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset, chop, en};
+  // Icarus mishandles $isunknown on a concatenation, so the lines are one
+  // vector. tc_q joins the unknown check only.
+  wire [44:0] lines = {preset, hold, pump, bridge2, bridge1, valid, dump, achop, s2, s1, s1e,
+                       reset, chop, en};
+  wire [47:0] known = {tc_q, lines};
 
   always #(STEP) clk = ~clk;
 
@@ -73,12 +79,12 @@ module reset_test;
     int unknown;
     checks++;
     unknown = 0;
-    if ($isunknown(lines))
-      for (int index = 0; index < $bits(lines); index++)
-        if ($isunknown(lines[index])) unknown++;
+    if ($isunknown(known))
+      for (int index = 0; index < $bits(known); index++)
+        if ($isunknown(known[index])) unknown++;
     if (unknown != 0) begin
       unknown_outputs += unknown;
-      report($sformatf("%s: %0d unknown outputs, %b", where, unknown, lines));
+      report($sformatf("%s: %0d unknown outputs, %b", where, unknown, known));
     end
   endtask
 
@@ -122,7 +128,7 @@ module reset_test;
   endfunction
 
   // Reset pattern until the release
-  task automatic hold(input time released);
+  task automatic hold_reset(input time released);
     time sample;
     for (sample = sample_after($time); sample < released; sample += STEP) begin
       #(sample - $time);
@@ -189,7 +195,7 @@ module reset_test;
       #1;
       check_known("1 ns after the assertion");
       check_lines(in_reset(), "reset pattern 1 ns after the assertion");
-      hold(released);
+      hold_reset(released);
 
       #(released - $time) rst_n = 1'b1;
       follow(released, cycle_start);

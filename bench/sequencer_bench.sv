@@ -13,7 +13,7 @@ module sequencer_bench;
   localparam time OFFSET  = 250;      // samples follow each edge by this
   localparam time ASSERT  = 4100;
   localparam time RELEASE = 10300;
-  localparam int  CYCLES  = 3;
+  localparam int  CYCLES  = 8;
   localparam int  LISTED  = 1000;     // failures printed in full
 
   // Rising edges are at STEP + k PERIOD. A release between edges reaches
@@ -28,13 +28,17 @@ module sequencer_bench;
 
   logic        clk   = 1'b0;
   logic        rst_n = 1'b1;
+  logic [2:0]  tc    = 3'd2;
   logic [31:0] en;
   logic        chop, reset, s1e, s1, s2, achop, dump, bridge1, bridge2, valid;
+  logic [2:0]  tc_q;
+  logic        pump, hold, preset;
 
   sequencer dut (.*);
 
   lines_t seen;
-  assign seen = {bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset, chop, en};
+  assign seen = {preset, hold, pump, bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset,
+                 chop, en};
 
   // The clock stops after the figures, and the run ends with no event left,
   // because $finish would print a line of its own after them.
@@ -48,6 +52,64 @@ module sequencer_bench;
     #(ASSERT) rst_n = 1'b0;
     #(RELEASE - ASSERT) rst_n = 1'b1;
   end
+
+  //----------------------------------------------------------------------------
+  // Loop code
+  //----------------------------------------------------------------------------
+
+  // tc passes two flops, so the code of cycle c is tc at the rising edge two
+  // clocks before its first edge. Changes fall in reset, mid-cycle, 100 ns
+  // either side of that sampling edge, and just after a cycle's first edge.
+  function automatic time cycle_edge(input int cycle);
+    return (time'(RESET_STEPS) + time'(SETTLE_STEPS) + time'(cycle) * time'(CYCLE_STEPS)) * STEP;
+  endfunction
+
+  localparam int CHANGES = 6;
+
+  function automatic time change_at(input int index);
+    case (index)
+      0:       return ASSERT + 1000;
+      1:       return RELEASE - 3000;
+      2:       return cycle_edge(1) + 100000;
+      3:       return cycle_edge(3) - 2 * PERIOD - 100;
+      4:       return cycle_edge(4) - 2 * PERIOD + 100;
+      default: return cycle_edge(5) + 100;
+    endcase
+  endfunction
+
+  function automatic logic [2:0] change_code(input int index);
+    case (index)
+      0:       return 3'd6;
+      1:       return 3'd5;
+      2:       return 3'd3;
+      3:       return 3'd7;
+      4:       return 3'd0;
+      default: return 3'd6;
+    endcase
+  endfunction
+
+  initial begin
+    time moment;
+    for (int index = 0; index < CHANGES; index++) begin
+      moment = change_at(index);
+      /* verilator lint_off ZERODLY */
+      #(moment - $time);
+      /* verilator lint_on ZERODLY */
+      tc = change_code(index);
+    end
+  end
+
+  function automatic logic [2:0] code_at(input time moment);
+    int changes;
+    changes = 0;
+    while (changes < CHANGES && change_at(changes) <= moment) changes++;
+    return changes == 0 ? 3'd2 : change_code(changes - 1);
+  endfunction
+
+  // Code latched at the start of each cycle, with the end of reset first,
+  // and the windows that follow a cycle which started with a new code
+  logic [2:0] latched         [CYCLES + 2];
+  bit         code_window_low [CYCLES + 1];
 
   //----------------------------------------------------------------------------
   // Checks
@@ -86,6 +148,7 @@ module sequencer_bench;
       "dump":    mask.dump  = 1'b1;
       "valid":   mask.valid = 1'b1;
       "reset":   mask.reset = 1'b1;
+      "loop":    {mask.pump, mask.hold, mask.preset} = '1;
       default:   $fatal(1, "no line group %s", name);
     endcase
     return mask;
@@ -103,13 +166,21 @@ module sequencer_bench;
     lines_t     last, expected;
     string      phase;
     int         since, cycle, half, t;
-    int         valid_pulses, achop_toggles, cycle_halves;
+    int         valid_pulses, achop_toggles, cycle_halves, windows;
     logic [3:0] was, now;
+    logic [2:0] last_code;
     bit         opened, closed, shared_c2, due;
 
     valid_pulses  = 0;
     achop_toggles = 0;
     cycle_halves  = 0;
+    windows       = 0;
+    latched[0]    = code_at(SETTLE_START - 2 * PERIOD);
+    for (int cycle = 0; cycle <= CYCLES; cycle++)
+      latched[cycle + 1] = code_at(cycle_edge(cycle) - 2 * PERIOD);
+    for (int cycle = 0; cycle <= CYCLES; cycle++)
+      code_window_low[cycle] = cycle >= 1 && latched[cycle] != latched[cycle - 1];
+    for (int cycle = 1; cycle <= CYCLES; cycle++) if (!code_window_low[cycle]) windows++;
 
     #(OFFSET + FIRST_STEP * STEP);
     for (int step = FIRST_STEP; step <= LAST_STEP; step++) begin
@@ -139,6 +210,8 @@ module sequencer_bench;
         where    = $sformatf("cycle %0d half %0d state %0d chop %0d t %0d",
                              cycle, half, half / 8, half % 2, t);
         expected = in_cycle(cycle, half, t);
+        // a window after a cycle that started with a new loop code
+        if (code_window_low[cycle]) expected.valid = 1'b0;
         if (t == 0) cycle_halves++;
       end
 
@@ -151,6 +224,16 @@ module sequencer_bench;
       compare(expected, group("valid"),   "valid window");
       compare(expected, group("reset"),   "core reset");
       compare(expected, group("bridges"), "settle bridges");
+      compare(expected, group("loop"),    "loop pump, hold and preset");
+
+      // Loop code
+      if (phase == "reset")
+        check(tc_q === tc, $sformatf("tc_q %0d does not follow tc %0d in reset", tc_q, tc));
+      else
+        check(tc_q === latched[phase == "settle" ? 0 : cycle + 1],
+              $sformatf("tc_q %0d, latched code %0d", tc_q,
+                        latched[phase == "settle" ? 0 : cycle + 1]));
+      check(!(seen.pump && seen.hold), "pump and hold high together");
 
       // Levels
       for (int index = 0; index < 8; index++) begin
@@ -193,15 +276,20 @@ module sequencer_bench;
                   : "achop toggles away from t = 4 of a state's first half-period");
         if (last.achop != seen.achop) achop_toggles++;
         if (!last.valid && seen.valid) valid_pulses++;
+        check(tc_q === last_code || phase == "reset"
+              || (phase == "cycle" && half == 0 && t == 0),
+              "tc_q changes away from the first clock of a cycle");
       end
 
-      last = seen;
+      last      = seen;
+      last_code = tc_q;
     end
 
     // Whole run
     where = "end of run";
     check(cycle_halves >= 2 * HALVES, $sformatf("%0d half-periods of cycles seen", cycle_halves));
-    check(valid_pulses == CYCLES, $sformatf("%0d valid pulses, %0d expected", valid_pulses, CYCLES));
+    check(valid_pulses == windows, $sformatf("%0d valid pulses, %0d expected", valid_pulses, windows));
+    check(windows == 4, $sformatf("%0d windows valid, the code schedule gives 4", windows));
     check(achop_toggles == 8 * CYCLES + 1,
           $sformatf("%0d achop toggles, %0d expected", achop_toggles, 8 * CYCLES + 1));
 

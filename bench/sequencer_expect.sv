@@ -8,6 +8,9 @@ package sequencer_expect;
 
   // Output lines, in the order of the phase log's vector
   typedef struct packed {
+    logic       preset;
+    logic       hold;
+    logic       pump;
     logic       bridge2;
     logic       bridge1;
     logic       valid;
@@ -55,6 +58,7 @@ package sequencer_expect;
     result.s1      = 1'b1;
     result.dump    = 1'b1;
     result.bridge2 = 1'b1;
+    result.preset  = 1'b1;
     return result;
   endfunction
 
@@ -63,6 +67,9 @@ package sequencer_expect;
     lines_t result;
     result         = in_reset();
     result.reset   = 1'b0;
+    result.preset  = 1'b0;
+    result.pump    = t == 2;
+    result.hold    = t == 3;
     result.s1e     = t >= 4;
     result.s1      = t < 1 || t >= 4;
     result.s2      = t == 2;
@@ -97,6 +104,8 @@ package sequencer_expect;
 
     result.dump     = half == 0 && t >= 14;
     result.valid    = cycle >= 1 && half == 0 && t >= 5 && t < 14;
+    result.pump     = t == 2;
+    result.hold     = t == 3;
 
     // bridge plates held on vcm
     result.bridge2  = 1'b1;
@@ -121,6 +130,9 @@ package sequencer_expect;
     if (seen.valid    !== expected.valid)    result = {result, $sformatf(" valid %b/%b",    seen.valid,    expected.valid)};
     if (seen.bridge1  !== expected.bridge1)  result = {result, $sformatf(" bridge1 %b/%b",  seen.bridge1,  expected.bridge1)};
     if (seen.bridge2  !== expected.bridge2)  result = {result, $sformatf(" bridge2 %b/%b",  seen.bridge2,  expected.bridge2)};
+    if (seen.pump     !== expected.pump)     result = {result, $sformatf(" pump %b/%b",     seen.pump,     expected.pump)};
+    if (seen.hold     !== expected.hold)     result = {result, $sformatf(" hold %b/%b",     seen.hold,     expected.hold)};
+    if (seen.preset   !== expected.preset)   result = {result, $sformatf(" preset %b/%b",   seen.preset,   expected.preset)};
     return result;
   endfunction
 

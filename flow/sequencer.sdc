@@ -40,3 +40,8 @@ set_output_delay -min 0 -clock clk -clock_fall -add_delay [all_outputs]
 set_input_delay 0 -clock clk [get_ports rst_n]
 set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# Loop code
+# tc is a static pin with no phase to clk and passes two flops before it is
+# latched, so no path from it is timed.
+set_false_path -from [get_ports {tc[*]}]

@@ -5,6 +5,7 @@
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic [2:0]  tc,
   output logic [31:0] en,
   output logic        chop,
   output logic        reset,
@@ -15,7 +16,11 @@ module sequencer (
   output logic        dump,
   output logic        bridge1,
   output logic        bridge2,
-  output logic        valid
+  output logic        valid,
+  output logic [2:0]  tc_q,
+  output logic        pump,
+  output logic        hold,
+  output logic        preset
 );
 
   //----------------------------------------------------------------------------
@@ -24,6 +29,8 @@ module sequencer (
 
   // en holds four roles of eight contacts: en[8*role + contact]
   typedef struct packed {
+    logic       pump;
+    logic       hold;
     logic [7:0] sense_n;
     logic [7:0] sense_p;
     logic [7:0] bias_out;
@@ -42,6 +49,8 @@ module sequencer (
   // State 0 bias, both sense roles on c2, Cs tracking, Ci dumped
   localparam logic [2:0] RESET_SENSE = 3'd2;
   localparam phases_t RESET_PHASES = {
+    1'b0,          // pump
+    1'b0,          // hold
     8'b0000_0100,  // sense_n c2
     8'b0000_0100,  // sense_p c2
     8'b0001_0000,  // bias_out c4
@@ -71,6 +80,8 @@ module sequencer (
     result.s2      = t == 4'd2;
     result.bridge1 = t >= 4'd4;
     result.bridge2 = t == 4'd2;
+    result.pump    = t == 4'd2;
+    result.hold    = t == 4'd3;
     settle_pattern = result;
   endfunction
 
@@ -82,7 +93,7 @@ module sequencer (
   // a whole cycle has been integrated, the half-period before the first one
   // is the reset pattern.
   function automatic phases_t pattern(input logic [5:0] half, input logic [3:0] t,
-                                      input logic integrated);
+                                      input logic integrated, input logic withheld);
     phases_t    result;
     logic [2:0] state, previous_state;
     logic       from_reset, state_start;
@@ -123,7 +134,11 @@ module sequencer (
 
     // Output window and dump in the first half-period of a cycle
     result.dump  = half == 6'd0 && t >= 4'd14;
-    result.valid = half == 6'd0 && integrated && t >= 4'd5 && t < 4'd14;
+    result.valid = half == 6'd0 && integrated && !withheld && t >= 4'd5 && t < 4'd14;
+
+    // Loop pump with the transfer, then its sample tracks until t = 4
+    result.pump = t == 4'd2;
+    result.hold = t == 4'd3;
 
     result.bridge1 = 1'b0;
     result.bridge2 = 1'b1;
@@ -169,6 +184,36 @@ module sequencer (
     end
 
   //----------------------------------------------------------------------------
+  // Plate-current loop code
+  //----------------------------------------------------------------------------
+
+  // tc is a static pin with no phase to the clock, so it passes two flops
+  // before it is latched. In reset tc_q shows tc itself, so that the loop's
+  // code is known from power-up on.
+  logic [2:0] tc_meta, tc_sync, tc_latched;
+  logic       cycle_start, code_changed, withheld;
+
+  assign cycle_start = !reset && !next_settling && next_count == 9'd0;
+
+  always_ff @(posedge clk) {tc_sync, tc_meta} <= {tc_meta, tc};
+
+  always_ff @(posedge clk)
+    if (reset || cycle_start) tc_latched <= tc_sync;
+
+  // The cycle that starts with a new code integrates while the loop settles,
+  // so the window that presents it has valid low.
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      code_changed <= 1'b0;
+      withheld     <= 1'b0;
+    end else if (cycle_start) begin
+      code_changed <= tc_sync != tc_latched;
+      withheld     <= code_changed;
+    end
+
+  assign tc_q = reset ? tc : tc_latched;
+
+  //----------------------------------------------------------------------------
   // Dual-edge outputs
   //----------------------------------------------------------------------------
 
@@ -182,13 +227,14 @@ module sequencer (
     else if (next_settling)
                 rising <= settle_pattern({next_count[2:0], 1'b0}) ^ falling;
     else        rising <= pattern(next_count[8:3], {next_count[2:0], 1'b0},
-                                  next_integrated) ^ falling;
+                                  next_integrated, cycle_start ? code_changed : withheld)
+                                  ^ falling;
 
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) falling <= '0;
     else if (settling) falling <= settle_pattern({count[2:0], 1'b1}) ^ rising;
     else if (!reset) falling <= pattern(count[8:3], {count[2:0], 1'b1},
-                                        integrated) ^ rising;
+                                        integrated, withheld) ^ rising;
 
   assign phases = rising ^ falling;
 
@@ -202,5 +248,8 @@ module sequencer (
   assign bridge1 = phases.bridge1;
   assign bridge2 = phases.bridge2;
   assign valid = phases.valid;
+  assign pump  = phases.pump;
+  assign hold  = phases.hold;
+  assign preset = reset;
 
 endmodule
