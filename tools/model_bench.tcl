@@ -13,6 +13,14 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 }
 set work $env(SIGNOFF_DIR)
 
+# "inl" leaves the transistor chain out: the block runs and the sweep alone
+# decide the INL, and a fault on the INL then costs no chain run.
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "full"}]
+if {$argc > 1 || $mode ni {full inl}} {
+    puts stderr "usage: tclsh tools/model_bench.tcl ?full|inl?"
+    exit 2
+}
+
 #------------------------------------------------------------------------------
 # Settings
 #------------------------------------------------------------------------------
@@ -98,8 +106,10 @@ if {[catch {
     # Transistor chain over one cycle at +40 mT, half the chain bench's run.
     # The model's own sweep cancels a residual offset in its sensitivity and
     # INL, so the model carries none.
-    set found [figures::parse [simulate chain [model::chain_body $root]]]
-    set chain_sensitivity [figures::require $found sensitivity_v_per_t]
+    if {$mode eq "full"} {
+        set found [figures::parse [simulate chain [model::chain_body $root]]]
+        set chain_sensitivity [figures::require $found sensitivity_v_per_t]
+    }
     dict set values offset_mt 0.0
 
     dict set values settle_s $settle_s
@@ -119,7 +129,9 @@ if {[catch {
     set sweep [model::read_points $output $points]
     lassign [model::inl $sweep] inl_pct_fs worst_field
     set model_sensitivity [model::sensitivity $sweep]
-    set error_pct [model::sensitivity_error $model_sensitivity $chain_sensitivity]
+    if {$mode eq "full"} {
+        set error_pct [model::sensitivity_error $model_sensitivity $chain_sensitivity]
+    }
 } message]} {
     puts stderr "model_bench: $message"
     exit 1
@@ -132,8 +144,10 @@ foreach point $sweep {
 foreach name {plate_sens_v_per_t plate_current_ua core_gain_1k core_cin_cf core_ct_cf core_fc_hz} {
     puts "$name = [dict get $values $name]"
 }
-puts "chain_sensitivity_v_per_t = $chain_sensitivity"
 puts "model_sensitivity_v_per_t = $model_sensitivity"
 puts "inl_worst_field_mt = [expr {1000.0 * $worst_field}]"
 puts "inl_pct_fs = $inl_pct_fs"
-puts "sensitivity_error_pct = $error_pct"
+if {$mode eq "full"} {
+    puts "chain_sensitivity_v_per_t = $chain_sensitivity"
+    puts "sensitivity_error_pct = $error_pct"
+}
