@@ -14,6 +14,8 @@
 .include $ROOT/spice/spin_matrix.spice
 .include $ROOT/spice/ccia.spice
 .include $ROOT/spice/averager.spice
+.include $ROOT/spice/plate_loop.spice
+.include $ROOT/spice/loop_drive.spice
 .include $ROOT/spice/pudspin.spice
 
 vdd vdd 0 {vdd}
@@ -22,14 +24,14 @@ rref vdd iref 10meg
 vbf bfield 0 dc 0 ac 1
 btk tk 0 v = temper
 
-* state 0, chop 0, averager sampling
+* state 0, chop 0, averager sampling, loop code 0 and its integrator preset
 von on 0 {vdd}
 voff off 0 0
 xplate c0 c1 c2 c3 c4 c5 c6 c7 bfield 0 hall_plate
 xdut vdd 0 iref c0 c1 c2 c3 c4 c5 c6 c7 outp outn
 + on off off off off off off off  off off off off on off off off
 + off off on off off off off off  off off off off off off on off
-+ off off on on off off off off on pudspin
++ off off on on off off off off on off off off off off on pudspin
 cloadp outp 0 2p
 cloadn outn 0 2p
 

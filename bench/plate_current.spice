@@ -1,45 +1,36 @@
-plate_current: plate current from the reference through the bias path
+plate_current: plate current from the reference through the loop, code 0
 *******************************************************************************
-* plate_current.spice    Plate current and plate-source headroom, state 0
+* plate_current.spice    Plate current and source headroom, state 0
 *******************************************************************************
+* The specification's plate at code 0, so the current is ten copies of the
+* reference alone. A margin is the drain-source voltage less Vdsat, so a
+* negative one is triode.
 
-.include $ROOT/bench/hall_plate.spice
+.include $ROOT/bench/loop_rig.spice
+.param real=0 code=0
+.param tstop=96u
 
-*------------------------------------------------------------------------------
-* Supply, reference and bias
-*------------------------------------------------------------------------------
+.save i(v.xplate.vi0) v(vdd) v(xloop.x) v(xloop.xr) v(bias)
++ @m.xloop.xsrc.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xloop.xsrc.xmc.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xloop.xsrc.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.tran 0.1u {tstop} 0 1u
 
-vdd   vdd     0 {vdd}
-iref  vdd     iref 10u
-rref  vdd     iref 10meg
-vbf   bfield  0 0
-
-xbias iref vbp_plate vbpc_plate ib_gain ib_avg vcm_gain vcm_avg vdd 0 bias_gen
-vlg   ib_gain vdd 0
-vla   ib_avg  vdd 0
-
-*------------------------------------------------------------------------------
-* Plate source, bias switches and plate
-*------------------------------------------------------------------------------
-
-xsrc   vbp_plate vbpc_plate bias vdd plate_source
-xin    bias c0 vdd 0 vdd 0 tgate_bias
-xout   c4   0  vdd 0 vdd 0 tgate
-xplate c0 c1 c2 c3 c4 c5 c6 c7 bfield 0 hall_plate
-
-*------------------------------------------------------------------------------
-* Operating point
-*------------------------------------------------------------------------------
-
-* A margin is the drain-source voltage less Vdsat, so a negative one is triode.
 .control
-op
-let plate_current_ua  = 1e6*i(v.xplate.vi0)
-let margin_source_mv  = 1000*(v(vdd) - v(xsrc.x)
-+                       - abs(@m.xsrc.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
-let margin_cascode_mv = 1000*(v(xsrc.x) - v(bias)
-+                       - abs(@m.xsrc.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-print plate_current_ua margin_source_mv margin_cascode_mv
+set noaskquit
+run
+let plate = i(v.xplate.vi0)
+meas tran plate_avg avg plate from=80u to=96u
+let plate_current_ua = 1e6 * plate_avg
+let main = v(vdd) - v(xloop.x) - abs(@m.xloop.xsrc.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cascode = v(xloop.x) - v(bias) - abs(@m.xloop.xsrc.xmc.msky130_fd_pr__pfet_01v8[vdsat])
+let reference = v(vdd) - v(xloop.xr) - abs(@m.xloop.xsrc.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+meas tran main_end find main at=96u
+meas tran cascode_end find cascode at=96u
+meas tran reference_end find reference at=96u
+let margin_source_mv = 1000 * main_end
+let margin_cascode_mv = 1000 * cascode_end
+let margin_reference_mv = 1000 * reference_end
+print plate_current_ua margin_source_mv margin_cascode_mv margin_reference_mv
 .endc
-
 .end

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {bias_gen.sch    Reference mirrors, cascode bias and common-mode levels} -400 -400 0 0 0.4 0.4 {}
+T {bias_gen.sch    Reference mirrors and common-mode levels} -400 -400 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -300 0 0 {name=p_iref lab=iref}
-C {opin.sym} -600 -280 0 0 {name=p_vbp_plate lab=vbp_plate}
-C {opin.sym} -600 -260 0 0 {name=p_vbpc_plate lab=vbpc_plate}
 C {iopin.sym} -600 -240 0 0 {name=p_ib_gain lab=ib_gain}
 C {iopin.sym} -600 -220 0 0 {name=p_ib_avg lab=ib_avg}
 C {opin.sym} -600 -200 0 0 {name=p_vcm_gain lab=vcm_gain}
 C {opin.sym} -600 -180 0 0 {name=p_vcm_avg lab=vcm_avg}
 C {iopin.sym} -600 -160 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -600 -140 0 0 {name=p_vss lab=vss}
+C {opin.sym} -600 -120 0 0 {name=p_vbn_ref lab=vbn_ref}
+C {iopin.sym} -600 -100 0 0 {name=p_ib_ptat lab=ib_ptat}
 T {NMOS mirrors of the 10 uA reference} 0 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN0 L=16 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lMN0d lab=iref}
@@ -21,12 +21,6 @@ C {lab_pin.sym} -20 0 0 0 {name=lMN0g lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=lMN0s lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=lMN0b lab=vss}
 T {reference diode, 512 um2 against mismatch, W/L of 2 for a low Vdsat} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1 L=16 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=lMN1d lab=vbp_plate}
-C {lab_pin.sym} 280 0 0 0 {name=lMN1g lab=iref}
-C {lab_pin.sym} 320 30 0 1 {name=lMN1s lab=vss}
-C {lab_pin.sym} 320 0 0 1 {name=lMN1b lab=vss}
-T {10 uA for the plate reference branch} 360 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 L=16 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=lMN2d lab=ib_gain}
 C {lab_pin.sym} 580 0 0 0 {name=lMN2g lab=iref}
@@ -39,36 +33,16 @@ C {lab_pin.sym} 880 0 0 0 {name=lMN3g lab=iref}
 C {lab_pin.sym} 920 30 0 1 {name=lMN3s lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=lMN3b lab=vss}
 T {10 uA bias of ota_avg} 960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN4 L=16 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=lMN4d lab=vbpc_plate}
-C {lab_pin.sym} 1180 0 0 0 {name=lMN4g lab=iref}
-C {lab_pin.sym} 1220 30 0 1 {name=lMN4s lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=lMN4b lab=vss}
-T {10 uA for the cascode bias} 1260 -10 0 0 0.2 0.2 {}
-T {Plate reference, one tenth of plate_source} 0 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP1 L=6 W=48 nf=8 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=lMP1d lab=xref}
-C {lab_pin.sym} -20 300 0 0 {name=lMP1g lab=vbp_plate}
-C {lab_pin.sym} 20 270 0 1 {name=lMP1s lab=vdd}
-C {lab_pin.sym} 20 300 0 1 {name=lMP1b lab=vdd}
-T {unit of the 1:10 plate mirror, long for a gm/I near 9 /V} 60 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MP2 L=1 W=16 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=lMP2d lab=vbp_plate}
-C {lab_pin.sym} -20 500 0 0 {name=lMP2g lab=vbpc_plate}
-C {lab_pin.sym} 20 470 0 1 {name=lMP2s lab=xref}
-C {lab_pin.sym} 20 500 0 1 {name=lMP2b lab=vdd}
-T {low-threshold cascode, unit of plate_source} 60 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 300 0 0 {name=MP3 L=1 W=16 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 330 0 1 {name=lMP3d lab=vbpc_plate}
-C {lab_pin.sym} 280 300 0 0 {name=lMP3g lab=vbpc_plate}
-C {lab_pin.sym} 320 270 0 1 {name=lMP3s lab=cascode_reference}
-C {lab_pin.sym} 320 300 0 1 {name=lMP3b lab=vdd}
-T {same density as MP2, so RP alone sets the headroom of MP1} 360 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 300 0 0 {name=RP L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 270 0 1 {name=lRPp lab=vdd}
-C {lab_pin.sym} 900 330 0 1 {name=lRPm lab=cascode_reference}
-C {lab_pin.sym} 880 300 0 0 {name=lRPb lab=vss}
-T {0.4 V at 10 uA, above the Vdsat of MP1 at every corner} 940 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MN1 L=16 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=lMN1d lab=ib_ptat}
+C {lab_pin.sym} 1480 0 0 0 {name=lMN1g lab=iref}
+C {lab_pin.sym} 1520 30 0 1 {name=lMN1s lab=vss}
+C {lab_pin.sym} 1520 0 0 1 {name=lMN1b lab=vss}
+T {10 uA bias of ptat_ref} 1560 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 1800 0 0 0 {name=RL W=1 L=1 model=res_generic_m1 mult=1}
+C {lab_pin.sym} 1800 -30 0 1 {name=lRLp lab=iref}
+C {lab_pin.sym} 1800 30 0 1 {name=lRLm lab=vbn_ref}
+T {metal link, so the diode gate leaves on its own pin for plate_loop} 1840 -10 0 0 0.2 0.2 {}
 T {Common-mode levels, 18 units of 10 kOhm: 0.5 V and VDD/2} 0 720 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 800 0 0 {name=R1 L=9.8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 120 770 0 1 {name=lR1p lab=vdd}
