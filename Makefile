@@ -34,7 +34,7 @@ include plots.mk
 # Netlists
 #------------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/xschem/ptat_ref_open.spice
 
 # xschem needs its own folder under HOME, and runs that start together need
 # an in-memory undo buffer, or some of them exit with no netlist.
@@ -44,6 +44,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlists: no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# ptat_ref with the outputs of its dVBE amplifier (MA2, MA4, CK) and its
+# integrator amplifier (MI6, MI7, CC) on nets of their own, for the loop
+# breaks of bench/stability_ptat.spice
+PTAT_CUTS = XMA2:0:gate_core:core_amp XMA4:0:gate_core:core_amp XCK:1:gate_core:core_amp \
+            XMI6:0:out_int:int_amp XMI7:0:out_int:int_amp XCC:1:out_int:int_amp
+
+$(BUILD)/xschem/ptat_ref_open.spice: $(BUILD)/xschem/ptat_ref.spice tools/open_loop.tcl
+	tclsh tools/open_loop.tcl $< $@ ptat_ref_open core_amp,gate_core,int_amp,out_int,sum $(PTAT_CUTS)
 
 #------------------------------------------------------------------------------
 # Benches

@@ -13,11 +13,13 @@
 * resistor corners and temperature law, and its sensitivity falls by a1 per
 * kelvin from 27 C. Both rings are always present: the one not selected is
 * a million times the other's resistance, which moves no contact by more
-* than a microvolt.
+* than a microvolt. The n-well sizes are in microns without a suffix,
+* because the kit's models set scale=1u and take the width correction in
+* microns too.
 
 .subckt hall_plate c0 c1 c2 c3 c4 c5 c6 c7 bfield vss
 + sens=140 rring=4k roffset=2.8 sigma=2.5e-4 real=0 a1=-400e-6
-+ wnw=10u lnw=23.5294u
++ wnw=10 lnw=23.5294
 .param sens_t = {sens * (1 + real * a1 * (temper - 27))}
 .param ideal  = {real > 0.5 ? 1e6 : 1}
 .param well   = {real > 0.5 ? 1 : 1e6}

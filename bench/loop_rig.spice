@@ -2,7 +2,8 @@
 *******************************************************************************
 * loop_rig.spice    Plate-current loop in state 0 with a static code
 *******************************************************************************
-* The including deck sets code, real and tstop. The loop's gates come from
+* The including deck sets code, real, tstop and the time tflip at which the
+* field flips. The loop's gates come from
 * the channel's own drivers, on the sequencer's timing: preset until 48 us,
 * then pump from t = 2 to 3 us and the sample from t = 3 to 4 us of every
 * 16 us half-period.
@@ -12,6 +13,7 @@
 .include $ROOT/spice/loop_drive.spice
 .param real=1 code=4 bfield=0.04
 .param tpreset=48u
+.param tflip=1
 
 *------------------------------------------------------------------------------
 * Supply, reference and field
@@ -20,7 +22,7 @@
 vdd  vdd    0    pwl(0 0 20u {vdd})
 iref vdd    iref pwl(0 0 20u 10u)
 rref vdd    iref 10meg
-vbf  bfield 0    {bfield}
+vbf  bfield 0    pwl(0 {bfield} {tflip} {bfield} {tflip + 0.5u} {-bfield})
 
 *------------------------------------------------------------------------------
 * Loop controls

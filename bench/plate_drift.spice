@@ -59,7 +59,7 @@ meas tran hall_pos_27 avg hall from=304u to=320u
 meas tran hall_neg_27 avg hall from=320u to=336u
 meas tran pin_27 avg pin from=304u to=336u
 let response_27 = (hall_pos_27 - hall_neg_27) / pin_27
-let drift_pct = 100 * (response / response_27 - 1)
+let drift_pct = 100 * (tran1.response / response_27 - 1)
 print drift_pct
 .endc
 .end
