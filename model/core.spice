@@ -7,7 +7,7 @@ vdd   vdd  0 {vdd}
 iref  vdd  iref 10u
 rref  vdd  iref 10meg
 
-xbias iref vbp_plate vbpc_plate ib_gain ib_avg vcm_gain vcm_avg vdd 0 bias_gen
+xbias iref ib_gain ib_avg vcm_gain vcm_avg vdd 0 vbn_ref ib_ptat bias_gen
 vla   ib_avg vdd 0
 
 * sense switch and half of the plate on each side, contact capacitance

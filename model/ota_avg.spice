@@ -9,7 +9,7 @@ vdd   vdd  0 {vdd}
 iref  vdd  iref 10u
 rref  vdd  iref 10meg
 
-xbias iref vbp_plate vbpc_plate ib_gain ib_avg vcm_gain vcm_avg vdd 0 bias_gen
+xbias iref ib_gain ib_avg vcm_gain vcm_avg vdd 0 vbn_ref ib_ptat bias_gen
 vlg   ib_gain vdd 0
 
 * servo as for ota_gain, output over the averager swing
