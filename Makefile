@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
 CORNER_NAME ?= tt
 
-.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch offset-split \
+.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch offset-split drift \
         sequencer unit test signoff clean
 
 all: netlists cosim
@@ -46,10 +46,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlists: no .subckt $* in $@" >&2; rm -f $@; exit 1; }
 
 # ptat_ref with the outputs of its dVBE amplifier (MA2, MA4, CK) and its
-# integrator amplifier (MI6, MI7, CC) on nets of their own, for the loop
+# integrator amplifier (MI6, MI7, MI10, MI11, CC) on nets of their own, for the loop
 # breaks of bench/stability_ptat.spice
 PTAT_CUTS = XMA2:0:gate_core:core_amp XMA4:0:gate_core:core_amp XCK:1:gate_core:core_amp \
-            XMI6:0:out_int:int_amp XMI7:0:out_int:int_amp XCC:1:out_int:int_amp
+            XMI6:0:out_int:int_amp XMI7:0:out_int:int_amp XMI10:0:out_int:int_amp \
+            XMI11:0:out_int:int_amp XCC:1:out_int:int_amp
 
 $(BUILD)/xschem/ptat_ref_open.spice: $(BUILD)/xschem/ptat_ref.spice tools/open_loop.tcl
 	tclsh tools/open_loop.tcl $< $@ ptat_ref_open core_amp,gate_core,int_amp,out_int,sum $(PTAT_CUTS)
@@ -104,6 +105,25 @@ pex-chain: extractions netlists cosim
 	signoff sim $(CONFIG) chain --corner $(CORNER_NAME) | tee $(BUILD)/pex-chain.log
 	@grep -q '^chain .*sensitivity_v_per_t=' $(BUILD)/pex-chain.log || \
 	  { echo "pex-chain: no chain figures on the extracted blocks" >&2; exit 1; }
+
+# The chain with the real plate at code 4 at the ends of the temperature
+# range and at 27 C, at the same process and supply; about 8 CPU-min a run
+DRIFT_RUNS = slow_cold:-40 slow_cold:27 slow_hot:105 fast_hot:105 fast_hot:27 tt:-40 tt:27 tt:105
+DRIFT_DIR  = $(BUILD)/drift
+
+drift: netlists cosim extractions
+	@mkdir -p $(DRIFT_DIR)
+	for run in $(DRIFT_RUNS); do \
+	  corner=$${run%%:*}; temp=$${run##*:}; \
+	  signoff sim $(CONFIG) chain_real --corner $$corner --at temp=$$temp \
+	    --out $(DRIFT_DIR)/$$corner$$temp > $(DRIFT_DIR)/$$corner$$temp.log & \
+	done; wait
+	tclsh tools/drift.tcl \
+	  $(DRIFT_DIR)/slow_cold-40.log $(DRIFT_DIR)/slow_cold27.log "ss 1.62 V, -40 C" \
+	  $(DRIFT_DIR)/slow_hot105.log $(DRIFT_DIR)/slow_cold27.log "ss 1.62 V, 105 C" \
+	  $(DRIFT_DIR)/fast_hot105.log $(DRIFT_DIR)/fast_hot27.log "ff 1.98 V, 105 C" \
+	  $(DRIFT_DIR)/tt-40.log $(DRIFT_DIR)/tt27.log "tt 1.8 V, -40 C" \
+	  $(DRIFT_DIR)/tt105.log $(DRIFT_DIR)/tt27.log "tt 1.8 V, 105 C"
 
 # sequencer bench, reset test and the stock flow
 sequencer: sequencer-bench reset-test flow

@@ -5,8 +5,9 @@
 * The including deck sets code, real, tstop and the time tflip at which the
 * field flips. The loop's gates come from
 * the channel's own drivers, on the sequencer's timing: preset until 48 us,
-* then pump from t = 2 to 3 us and the sample from t = 3 to 4 us of every
-* 16 us half-period.
+* then the sample from t = 0 to 1 us and the pump from t = 2 to 3 us of
+* every 16 us half-period, with the flying capacitor's refill outside the
+* pump.
 
 .include $ROOT/bench/hall_plate.spice
 .include $ROOT/spice/plate_loop.spice
@@ -29,13 +30,14 @@ vbf  bfield 0    pwl(0 {bfield} {tflip} {bfield} {tflip + 0.5u} {-bfield})
 *------------------------------------------------------------------------------
 
 vpump   pump   0 pulse(0 {vdd} {tpreset + 2u} 2n 2n {1u - 2n} 16u)
-vsample sample 0 pulse(0 {vdd} {tpreset + 3u} 2n 2n {1u - 2n} 16u)
+vfill   fill   0 pulse({vdd} 0 {tpreset + 2u} 2n 2n {1u - 2n} 16u)
+vsample sample 0 pulse(0 {vdd} {tpreset} 2n 2n {1u - 2n} 16u)
 vpreset preset 0 pwl(0 0 20u {vdd} {tpreset} {vdd} {tpreset + 2n} 0)
 vtc0    tc0    0 {vdd * floor(code - 2 * floor(code / 2))}
 vtc1    tc1    0 {vdd * floor(code / 2 - 2 * floor(code / 4))}
 vtc2    tc2    0 {vdd * floor(code / 4)}
 
-xdrive pump sample preset tc0 tc1 tc2 gpump gpump_b gfill gfill_b gsample gsample_b
+xdrive pump fill sample preset tc0 tc1 tc2 gpump gpump_b gfill gfill_b gsample gsample_b
 + gpreset gpreset_b gtc0 gtc0_b gtc1 gtc1_b gtc2 gtc2_b vdd 0 loop_drive
 
 *------------------------------------------------------------------------------

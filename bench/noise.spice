@@ -31,7 +31,7 @@ xplate c0 c1 c2 c3 c4 c5 c6 c7 bfield 0 hall_plate
 xdut vdd 0 iref c0 c1 c2 c3 c4 c5 c6 c7 outp outn
 + on off off off off off off off  off off off off on off off off
 + off off on off off off off off  off off off off off off on off
-+ off off on on off off off off on off off off off off on pudspin
++ off off on on off off off off on off off off off off on on pudspin
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -39,13 +39,13 @@ vcode code 0 pwl(0 0 20u {vdd} 300u {vdd} {300u + 5n} 0 1400u 0 {1400u + 5n} {vd
 xseq clk rst_n code code code en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12
 + en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29
 + en30 en31 chop reset s1e s1 s2 achop dump bridge1 bridge2 valid tc_q0 tc_q1 tc_q2 pump
-+ hold preset vdd 0 sequencer_ctl
++ hold preset fill vdd 0 sequencer_ctl
 
 *------------------------------------------------------------------------------
 * Loop, state-0 switches and plate
 *------------------------------------------------------------------------------
 
-xdrive pump hold preset tc_q0 tc_q1 tc_q2 gpump gpump_b gfill gfill_b gsample gsample_b
+xdrive pump fill hold preset tc_q0 tc_q1 tc_q2 gpump gpump_b gfill gfill_b gsample gsample_b
 + gpreset gpreset_b gtc0 gtc0_b gtc1 gtc1_b gtc2 gtc2_b vdd 0 loop_drive
 xbias iref ib_gain ib_avg vcm_gain vcm_avg vdd 0 vbn_ref ib_ptat
 + bias_gen

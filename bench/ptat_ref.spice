@@ -23,10 +23,11 @@ ib    ibias 0 pwl(0 0 20u 10u)
 * Control lines
 *------------------------------------------------------------------------------
 
-* Pump and hold start in the first half-period after preset falls, at
-* t = 2 us and t = 3 us of every 16 us half-period.
+* Pump and sample start in the first half-period after preset falls, the
+* sample from t = 0 to 1 us and the pump from t = 2 to 3 us of every 16 us
+* half-period, as the sequencer drives them.
 vpump_l   pump_src   0 pulse(0 {vdd} {3*th + 2u - edge/2} {edge} {edge} {1u - edge} {th})
-vhold_l   hold_src   0 pulse(0 {vdd} {3*th + 3u - edge/2} {edge} {edge} {1u - edge} {th})
+vhold_l   hold_src   0 pulse(0 {vdd} {3*th - edge/2} {edge} {edge} {1u - edge} {th})
 vpreset_l preset_src 0 pwl(0 0 20u {vdd} {tpre - edge/2} {vdd} {tpre + edge/2} 0)
 bfill_l   fill_src   0 v = v(vdrv) - v(pump_src)
 

@@ -46,15 +46,15 @@ module reset_test;
   logic [31:0] en;
   logic        chop, reset, s1e, s1, s2, achop, dump, bridge1, bridge2, valid;
   logic [2:0]  tc_q;
-  logic        pump, hold, preset;
+  logic        pump, fill, hold, preset;
 
   sequencer dut (.*);
 
   // Icarus mishandles $isunknown on a concatenation, so the lines are one
   // vector. tc_q joins the unknown check only.
-  wire [44:0] lines = {preset, hold, pump, bridge2, bridge1, valid, dump, achop, s2, s1, s1e,
+  wire [45:0] lines = {fill, preset, hold, pump, bridge2, bridge1, valid, dump, achop, s2, s1, s1e,
                        reset, chop, en};
-  wire [47:0] known = {tc_q, lines};
+  wire [48:0] known = {tc_q, lines};
 
   always #(STEP) clk = ~clk;
 

@@ -32,12 +32,12 @@ module sequencer_bench;
   logic [31:0] en;
   logic        chop, reset, s1e, s1, s2, achop, dump, bridge1, bridge2, valid;
   logic [2:0]  tc_q;
-  logic        pump, hold, preset;
+  logic        pump, fill, hold, preset;
 
   sequencer dut (.*);
 
   lines_t seen;
-  assign seen = {preset, hold, pump, bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset,
+  assign seen = {fill, preset, hold, pump, bridge2, bridge1, valid, dump, achop, s2, s1, s1e, reset,
                  chop, en};
 
   // The clock stops after the figures, and the run ends with no event left,
@@ -148,7 +148,7 @@ module sequencer_bench;
       "dump":    mask.dump  = 1'b1;
       "valid":   mask.valid = 1'b1;
       "reset":   mask.reset = 1'b1;
-      "loop":    {mask.pump, mask.hold, mask.preset} = '1;
+      "loop":    {mask.pump, mask.fill, mask.hold, mask.preset} = '1;
       default:   $fatal(1, "no line group %s", name);
     endcase
     return mask;
@@ -234,6 +234,7 @@ module sequencer_bench;
               $sformatf("tc_q %0d, latched code %0d", tc_q,
                         latched[phase == "settle" ? 0 : cycle + 1]));
       check(!(seen.pump && seen.hold), "pump and hold high together");
+      check(seen.fill != seen.pump, "fill and pump not complementary");
 
       // Levels
       for (int index = 0; index < 8; index++) begin

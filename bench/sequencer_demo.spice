@@ -30,7 +30,7 @@ xctl clk rst_n code code code
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30
 + en31 chop reset s1e s1 s2 achop dump bridge1 bridge2 valid tc_q0 tc_q1 tc_q2 pump hold
-+ preset vdd 0 sequencer_ctl
++ preset fill vdd 0 sequencer_ctl
 
 *------------------------------------------------------------------------------
 * Drivers and loads

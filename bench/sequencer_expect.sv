@@ -8,6 +8,7 @@ package sequencer_expect;
 
   // Output lines, in the order of the phase log's vector
   typedef struct packed {
+    logic       fill;
     logic       preset;
     logic       hold;
     logic       pump;
@@ -59,6 +60,7 @@ package sequencer_expect;
     result.dump    = 1'b1;
     result.bridge2 = 1'b1;
     result.preset  = 1'b1;
+    result.fill    = 1'b1;
     return result;
   endfunction
 
@@ -69,7 +71,8 @@ package sequencer_expect;
     result.reset   = 1'b0;
     result.preset  = 1'b0;
     result.pump    = t == 2;
-    result.hold    = t == 3;
+    result.fill    = t != 2;
+    result.hold    = t == 0;
     result.s1e     = t >= 4;
     result.s1      = t < 1 || t >= 4;
     result.s2      = t == 2;
@@ -105,7 +108,8 @@ package sequencer_expect;
     result.dump     = half == 0 && t >= 14;
     result.valid    = cycle >= 1 && half == 0 && t >= 5 && t < 14;
     result.pump     = t == 2;
-    result.hold     = t == 3;
+    result.fill     = t != 2;
+    result.hold     = t == 0;
 
     // bridge plates held on vcm
     result.bridge2  = 1'b1;
@@ -133,6 +137,7 @@ package sequencer_expect;
     if (seen.pump     !== expected.pump)     result = {result, $sformatf(" pump %b/%b",     seen.pump,     expected.pump)};
     if (seen.hold     !== expected.hold)     result = {result, $sformatf(" hold %b/%b",     seen.hold,     expected.hold)};
     if (seen.preset   !== expected.preset)   result = {result, $sformatf(" preset %b/%b",   seen.preset,   expected.preset)};
+    if (seen.fill     !== expected.fill)     result = {result, $sformatf(" fill %b/%b",     seen.fill,     expected.fill)};
     return result;
   endfunction
 

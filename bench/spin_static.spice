@@ -18,7 +18,7 @@ vlg ib_gain vdd 0
 vla ib_avg vdd 0
 
 * loop at code 0 with its integrator preset, as in reset
-xdrive off off on off off off gpump gpump_b gfill gfill_b gsample gsample_b
+xdrive off on off on off off off gpump gpump_b gfill gfill_b gsample gsample_b
 + gpreset gpreset_b gtc0 gtc0_b gtc1 gtc1_b gtc2 gtc2_b vdd 0 loop_drive
 xptat ib_ptat gpump gpump_b gfill gfill_b gsample gsample_b gpreset gpreset_b iu vdd 0
 + ptat_ref

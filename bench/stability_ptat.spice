@@ -61,7 +61,7 @@ ibint  0         out_int  dc 0 ac 0
 lint out_int sum 1T
 
 * ptat_ref with the outputs of MA2, MA4 and CK cut from gate_core and those
-* of MI6, MI7 and CC cut from out_int, made from the cell's netlist by make
+* of MI6, MI7, MI10, MI11 and CC cut from out_int, made from the cell's netlist by make
 * netlists. The reference instance checks it at the operating point.
 .include $ROOT/build/xschem/ptat_ref_open.spice
 

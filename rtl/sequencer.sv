@@ -19,6 +19,7 @@ module sequencer (
   output logic        valid,
   output logic [2:0]  tc_q,
   output logic        pump,
+  output logic        fill,
   output logic        hold,
   output logic        preset
 );
@@ -30,6 +31,7 @@ module sequencer (
   // en holds four roles of eight contacts: en[8*role + contact]
   typedef struct packed {
     logic       pump;
+    logic       fill;
     logic       hold;
     logic [7:0] sense_n;
     logic [7:0] sense_p;
@@ -50,6 +52,7 @@ module sequencer (
   localparam logic [2:0] RESET_SENSE = 3'd2;
   localparam phases_t RESET_PHASES = {
     1'b0,          // pump
+    1'b1,          // fill
     1'b0,          // hold
     8'b0000_0100,  // sense_n c2
     8'b0000_0100,  // sense_p c2
@@ -81,7 +84,8 @@ module sequencer (
     result.bridge1 = t >= 4'd4;
     result.bridge2 = t == 4'd2;
     result.pump    = t == 4'd2;
-    result.hold    = t == 4'd3;
+    result.fill    = t != 4'd2;
+    result.hold    = t == 4'd0;
     settle_pattern = result;
   endfunction
 
@@ -136,9 +140,12 @@ module sequencer (
     result.dump  = half == 6'd0 && t >= 4'd14;
     result.valid = half == 6'd0 && integrated && !withheld && t >= 4'd5 && t < 4'd14;
 
-    // Loop pump with the transfer, then its sample tracks until t = 4
+    // Loop pump with the transfer. Its sample tracks from t = 0 to t = 1, 13 us
+    // after the pump, when the integrator has settled, and on edges that
+    // already exist.
     result.pump = t == 4'd2;
-    result.hold = t == 4'd3;
+    result.fill = t != 4'd2;
+    result.hold = t == 4'd0;
 
     result.bridge1 = 1'b0;
     result.bridge2 = 1'b1;
@@ -249,6 +256,7 @@ module sequencer (
   assign bridge2 = phases.bridge2;
   assign valid = phases.valid;
   assign pump  = phases.pump;
+  assign fill  = phases.fill;
   assign hold  = phases.hold;
   assign preset = reset;
 

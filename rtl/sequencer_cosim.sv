@@ -5,11 +5,11 @@
 `timescale 1ns / 1ns
 
 // The d_cosim shims carry each port in one 32-bit word and hang on a wider
-// port, so the 48 outputs are split in two vectors.
+// port, so the 49 outputs are split in two vectors.
 module sequencer_cosim (
   input  logic [4:0]  in,        // {tc[2:0], rst_n, clk}
   output logic [31:0] en,
-  output logic [15:0] control    // {preset, hold, pump, tc_q[2:0], bridge2, bridge1,
+  output logic [16:0] control    // {fill, preset, hold, pump, tc_q[2:0], bridge2, bridge1,
                                  //  valid, dump, achop, s2, s1, s1e, reset, chop}
 );
 
@@ -31,7 +31,8 @@ module sequencer_cosim (
     .tc_q    (control[12:10]),
     .pump    (control[13]),
     .hold    (control[14]),
-    .preset  (control[15])
+    .preset  (control[15]),
+    .fill    (control[16])
   );
 
 endmodule

@@ -3,15 +3,14 @@
 * loop_drive.spice    Gate drive of the plate-current loop
 *******************************************************************************
 * pump and fill swap the flying capacitor between two nodes, so each has its
-* own driver: fill turns off at once while pump turns on 10 ns late.
+* own driver, which turns off at once and on 10 ns late.
 
-.subckt loop_drive pump hold preset tc_q0 tc_q1 tc_q2
+.subckt loop_drive pump fill hold preset tc_q0 tc_q1 tc_q2
 + gpump gpump_b gfill gfill_b gsample gsample_b gpreset gpreset_b
 + gtc0 gtc0_b gtc1 gtc1_b gtc2 gtc2_b vdd vss
 
-xi_pump   pump   pump_n              vdd vss inverter
 xd_pump   pump   gpump   gpump_b     vdd vss driver
-xd_fill   pump_n gfill   gfill_b     vdd vss driver
+xd_fill   fill   gfill   gfill_b     vdd vss driver
 xd_sample hold   gsample gsample_b   vdd vss driver
 xd_preset preset gpreset gpreset_b   vdd vss driver
 

@@ -8,7 +8,7 @@
 .subckt pudspin vdd vss iref c0 c1 c2 c3 c4 c5 c6 c7 outp outn
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
-+ chop reset s1e s1 s2 achop dump bridge1 bridge2 tc_q0 tc_q1 tc_q2 pump hold preset
++ chop reset s1e s1 s2 achop dump bridge1 bridge2 tc_q0 tc_q1 tc_q2 pump hold preset fill
 
 * bias and plate current
 xbias iref ib_gain ib_avg vcm_gain vcm_avg vdd vss vbn_ref ib_ptat
@@ -94,7 +94,7 @@ xd_dump dump gdump gdump_b vdd vss driver
 xd_hold dump_n ghold ghold_b vdd vss driver
 
 * plate-current loop
-xdrive pump hold preset tc_q0 tc_q1 tc_q2 gpump gpump_b gfill gfill_b gsample gsample_b
+xdrive pump fill hold preset tc_q0 tc_q1 tc_q2 gpump gpump_b gfill gfill_b gsample gsample_b
 + gpreset gpreset_b gtc0 gtc0_b gtc1 gtc1_b gtc2 gtc2_b vdd vss loop_drive
 
 * estimated wire loads, core to averager

@@ -24,7 +24,7 @@ module sequencer_tb #(parameter time RELEASE = 10300);
   logic        chop, reset, s1e, s1, s2, achop, dump, bridge1, bridge2, valid;
   logic [2:0]  tc = 3'd0;
   logic [2:0]  tc_q;
-  logic        pump, hold, preset;
+  logic        pump, fill, hold, preset;
 
   sequencer dut (.*);
 

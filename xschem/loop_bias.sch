@@ -15,12 +15,12 @@ C {iopin.sym} -400 -180 0 0 {name=p_dump lab=dump}
 C {iopin.sym} -400 -160 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=p_vss lab=vss}
 T {Level shift of the PMOS cascodes} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MLS L=4 W=9 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MLS L=4 W=13 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=lMLSd lab=vcr}
 C {lab_pin.sym} -20 0 0 0 {name=lMLSg lab=vcr}
 C {lab_pin.sym} 20 -30 0 1 {name=lMLSs lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=lMLSb lab=vdd}
-T {dense against MRC: 0.18 V V_SD under every cascode at 105 C} 60 -10 0 0 0.2 0.2 {}
+T {sets V_SD of MR near 0.12 V, shared between MM and MC at 1.62 V and 105 C} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MNLS L=20 W=3.6 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=lMNLSd lab=vcr}
 C {lab_pin.sym} 480 0 0 0 {name=lMNLSg lab=vbn_ref}
