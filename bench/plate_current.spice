@@ -25,9 +25,9 @@ let plate_current_ua = 1e6 * plate_avg
 let main = v(vdd) - v(xloop.x) - abs(@m.xloop.xsrc.xmm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let cascode = v(xloop.x) - v(bias) - abs(@m.xloop.xsrc.xmc.msky130_fd_pr__pfet_01v8[vdsat])
 let reference = v(vdd) - v(xloop.xr) - abs(@m.xloop.xsrc.xmr.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-meas tran main_end find main at=96u
-meas tran cascode_end find cascode at=96u
-meas tran reference_end find reference at=96u
+meas tran main_end find main at=95u
+meas tran cascode_end find cascode at=95u
+meas tran reference_end find reference at=95u
 let margin_source_mv = 1000 * main_end
 let margin_cascode_mv = 1000 * cascode_end
 let margin_reference_mv = 1000 * reference_end
