@@ -6,6 +6,10 @@
 .option num_threads=1 seed=7
 .include hall_plate.spice
 
+* The deck runs without the kit, so the real plate's n-well ring, which the
+* specification's plate leaves a million times too high, gets a plain model.
+.model rnwell r rsh=1700
+
 vb bfield 0 0
 x1 c0 c1 c2 c3 c4 c5 c6 c7 bfield 0 hall_plate
 rfloat c0 0 1e15
