@@ -18,7 +18,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNERS  := tt ss ff sf fs
 CORNER_NAME ?= tt
 
-.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch offset-split drift \
+.PHONY: all netlists chain noise offset spin-static plate numerics pex-chain mismatch offset-split drift loop-curves \
         sequencer unit test signoff clean
 
 all: netlists cosim
@@ -124,6 +124,22 @@ drift: netlists cosim extractions
 	  $(DRIFT_DIR)/fast_hot105.log $(DRIFT_DIR)/fast_hot27.log "ff 1.98 V, 105 C" \
 	  $(DRIFT_DIR)/tt-40.log $(DRIFT_DIR)/tt27.log "tt 1.8 V, -40 C" \
 	  $(DRIFT_DIR)/tt105.log $(DRIFT_DIR)/tt27.log "tt 1.8 V, 105 C"
+
+# The loop's plate current at every code and the drift of codes 0 and 4 with
+# the real plate at tt, for the datasheet; about 25 CPU-min
+LOOP_DIR = $(BUILD)/loop-curves
+
+loop-curves: netlists
+	@mkdir -p $(LOOP_DIR)
+	signoff sim $(CONFIG) plate_drift --corner tt --at code=0,4 \
+	  --at temp=-40,-20,0,50,80,105 --out $(LOOP_DIR)/drift > $(LOOP_DIR)/drift.log
+	signoff sim $(CONFIG) plate_drift --corner tt --at code=1,2,3,5,6,7 \
+	  --at temp=-40,105 --out $(LOOP_DIR)/codes > $(LOOP_DIR)/codes.log
+	cat $(LOOP_DIR)/drift.log $(LOOP_DIR)/codes.log > $(LOOP_DIR)/all.log
+	tclsh tools/loop_curves.tcl $(LOOP_DIR)/all.log $(LOOP_DIR)/drift.txt
+	tclsh doc/plots.tcl drift doc/loop_drift.png \
+	  "S_I I_plate / I_pin, real plate, tt, code 0 (blue) and 4 (red), schematic" \
+	  $(LOOP_DIR)/drift.txt
 
 # sequencer bench, reset test and the stock flow
 sequencer: sequencer-bench reset-test flow

@@ -58,8 +58,10 @@ let pin = 10u + (v(vdd) - v(iref)) / 10meg
 meas tran hall_pos_27 avg hall from=304u to=320u
 meas tran hall_neg_27 avg hall from=320u to=336u
 meas tran pin_27 avg pin from=304u to=336u
+meas tran plate_avg_27 avg i(v.xplate.vi0) from=304u to=320u
+let plate_current_27_ua = 1e6 * plate_avg_27
 let response_27 = (hall_pos_27 - hall_neg_27) / pin_27
 let drift_pct = 100 * (tran1.response / response_27 - 1)
-print drift_pct
+print drift_pct plate_current_27_ua
 .endc
 .end

@@ -9,7 +9,9 @@ circuit added R3-1 to R3-9, and a review of the drawn channel added R4-1 to
 R4-3. That last review read the changes made since R3 (the bridge across
 Cf and its vcm phase, tgate_chop, the 65th Ci unit, the two-phase drive and
 the reset synchroniser), found no fault in them that it could show, and did
-not read the OTA internals, the layout or the benches. The table lists each fault, its
+not read the OTA internals, the layout or the benches. A review of the
+plate-current loop's plan and of the cost of a run added R5-2 to R5-7 (R5-1
+and R5-8, on the drawn averager's offset and linearity, are open). The table lists each fault, its
 severity, the fix taken into the design, and the bench figure that now shows
 it. Figures named here are printed by the benches of signoff/pudspin.toml.
 
@@ -262,3 +264,63 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
      - Minor
      - signoff run --release on every configuration.
      - The release runs of commit 5f779ce, recorded in the README, section 1.
+   * - R5-2
+     - One commit's CI took 7,099 CPU-s on one machine and 11,919 CPU-s on
+       another, and 64.8 min on 2 cores, near the 120 min of CI on a slow
+       2-core machine, before the loop's benches were added. The model
+       fault reran the model's one-cycle chain at every corner to move the
+       INL, which its block runs and sweep decide alone.
+     - Major
+     - The model fault is aimed at inl_blocks, a row on the bench
+       model_inl, which runs the block runs and the sweep without the chain.
+       The loop's main device and cascode are single multi-finger devices
+       and its code bits are driven by inverters (Pudspin design errors,
+       entry 27), and the real-plate chain runs one cycle.
+     - The CPU time and the split by bench of the clean-clone runs of
+       commits 07b14ad and of this design on one machine (Pudspin design
+       attempts and runs, section 8).
+   * - R5-3
+     - A charge-balance integrator pumped at 250 kHz ripples by 29 % of the
+       PTAT part at the settling that the first cycle needs, 7.9 % of the
+       plate current at code 7.
+     - Blocking
+     - The integrator is pumped once a half-period and its output is sampled
+       from t = 0 to 1 us onto a held gate, which carries I_u, and preset to
+       its 27 C value while the sequencer is in reset.
+     - plate_ripple (code 7, every corner) and plate_loop_settle_ramp from
+       the supply ramp, every corner.
+   * - R5-4
+     - A diode-connected reference device leaves the plate too little
+       headroom, and a reference at small V_SD puts the compared drains
+       outside a PMOS-input OTA's range.
+     - Blocking
+     - The reference device sits at the main device's small V_SD through
+       its own cascode, and an NMOS-input folded-cascode OTA holds the two
+       drains equal and starts from VDD.
+     - plate_loop_settle_ramp; plate_loop_headroom at slow_hot and the
+       crossings at 1.62 V and 105 C, which stand out of reach with the
+       kit's n-well corner (best 38.9 mV against 50 mV, Pudspin design
+       attempts and runs, section 10.2).
+   * - R5-5
+     - The drift budget had no margin with the small PNP and the kit's
+       MIM corner.
+     - Major
+     - The large PNP (W3p40L3p40), the kit's kappa in the budget, the row at
+       ±0.6 %.
+     - plate_drift at every corner, and at tt at -40 C and 105 C.
+   * - R5-6
+     - The bench's 10 Mohm in parallel with the reference moves the pin
+       current by 1.1 %, so an absolute ±0.3 % cannot hold.
+     - Major
+     - The plate current is judged against ten times the current into the
+       iref pin.
+     - plate_current_corner and plate_drift, both normalised by the pin
+       current.
+   * - R5-7
+     - A pump at every clock edge adds five event times to every
+       half-period of every channel bench.
+     - Major
+     - The pump runs from t = 2 to 3 us and the sample from t = 0 to 1 us,
+       edges that every half-period already has.
+     - The sequencer bench (pump and sample timing, and their overlap) and
+       the cost of the clean-clone run.

@@ -326,3 +326,75 @@ instant. The outputs and the OTA outputs now rise between grounded shields
 like the inputs, every control line couples at most 0.23 fF to any
 sensitive net of the averager, and the channel reads 0.009 mT at tt and
 0.034 mT at fast_hot.
+
+27. Ten separate main devices in the plate source
+=================================================
+
+The first plate_loop repeated its main device and its cascode as ten
+instances each of the 300 um reference device, so that the x10 ratio was
+exact. A 300 us segment of the chain at tt then took 113 s of CPU time
+with the PTAT reference replaced by a current source, against 65 s for the
+channel with the old plate source. The main device and the cascode are now
+one device each, with 150 and 50 fingers of the reference's 20 um finger,
+which keeps the ratio exact in the model and gives the same mismatch, and
+the same segment takes 72 s.
+
+28. n-well plate sizes in metres
+================================
+
+The real plate's ring resistors (the kit's n-well resistor) were first
+given as w=10u and l=23.5294u. The kit's models set scale=1u, and the
+width correction of the n-well model is given in microns, so at the ss
+corners, where the correction is not zero, each ring resistor read 2.6 ohm
+and the plate carried its current at 0.1 V. The sizes are now written in
+microns without a suffix (10 and 23.5294), which gives 4.0 kohm at tt and
+5.9 kohm at slow_hot.
+
+29. Port order of the co-simulated sequencer
+============================================
+
+With the loop's fill line the sequencer's control word grew from 16 to 17
+bits. Verilator lists ports of one word size in the order of their
+declaration and smaller words first, so vlnggen put en[31:0] ahead of the
+control word, and the d_cosim instance, written for the old order, drove
+the loop's code bits from the reset and clock-edge lines: the plate_loop
+bench read its code change at 526 us in place of 1,149 us and a plate
+current 2.5 % low. The instance now lists en first, and bench/sequencer_ctl.spice
+says why.
+
+30. Loop sample taken while the integrator settled
+==================================================
+
+The sequencer first sampled the PTAT integrator from t = 3 us to 4 us,
+right after the pump, to add no edge to a half-period. The refill of the
+flying capacitor at t = 3 us kicks the integrator's reference while the
+sample tracks, and at fast_hot the plate current of the first cycle read
+0.128 % from its final value, against the 0.05 % of plate_loop_settle,
+after an overshoot of 20 % in the settle phase (those runs had the merged
+units of entry 31). The sample now tracks from t = 0 to 1 us, 13 us after
+the pump and on edges that already exist, and the first cycle reads
+within 0.0033 % at fast_hot.
+
+31. Merged output units of the PTAT reference
+=============================================
+
+To save simulation time, the six output units, the four diode units and
+the reference replicas of ptat_ref were merged into single devices with
+that many fingers of 0.42 um. The PTAT law then moved by up to 2.5 % at
+the slow and fast corners, since a multi-finger device of minimum finger
+width is not modelled as that many unit devices. The units are separate
+instances again.
+
+32. Plate source headroom with the kit's n-well corner
+======================================================
+
+With the real plate at code 7 at slow_hot, the cascode of the plate
+source had 1.2 mV of drain-source voltage above Vdsat, against the 50 mV
+of the plate_loop_headroom rows. The plan counted 1.30 V at the plate's top
+contact from 2,022 ohm/sq at res high, while the kit's models give
+2,160 ohm/sq, so the contact sits at 1.41 V and leaves 0.21 V for two
+devices that each need a Vdsat near 60 mV at 105 C plus 50 mV. Three
+attempts balanced the two devices (Pudspin design attempts and runs,
+section 10), and the kept sizes give 51.2 mV to the main device, 38.9 mV to
+the cascode and 51.3 mV to the reference device. The rows stay open as
+out of reach.

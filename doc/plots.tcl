@@ -1,12 +1,13 @@
 #==============================================================================
 # plots.tcl    Draws the datasheet plots through ImageMagick
 #==============================================================================
-# This script generated doc/transfer.png, doc/inl.png, doc/noise.png and
-# doc/state_change.png. Run by `make plots`, which gathers the data files.
+# This script generated doc/transfer.png, doc/inl.png, doc/noise.png,
+# doc/state_change.png and doc/loop_drift.png. Run by `make plots` and `make
+# loop-curves`, which gather the data files.
 #
 #   tclsh doc/plots.tcl KIND PNG TITLE DATA ?DATA?
 #
-# KIND is transfer, inl, noise or state_change. DATA holds columns of
+# KIND is transfer, inl, noise, state_change or drift. DATA holds columns of
 # numbers, as the model bench prints them and as ngspice's wrdata writes;
 # the noise plot takes the output noise and the field gain, and the state
 # change its window in microseconds.
@@ -89,7 +90,7 @@ proc plot::label {value step} {
 #------------------------------------------------------------------------------
 
 # points: list of {x y}; logx draws a decade axis
-proc plot::chart {png title xlabel ylabel points {logx 0}} {
+proc plot::chart {png title xlabel ylabel points {logx 0} {second {}}} {
     variable width
     variable height
     variable left
@@ -111,7 +112,14 @@ proc plot::chart {png title xlabel ylabel points {logx 0}} {
     } else {
         lassign [range $xs] xlow xhigh xstep
     }
-    lassign [range $ys] ylow yhigh ystep
+    set xs2 {}
+    set ys2 {}
+    foreach point $second {
+        lassign $point x y
+        lappend xs2 $x
+        lappend ys2 $y
+    }
+    lassign [range [concat $ys $ys2]] ylow yhigh ystep
 
     set plotw [expr {$width - $left - $right}]
     set ploth [expr {$height - $top - $bottom}]
@@ -155,6 +163,14 @@ proc plot::chart {png title xlabel ylabel points {logx 0}} {
                               [{*}$toy $y $ylow $yhigh $top $ploth]]
     }
     lappend draw "stroke #1f5fbf" "stroke-width 2" "polyline [join $polyline { }]"
+    if {[llength $second]} {
+        set polyline {}
+        foreach x $xs2 y $ys2 {
+            lappend polyline [format "%.1f,%.1f" [{*}$tox $x $xlow $xhigh $left $plotw] \
+                                  [{*}$toy $y $ylow $yhigh $top $ploth]]
+        }
+        lappend draw "stroke #bf3f1f" "polyline [join $polyline { }]"
+    }
     lappend draw "stroke none" "fill black" "font-size 13" \
         "text $left 22 '$title'" \
         [format "text %d %d '%s'" [expr {$left + $plotw / 2 - 3 * [string length $xlabel]}] \
@@ -206,6 +222,17 @@ proc plot::main {kind png title data args} {
                 lappend points [list $time [expr {1e3 * $value}]]
             }
             chart $png $title "Time (us)" "Core output (mV)" $points
+        }
+        drift {
+            # "CODE TEMP DRIFT" lines of tools/loop_curves.tcl, code 0 in
+            # blue and code 4 in red
+            set series [dict create 0 {} 4 {}]
+            foreach row [rows $data {0 1 2}] {
+                lassign $row code temp drift
+                dict lappend series [expr {int($code)}] [list $temp $drift]
+            }
+            chart $png $title "Temperature (C)" "Drift against 27 C (%)" \
+                [dict get $series 0] 0 [dict get $series 4]
         }
         default { error "unknown plot $kind" }
     }

@@ -1081,3 +1081,146 @@ bias current or a 20 mV shift of vcm_avg, so none of these is the
 difference. Its cause was not found, and no third attempt was made. The
 next lever on the averager's own bench is the OTA again (sigma 0.027 mT of
 0.028 mT).
+
+10 Plate-current loop
+=====================
+
+10.1 Block runs
+---------------
+
+The PTAT reference and the plate source were first designed on their own
+benches at the four corners (bench/ptat_ref.spice, bench/stability_ptat.spice,
+bench/plate_loop.spice with a bench source for I_u, bench/stability_loop.spice),
+with the sample of the integrator from t = 4 us to 5 us. The figures of the
+design as kept, with the sample from t = 0 to 1 us, come from signoff sim of
+the benches of signoff/pudspin.toml on commit ad80061 and are given in the
+following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - I_u at the corner (ptat_ref)
+     - 0.301 µA
+     - 0.263 µA
+     - 0.425 µA
+     - 0.334 µA
+   * - I_u at 27 C, same process (ptat_ref)
+     - 0.301 µA
+     - 0.338 µA
+     - 0.338 µA
+     - 0.265 µA
+   * - PTAT law, I_u over its 27 C value against T/300.15 K (ptat_ref)
+     - +0.09 % at -40 C, -0.14 % at 105 C
+     - +0.19 %
+     - -0.17 %
+     - +0.09 %
+   * - Phase margin, dVBE amplifier (stability_ptat)
+     - 75.8°
+     - 76.4°
+     - 75.8°
+     - 76.3°
+   * - Phase margin, integrator, least of fill, hold, pump and preset
+       (stability_ptat)
+     - 66.8°
+     - 75.8°
+     - 74.5°
+     - 63.2°
+   * - Phase margin, regulated cascode (stability_loop)
+     - 85.3°
+     - 86.0°
+     - 85.9°
+     - 85.0°
+   * - Plate current over 10 I_pin, code 0 (plate_loop)
+     - -0.049 %
+     - -0.191 %
+     - -0.057 %
+     - +0.023 %
+   * - First cycle against its final value, code 7 from the ramp (plate_loop)
+     - 0.0003 %
+     - 0.0089 %
+     - 0.0083 %
+     - 0.0033 %
+   * - One cycle after a step from code 0 to 7 (plate_loop)
+     - 0.0000 %
+     - 0.0000 %
+     - 0.0001 %
+     - 0.0002 %
+
+The integrator's margin is the least of four switch states, each printed
+as its own figure by the bench.
+
+10.2 Headroom attempts
+----------------------
+
+With the real plate at code 7, the plate's top contact sits at 1.41 V at
+slow_hot (ss, 1.62 V, 105 C, res high), because the kit's n-well resistor
+reads 2,160 ohm/sq at res high where the plan counted 2,022 ohm/sq. That
+leaves 0.21 V for the main device and its cascode. Each needs a Vdsat near
+60 mV at 105 C and 50 mV above it, 0.22 V in all, so no sizing meets all
+three plate_loop_headroom rows. The attempts were run with plate_drift at
+slow_hot and code 7 on copies of the cells outside the project, and are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Main device
+     - Cascode
+     - Reference device
+   * - First build: MR 300 µm, MM 3000 µm, MC 1000 µm, MLS 9 µm
+     - 58.8 mV
+     - 1.2 mV
+     - 58.9 mV
+   * - Attempt 1: MC 2000 µm
+     - 58.9 mV
+     - 10.4 mV
+     - 58.9 mV
+   * - Attempt 2: MR 600 µm, MM 6000 µm, MLS 18 µm
+     - 30.9 mV
+     - 58.8 mV
+     - 31.1 mV
+   * - Attempt 3, kept: MLS 13 µm
+     - 51.2 mV
+     - 38.9 mV
+     - 51.3 mV
+
+The crossings at 1.62 V and 105 C with res high read the kept design at
+28.6 mV, 42.5 mV and 28.7 mV at fs_hot, where the slow PMOS raises Vdsat.
+
+10.3 Cost of the loop in the channel
+------------------------------------
+
+A 300 us segment of the chain at tt (ramp, reset, settle phase and the
+start of the first cycle) was run alone on the AMD machine with each
+version of the channel in the following table, the CPU time by
+/usr/bin/time. The timings vary by a few seconds with the load of the
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - CPU time
+   * - commit 07b14ad, plate_source
+     - 65.1 s
+   * - plate_loop with ten main and ten cascode instances, ptat_ref
+     - 129.1 s
+   * - the same, ptat_ref replaced by a current source
+     - 113.1 s
+   * - single main and cascode devices, code bits through inverters, current
+       source for ptat_ref
+     - 59.2 s
+   * - the same with ptat_ref
+     - 76.5 s
+
+ptat_ref adds 17 s of the segment's 76 s. Its transient iterations and time
+points grew by 3 % and 1 %, and the time spent loading the matrix by 24 %,
+so the cost is the evaluation of its 70 MOSFETs and nine bipolars at every
+iteration, not its switching. Holding it in preset for the whole segment
+did not make the segment faster.
