@@ -126,14 +126,16 @@ drift: netlists cosim extractions
 	  $(DRIFT_DIR)/tt105.log $(DRIFT_DIR)/tt27.log "tt 1.8 V, 105 C"
 
 # The loop's plate current at every code and the drift of codes 0 and 4 with
-# the real plate at tt, for the datasheet; about 25 CPU-min
+# the real plate at tt, for the datasheet; about 25 CPU-min. Every code but
+# 4 misses the drift row on purpose, so signoff sim's status is not taken,
+# and the table step fails on a run that printed no figures.
 LOOP_DIR = $(BUILD)/loop-curves
 
 loop-curves: netlists
 	@mkdir -p $(LOOP_DIR)
-	signoff sim $(CONFIG) plate_drift --corner tt --at code=0,4 \
+	-signoff sim $(CONFIG) plate_drift --corner tt --at code=0,4 \
 	  --at temp=-40,-20,0,50,80,105 --out $(LOOP_DIR)/drift > $(LOOP_DIR)/drift.log
-	signoff sim $(CONFIG) plate_drift --corner tt --at code=1,2,3,5,6,7 \
+	-signoff sim $(CONFIG) plate_drift --corner tt --at code=1,2,3,5,6,7 \
 	  --at temp=-40,105 --out $(LOOP_DIR)/codes > $(LOOP_DIR)/codes.log
 	cat $(LOOP_DIR)/drift.log $(LOOP_DIR)/codes.log > $(LOOP_DIR)/all.log
 	tclsh tools/loop_curves.tcl $(LOOP_DIR)/all.log $(LOOP_DIR)/drift.txt

@@ -8,7 +8,9 @@ Pudspin spinning-current Hall channel
 Pudspin senses the field of a lead-frame conductor with an eight-contact
 Hall plate and delivers 11.2 V/T differential over ±40 mT, with a residual
 offset under 0.3 mT and no trim, in SKY130 at 1.8 V. The plate is biased
-with 100 µA from a cascoded PMOS source and spun through eight states of
+with 100 µA from a plate-current loop, a regulated cascoded PMOS source
+that copies the reference ten times and can add a programmable PTAT part
+to cancel a real plate's sensitivity drift. The plate is spun through eight states of
 four 31.25 kHz chop periods by 32 transmission gates. A capacitively
 coupled chopper amplifier (the core, gain 200) amplifies the chopped Hall
 voltage and demodulates it at its output. A switched-capacitor averager
@@ -23,9 +25,10 @@ The block diagram shows the signal path and the control lines.
 .. code-block:: text
 
    clk 500 kHz ──► sequencer (SV) ──► drivers ─────┬──────────────┬────────────────────┐
-                                                   │ en[31:0]     │ chop reset bridge  │ s1e s1 s2 achop dump
-   iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ──► ccia (core) ──────► averager ──► outp, outn
-                                      100 µA        │ c0..c7      Cin:Cf 200:1        Cs:Ci 1:16    valid
+   tc[2:0] ──────────► │ tc_q, pump, fill, hold,   │ en[31:0]     │ chop reset bridge  │ s1e s1 s2 achop dump
+                       ▼ preset                     ▼              ▼                    ▼
+   iref 10 µA ──► bias_gen ──► plate_loop ──► spin_matrix ──► ccia (core) ──────► averager ──► outp, outn
+                    ptat_ref ──► │ I_u  100 µA    │ c0..c7      Cin:Cf 200:1        Cs:Ci 4:65    valid
                                               Hall plate (bench model)
 
 
@@ -43,6 +46,8 @@ iref            input      10 µA reference current into the bias generator
 clk             input      500 kHz clock of the sequencer
 rst_n           input      asynchronous reset, active low, released through
                            two flops
+tc0 to tc2      input      code of the plate-current loop's PTAT part,
+                           static, latched at the start of a cycle
 c0 to c7        analog     the eight contacts of the Hall plate
 outp, outn      output     differential output, 11.2 V/T, valid while valid
                            is high
@@ -64,7 +69,9 @@ Temperature                -40 °C to 105 °C
 Clock                      500 kHz, 5 ns edges
 Reference                  10 µA with 10 MΩ in parallel
 Hall plate                 8 kΩ between opposite contacts, 140 V/(A·T),
-                           5 mT raw offset, 0.2 pF a contact
+                           5 mT raw offset, 0.2 pF a contact, code 0
+Real plate (section 5)     n-well ring of 4 kΩ a side at typical,
+                           140 V/(A·T) · (1 − 400 ppm/K · (T − 27 °C))
 Output load                2 pF a side
 =========================  ===================================================
 
@@ -215,7 +222,52 @@ settles within each half-period.
 .. image:: state_change.png
    :width: 420px
 
-5 Output timing
+5 Plate-current loop
+====================
+
+The plate current is ten copies of the current into the iref pin, made by
+a regulated cascoded PMOS source. Its reference device sits at the main
+device's small drain-source voltage through its own cascode, and an
+NMOS-input OTA holds the main device's drain on the reference device's
+drain. The reference branch carries the bias generator's copy of the
+reference and, for each of the c units of the code tc[2:0], gains a copy
+of the PTAT current I_u and loses a 0.3 µA copy of the reference:
+
+   I_plate = 10 · I_pin · (1 + 0.03 · c · (κ · T / 300.15 K − 1))
+
+where κ is the MIM corner (0.883 at cap low, 1.121 at cap high). Every unit
+steers its two currents either into the branch or to a dump node, so no
+bias point moves with the code. Code 0 is the specification's channel, and
+every row of section 4 is held at code 0. A code step of one unit adds
+100 ppm/K to the plate current, so code 4 cancels a plate whose
+current-related sensitivity falls by 400 ppm/K.
+
+I_u comes from ptat_ref. A PNP pair of 1:8 emitter area (nine units of
+sky130_fd_pr__pnp_05v5_W3p40L3p40 in common centroid) gives ΔV_BE, which a
+ratio of like resistors scales to V_PTAT = 7 · ΔV_BE (0.38 V at 27 °C). A
+2.1 pF MIM capacitor moves C_fly · V_PTAT into a charge-balance integrator
+once a half-period (pump, t = 2 µs to 3 µs), and the integrator's output is
+sampled from t = 0 to 1 µs onto a held gate, which carries I_u. While the
+sequencer is in reset the integrator and the held gate are preset to their
+27 °C value. The loop's edges are edges that every half-period already
+has.
+
+The loop's control lines are given in the following table. Each comes from
+the sequencer through its own driver.
+
+===========  ==========================================================
+Line         Function
+===========  ==========================================================
+tc_q[2:0]    code, latched from tc at the first clock of a cycle and
+             following tc in reset; valid stays low for the window after
+             a cycle that started with a new code
+pump, fill   transfer (t = 2 µs to 3 µs) and refill of the flying
+             capacitor, complementary with break before make
+hold         sample of the integrator, t = 0 to 1 µs
+preset       integrator and held gate at their 27 °C value, in reset
+===========  ==========================================================
+
+6 Output timing
 ===============
 
 The output is read once a spinning cycle. The following table gives the
@@ -237,7 +289,7 @@ First valid after rst_n rises       two clock edges of synchronisation, four
 valid rises only after a whole cycle that started after rst_n was
 released, so the first output is never a partial sum.
 
-6 Layout
+7 Layout
 ========
 
 The core (ccia) and the averager are drawn, each by one Magic Tcl script,
@@ -275,7 +327,7 @@ Extraction         Magic, capacitance only, 8 s      Magic, capacitance only, 2 
 .. image:: averager_layout.png
    :width: 200px
 
-7 Not verified
+8 Not verified
 ==============
 
 The following items were not run in full, not met, or rest on an estimate.
@@ -324,4 +376,15 @@ open items.
 - The sequencer is checked as RTL. Its routed netlist was timed but not
   simulated, and the flow's parasitics come from one nominal extraction
   rule for both Liberty corners.
-- The plate is a bench model with no temperature drift of its sensitivity.
+- The specification's plate is a bench model with no temperature drift of
+  its sensitivity. The real plate of section 5 takes the kit's n-well
+  resistor for its ring and a sensitivity drift of -400 ppm/K, and its
+  process spread of sensitivity (about ±19 % with the n-well sheet
+  resistance) is a gain trim at test that is not modelled.
+- The plate-current loop is not drawn. Its headroom rows, V_DS less Vdsat
+  of the source's main device, cascode and reference device with the real
+  plate at code 7, stay open as out of reach at slow_hot and at the
+  crossings at 1.62 V, 105 °C and res high (section 5).
+- The loop's mismatch is run at code 0 only (the plate current spread over
+  16 samples). The PTAT part's own spread over mismatch at other codes was
+  not run.

@@ -55,7 +55,7 @@ if {[info exists argv0] && [file tail $argv0] eq "loop_curves.tcl"} {
     lassign $argv log data
     if {[catch {
         set channel [open $log r]
-        set rows [parse [read $channel]]
+        set rows [loop_curves::parse [read $channel]]
         close $channel
         puts [format "%4s %12s %12s %12s %10s" code "-40 C (uA)" "27 C (uA)" "105 C (uA)" "ppm/K"]
         for {set code 0} {$code < 8} {incr code} {
@@ -65,12 +65,18 @@ if {[info exists argv0] && [file tail $argv0] eq "loop_curves.tcl"} {
                 if {$c == $code} { dict set values $temp $plate; dict set values 27 $plate_27 }
             }
             puts [format "%4d %12.3f %12.3f %12.3f %10.1f" $code [dict get $values -40.0] \
-                      [dict get $values 27] [dict get $values 105.0] [slope $rows $code]]
+                      [dict get $values 27] [dict get $values 105.0] [loop_curves::slope $rows $code]]
         }
-        set channel [open $data w]
+        # the drift is zero at 27 C by its definition
+        set points {}
         foreach row $rows {
             lassign $row code temp - - drift
-            if {$code in {0 4}} { puts $channel "$code $temp $drift" }
+            if {$code in {0 4}} { lappend points [list $code $temp $drift] }
+        }
+        foreach code {0 4} { lappend points [list $code 27.0 0.0] }
+        set channel [open $data w]
+        foreach point [lsort -real -index 1 [lsort -integer -index 0 $points]] {
+            puts $channel [join $point]
         }
         close $channel
     } message]} {

@@ -8,8 +8,11 @@ An eight-contact Hall plate is biased with 100 µA and spun through eight
 states by 32 transmission gates. A capacitively coupled chopper amplifier
 (the core, gain 200) amplifies the chopped Hall voltage, and a
 switched-capacitor averager integrates the 64 samples of one spinning cycle
-with a gain of 4 and dumps at 976.6 Hz. A bias generator and a
-SystemVerilog sequencer complete the channel. The architecture is that of
+with a gain of 4 and dumps at 976.6 Hz. A plate-current loop copies the
+10 µA reference ten times into the plate and can add a programmable PTAT
+part (code tc[2:0], 100 ppm/K a step) that cancels a real plate's
+sensitivity drift. A bias generator and a SystemVerilog sequencer complete
+the channel. The architecture is that of
 Bakker and Huijsing, "A CMOS Spinning-Current Hall Effect Sensor with
 Integrated Submicrovolt Offset Instrumentation Amplifier" (1999), carried
 from 5 V to 1.8 V.
@@ -18,9 +21,10 @@ The block diagram shows the signal path and the control lines.
 
 ```
 clk 500 kHz ──► sequencer (SV) ──► drivers ─────┬──────────────┬────────────────────┐
-                                                │ en[31:0]     │ chop reset bridge  │ s1e s1 s2 achop dump
-iref 10 µA ──► bias_gen ──► plate_source ──► spin_matrix ──► ccia (core) ──────► averager ──► outp, outn
-                                   100 µA        │ c0..c7      Cin:Cf 200:1        Cs:Ci 1:16    valid
+tc[2:0] ──────────► │ tc_q, pump, fill, hold,   │ en[31:0]     │ chop reset bridge  │ s1e s1 s2 achop dump
+                    ▼ preset                     ▼              ▼                    ▼
+iref 10 µA ──► bias_gen ──► plate_loop ──► spin_matrix ──► ccia (core) ──────► averager ──► outp, outn
+                 ptat_ref ──► │ I_u  100 µA    │ c0..c7      Cin:Cf 200:1        Cs:Ci 4:65    valid
                                            hall_plate (bench model)
 ```
 
@@ -31,7 +35,7 @@ both, capacitance only, with the parallel fingers of each device merged
 into one instance (`make extractions`). Each drawn block also has its own
 configuration (signoff/ccia.toml, signoff/averager.toml) whose benches hold
 that block alone and simulate Magic's extraction as it is. The bias
-generator, plate source, spin matrix and drivers are transistor schematics,
+generator, plate-current loop, spin matrix and drivers are transistor schematics,
 and the sequencer runs as its RTL in ngspice's d_cosim.
 
 ## 1 Results
@@ -177,6 +181,8 @@ The Makefile carries the commands in the following table.
 | `make mismatch` | the chain over 16 mismatch samples at tt, fast_hot and slow_hot |
 | `make spin-static` | bias-in switch drop and plate current at ss, 1.62 V, −40 °C |
 | `make plate` | the plate model spun through eight states with ideal bias |
+| `make drift` | the chain with the real plate at code 4 at ss 1.62 V and ff 1.98 V at their corner's temperature and at 27 °C, and at tt at −40, 27 and 105 °C, with the drift of each against 27 °C |
+| `make loop-curves` | the loop's plate current at every code at tt at −40, 27 and 105 °C, and doc/loop_drift.png, the drift of codes 0 and 4 with the real plate |
 | `make sequencer` | the sequencer's self-checking Verilator bench, its Icarus reset test and the stock OpenROAD flow |
 | `make sequencer-bench` | the self-checking Verilator bench of the sequencer against the timing table |
 | `make reset-test` | the Icarus reset test: rst_n asserted at six points of a cycle and released at six clock phases |
@@ -200,14 +206,14 @@ The folders of the project hold the files in the following table.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: bias_gen, plate_source, tgate, tgate_bias, tgate_mid, tgate_small, tgate_sample, tgate_chop, tgate_sense, driver, inverter, ota_gain, ota_avg |
-| spice/ | upper levels: spin_matrix, ccia, averager, pudspin |
+| xschem/ | leaf cells: bias_gen, ptat_ref, loop_bias, loop_source, loop_unit, loop_ota, tgate, tgate_bias, tgate_mid, tgate_small, tgate_sample, tgate_chop, tgate_sense, driver, inverter, ota_gain, ota_avg |
+| spice/ | upper levels: spin_matrix, ccia, averager, plate_loop, loop_drive, pudspin |
 | layout/ | the Magic scripts of the core and the averager, and their shared drawing procedures |
 | rtl/ | sequencer and its co-simulation wrapper |
 | flow/ | the OpenROAD flow script of the sequencer, its settings, constraints and report readers |
 | model/ | the real-number model, its block-run decks and its one-cycle chain |
 | bench/ | the Hall plate model, the ngspice benches, and the sequencer bench and reset test |
-| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, mismatch selection for the offset split, model bench and its figure and INL procedures) |
+| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, mismatch selection for the offset split, model bench and its figure and INL procedures, loop cuts of ptat_ref for its stability bench, drift and loop-curve tables, CPU split of a run) and tools/timed/ngspice, which logs each run's CPU time |
 | tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design errors, crossings, record of design attempts and runs, layout picture |
