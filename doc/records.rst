@@ -1224,3 +1224,107 @@ points grew by 3 % and 1 %, and the time spent loading the matrix by 24 %,
 so the cost is the evaluation of its 70 MOSFETs and nine bipolars at every
 iteration, not its switching. Holding it in preset for the whole segment
 did not make the segment faster.
+
+10.4 Chain drift with the real plate
+------------------------------------
+
+``make drift`` ran the one-cycle chain with the real plate at code 4
+(bench/chain_real.spice, extracted core and averager) at the end of each
+temperature range and at 27 C, at the same process and supply, on the
+design of commit 260c201 (the circuits of commit af2d83d). Its table is
+given below. The channel's own gain drift is part of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - Temperature
+     - Sensitivity
+     - At 27 C
+     - Drift
+   * - ss, 1.62 V
+     - -40 C
+     - 11.408 V/T
+     - 11.436 V/T
+     - -0.245 %
+   * - ss, 1.62 V
+     - 105 C
+     - 11.420 V/T
+     - 11.436 V/T
+     - -0.140 %
+   * - ff, 1.98 V
+     - 105 C
+     - 11.152 V/T
+     - 11.205 V/T
+     - -0.473 %
+   * - tt, 1.8 V
+     - -40 C
+     - 11.306 V/T
+     - 11.321 V/T
+     - -0.132 %
+   * - tt, 1.8 V
+     - 105 C
+     - 11.285 V/T
+     - 11.321 V/T
+     - -0.318 %
+
+10.5 Plate current by code
+--------------------------
+
+``make loop-curves`` ran plate_drift at tt for every code at -40 C and
+105 C, and for codes 0 and 4 at -40, -20, 0, 50, 80 and 105 C, on the same
+design (schematic). The plate current over half a period at each
+temperature, and its slope between the two ends over its value at 27 C,
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - -40 C
+     - 27 C
+     - 105 C
+     - Slope
+   * - 0
+     - 100.99 µA
+     - 101.02 µA
+     - 101.06 µA
+     - 4.8 ppm/K
+   * - 1
+     - 100.30 µA
+     - 101.00 µA
+     - 101.83 µA
+     - 104.5 ppm/K
+   * - 2
+     - 99.62 µA
+     - 100.98 µA
+     - 102.59 µA
+     - 203.0 ppm/K
+   * - 3
+     - 98.93 µA
+     - 100.96 µA
+     - 103.35 µA
+     - 301.7 ppm/K
+   * - 4
+     - 98.25 µA
+     - 100.94 µA
+     - 104.11 µA
+     - 400.4 ppm/K
+   * - 5
+     - 97.57 µA
+     - 100.92 µA
+     - 104.87 µA
+     - 499.2 ppm/K
+   * - 6
+     - 96.88 µA
+     - 100.90 µA
+     - 105.63 µA
+     - 598.0 ppm/K
+   * - 7
+     - 96.20 µA
+     - 100.88 µA
+     - 106.39 µA
+     - 696.8 ppm/K
+
+S_I·I_plate/I_pin of the real plate against 27 C read -0.037 % at -40 C and
+-0.103 % at 105 C at code 4, against +2.66 % and -3.10 % at code 0.
