@@ -267,6 +267,53 @@ hold         sample of the integrator, t = 0 to 1 µs
 preset       integrator and held gate at their 27 °C value, in reset
 ===========  ==========================================================
 
+The plate current at every code with the real plate at tt is given in the
+following table (schematic, ``make loop-curves`` on commit 260c201). The
+slope is the change between -40 °C and 105 °C over the value at 27 °C.
+
+====  ==========  ==========  ==========  ===========
+Code  -40 °C      27 °C       105 °C      Slope
+====  ==========  ==========  ==========  ===========
+0     100.99 µA   101.02 µA   101.06 µA   4.8 ppm/K
+1     100.30 µA   101.00 µA   101.83 µA   104.5 ppm/K
+2     99.62 µA    100.98 µA   102.59 µA   203.0 ppm/K
+3     98.93 µA    100.96 µA   103.35 µA   301.7 ppm/K
+4     98.25 µA    100.94 µA   104.11 µA   400.4 ppm/K
+5     97.57 µA    100.92 µA   104.87 µA   499.2 ppm/K
+6     96.88 µA    100.90 µA   105.63 µA   598.0 ppm/K
+7     96.20 µA    100.88 µA   106.39 µA   696.8 ppm/K
+====  ==========  ==========  ==========  ===========
+
+The drift of S_I·I_plate/I_pin of the real plate against 27 °C at tt is
+shown below for code 0 and code 4, from the plate_drift bench (schematic,
+the same run). Code 4 holds it within 0.11 % from -40 °C to 105 °C, where
+code 0 leaves the plate's own -3.1 % to +2.7 %.
+
+.. image:: loop_drift.png
+   :width: 420px
+
+The whole channel with the real plate at code 4 was run at the ends of the
+temperature range and at 27 °C at the same process and supply (``make
+drift``, one cycle at +40 mT, extracted core and averager, commit
+260c201). Its sensitivity drift is given in the following table, and the
+channel's own gain drift is part of it.
+
+=================  ===========  ===========  =============  ========
+Process, supply    Temperature  Sensitivity  At 27 °C       Drift
+=================  ===========  ===========  =============  ========
+ss, 1.62 V         -40 °C       11.408 V/T   11.436 V/T     -0.25 %
+ss, 1.62 V         105 °C       11.420 V/T   11.436 V/T     -0.14 %
+ff, 1.98 V         105 °C       11.152 V/T   11.205 V/T     -0.47 %
+tt, 1.8 V          -40 °C       11.306 V/T   11.321 V/T     -0.13 %
+tt, 1.8 V          105 °C       11.285 V/T   11.321 V/T     -0.32 %
+=================  ===========  ===========  =============  ========
+
+The loop is not drawn. Its largest devices are the source's main device
+(6000 µm by 4 µm), its reference device (600 µm by 4 µm) and cascode
+(2000 µm by 0.5 µm), and the integrator's MIM capacitors (C_fly 2.1 pF,
+C_int 3.6 pF), about 34,000 µm² of gate and MIM area in all from the
+schematic's sizes. ptat_ref draws RUNPTAT µA at tt.
+
 6 Output timing
 ===============
 
