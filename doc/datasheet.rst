@@ -90,9 +90,10 @@ fast_hot     ff       1.98 V  105 °C       low
 ============================
 
 The following table gives the channel's characteristics over the four
-corners of section 3. Every figure was printed by one run of the project's
-continuous integration on a clean clone of commit 89eea50, which runs the
-sign-off of every configuration and has the circuits of this design. The
+corners of section 3, with the specification's plate at loop code 0. Every
+figure was printed by one run of the project's continuous integration on a
+clean clone of commit 9318462, which runs the sign-off of every
+configuration and has the circuits of this design. The
 source column says whether a figure comes from the real-number model, from
 the schematics, or from the extracted core and averager (with their
 parallel fingers merged) with every other block as a schematic. The core
@@ -110,42 +111,42 @@ figures from the extracted averager alone.
      - Source (bench)
    * - Sensitivity
      - all four corners
-     - 11.089 V/T to 11.401 V/T (11.282 V/T at tt)
+     - 11.239 V/T to 11.361 V/T (11.325 V/T at tt)
      - 10.64 V/T to 11.76 V/T
      - extracted (chain)
    * - Differential output at +40 mT
      - tt
-     - 0.4516 V
+     - 0.4533 V
      - 0.4256 V to 0.4704 V
      - extracted (chain)
    * - Residual offset, untrimmed
      - tt, worst of 16 mismatch samples
-     - 0.144 mT (sigma 0.058 mT)
+     - 0.149 mT (sample sigma 0.075 mT)
      - at most 0.3 mT
      - extracted (offset)
    * - Offset with nominal devices
      - all four corners, ±40 mT
-     - -0.002 mT to +0.034 mT
+     - -0.017 mT to +0.036 mT
      -
      - extracted (chain)
    * - Dynamic range of one averaged output (estimate)
      - slow_hot
-     - 53.2 dB
+     - 53.25 dB
      - at least 52 dB
      - extracted (noise)
    * - Supply power
      - tt
-     - 0.919 mW
+     - 0.959 mW
      - at most 2.0 mW
      - extracted (chain)
    * - INL over ±40 mT, in % of the 40 mT output
      - all four corners
-     - 0.0023 % at most (slow_hot)
+     - 0.0024 % at most (slow_hot)
      - at most 0.05 %
      - model (model)
    * - Model against transistors, sensitivity
      - all four corners
-     - 0.46 % at most
+     - 0.48 % at most
      - at most 2 %
      - model and extracted (model)
    * - Phase margin, core, differential and common-mode loops
@@ -169,10 +170,47 @@ figures from the extracted averager alone.
      - 87 kHz to 110 kHz at slow_hot
      - schematic (stability_gain)
    * - Plate current spread over 16 mismatch samples
-     - tt
-     - 0.37 % sigma
+     - tt, code 0
+     - 0.54 % sigma
      - at most 0.8 %
      - schematic (plate_current)
+   * - Plate current over ten times the iref pin current
+     - all four corners, code 0
+     - -0.19 % to +0.02 %
+     - within ±0.3 %
+     - schematic (plate_loop)
+   * - Drift of S_I·I_plate/I_pin, real plate, code 4
+     - all corners against 27 °C, tt at -40 °C and 105 °C
+     - -0.37 % to +0.18 %
+     - within ±0.6 %
+     - schematic (plate_drift)
+   * - Plate current ripple over a half-period, real plate, code 7
+     - all four corners
+     - 0.019 % at most
+     - at most 0.1 %
+     - schematic (plate_drift)
+   * - Plate current settling, code 7 from the ramp and after a step from
+       code 0
+     - all four corners
+     - 0.009 % and 0.0002 % at most
+     - within 0.05 %
+     - schematic (plate_loop)
+   * - Phase margin, plate-current loop (regulated cascode, PTAT reference)
+     - all four corners
+     - 85.0° and 63.2° at least
+     - at least 55°
+     - schematic (stability_loop, stability_ptat)
+   * - Source headroom, real plate, code 7, main, cascode and reference
+       device
+     - slow_hot
+     - 51.2 mV, 38.9 mV, 51.3 mV
+     - at least 50 mV (missed, out of reach)
+     - schematic (plate_drift)
+   * - Sensitivity with the real plate at code 4
+     - tt
+     - 11.321 V/T
+     - 10.64 V/T to 11.76 V/T
+     - extracted (chain_real)
    * - Averager gain against 64·Cs/Ci, ±112 mV input
      - all four corners
      - +0.027 % to +0.061 %
@@ -189,10 +227,10 @@ The sequencer's checks are given in the following table.
 =========================================  ===============  ===========  ===============
 Check                                      Figure           Limit        Source
 =========================================  ===============  ===========  ===============
-Failed checks of the timing table          0 of 104,402     0            RTL, Verilator
+Failed checks of the timing table          0 of 314,782     0            RTL, Verilator
 Unknown outputs after reset                0                0            RTL, Icarus
-Setup slack, slow and fast, 5 % derate     2.196 ns         at least 0   routed, OpenSTA
-Hold slack, slow and fast, 5 % derate      0.112 ns         at least 0   routed, OpenSTA
+Setup slack, slow and fast, 5 % derate     2.056 ns         at least 0   routed, OpenSTA
+Hold slack, slow and fast, 5 % derate      0.059 ns         at least 0   routed, OpenSTA
 Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
@@ -312,7 +350,7 @@ The loop is not drawn. Its largest devices are the source's main device
 (6000 µm by 4 µm), its reference device (600 µm by 4 µm) and cascode
 (2000 µm by 0.5 µm), and the integrator's MIM capacitors (C_fly 2.1 pF,
 C_int 3.6 pF), about 34,000 µm² of gate and MIM area in all from the
-schematic's sizes. ptat_ref draws RUNPTAT µA at tt.
+schematic's sizes. ptat_ref draws 19.7 µA at -40 °C and 23.2 µA at 105 °C at tt (ptat_ref bench), and the channel's power at tt rose by 0.040 mW with the loop.
 
 6 Output timing
 ===============

@@ -1092,9 +1092,9 @@ The PTAT reference and the plate source were first designed on their own
 benches at the four corners (bench/ptat_ref.spice, bench/stability_ptat.spice,
 bench/plate_loop.spice with a bench source for I_u, bench/stability_loop.spice),
 with the sample of the integrator from t = 4 us to 5 us. The figures of the
-design as kept, with the sample from t = 0 to 1 us, come from signoff sim of
-the benches of signoff/pudspin.toml on commit ad80061 and are given in the
-following table (schematic).
+design as kept, with the sample from t = 0 to 1 us, were printed by the
+clean-clone runs of commits af2d83d and 9318462 (the same circuits) and are
+given in the following table (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1115,7 +1115,7 @@ following table (schematic).
      - 0.338 µA
      - 0.265 µA
    * - PTAT law, I_u over its 27 C value against T/300.15 K (ptat_ref)
-     - +0.09 % at -40 C, -0.14 % at 105 C
+     - +0.07 % at -40 C, -0.16 % at 105 C
      - +0.19 %
      - -0.17 %
      - +0.09 %

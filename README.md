@@ -41,108 +41,128 @@ and the sequencer runs as its RTL in ngspice's d_cosim.
 ## 1 Results
 
 The figures of this section were printed by `bash .ci/run` on a clean clone
-of commit 89eea50 with an empty HOME, on the AMD machine of section 5. The
+of commit 9318462 with an empty HOME, on the AMD machine of section 5. The
 script runs `signoff run` on signoff/pudspin.toml, signoff/crossings.toml,
-signoff/ccia.toml and signoff/averager.toml, and each ended SIGNOFF PASS.
-Every planted fault of an ordinary run was caught: the feedback fault
-(miller_double), the logic fault (sense_early), the model fault
-(averager_narrow_sink, whose model bench ran at all four corners), and the
-layout faults of the core (layout_feedback_link) and of the averager
-(averager_cs_side, a pair of Cs units drawn on the wrong side), both caught
-by LVS. The run took 22.8 minutes and 7,099 CPU-s on 8 cores. The averager
-fault on the whole chain (averager_half_ci) runs only in a release run, and
-no release run was made of this commit. That fault was run alone on the
-same clone, from a copy of the configuration that lists it without the
-release mark: its patched schematic and layout gave a chain of 22.84 V/T
-and 0.915 V at +40 mT, so function_typical failed and the fault was caught.
+signoff/ccia.toml and signoff/averager.toml. signoff/ccia.toml and
+signoff/averager.toml ended SIGNOFF PASS. signoff/pudspin.toml and
+signoff/crossings.toml ended SIGNOFF OPEN, because the plate source's
+headroom rows with the real plate at code 7 are missed and stand in
+signoff/pending as out of reach, with their three attempts (below). Every
+other row passed. Every planted fault of an ordinary run was caught: the
+feedback fault (miller_double), the logic fault (sense_early), the model
+fault (averager_narrow_sink, on the INL of the model's block runs at all
+four corners), the loop fault (ptat_pair_four, the PNP pair drawn 1:4 in
+place of 1:8, caught by plate_drift), and the layout faults of the core
+(layout_feedback_link) and of the averager (averager_cs_side), both caught
+by LVS. The averager fault on the whole chain (averager_half_ci) runs only
+in a release run.
 
-The following table gives each sign-off row with its limit, its figure, the
+The following table gives each locked row with its limit, its figure, the
 corner, the bench and the netlist that the figure was read on. The chain,
 offset, noise and model figures come from the extracted core and the
-extracted averager, with the bias generator, plate source, spin matrix and
-drivers as schematics (signoff's own table calls these rows schematic,
-because those blocks are). The stability, plate-current and crossing
-figures come from block benches on schematics. The settling figure comes
-from the extracted core alone and the averager's gain and offset from the
-extracted averager alone, each with bench sources and kit devices around
-it. The INL and agreement rows come from the real-number model.
+extracted averager, with the bias generator, the plate-current loop, the
+spin matrix and the drivers as schematics (signoff's own table calls these
+rows schematic, because those blocks are). The stability, plate-current
+and crossing figures come from block benches on schematics. The settling
+figure comes from the extracted core alone and the averager's gain and
+offset from the extracted averager alone, each with bench sources and kit
+devices around it. The INL and agreement rows come from the real-number
+model. Every row of the channel is held with the specification's plate at
+loop code 0.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4516 V | tt | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.282 V/T | tt | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.089 V/T | slow_cold | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.195 V/T | slow_hot | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.401 V/T | fast_hot | chain | extracted core and averager |
-| Power | at most 2.0 mW | 0.919 mW | tt | chain | extracted core and averager |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.144 mT (sigma 0.058 mT) | tt | offset | extracted core and averager |
-| Residual offset, stretch | at most 0.1 mT | 0.144 mT, missed (2 samples of 16 over) | tt | offset | extracted core and averager |
-| Dynamic range of one averaged output (estimate) | at least 52 dB | 53.2 dB | slow_hot | noise | extracted core |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4533 V | tt | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.325 V/T | tt | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.262 V/T | slow_cold | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.239 V/T | slow_hot | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.361 V/T | fast_hot | chain | extracted core and averager |
+| Power | at most 2.0 mW | 0.959 mW | tt | chain | extracted core and averager |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.149 mT | tt | offset | extracted core and averager |
+| Residual offset, stretch | at most 0.1 mT | 0.149 mT, missed (3 samples of 16 over) | tt | offset | extracted core and averager |
+| Dynamic range of one averaged output (estimate) | at least 52 dB | 53.25 dB | slow_hot | noise | extracted core |
 | Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
 | Phase margin, averager, differential loop (hold and dump) | at least 55° | 71.5° to 81.4° | all four | stability_avg | schematic |
 | Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.6° to 87.4° | all four | stability_avg | schematic |
-| INL over ±40 mT | at most 0.05 % FS | 0.0023 % FS at most (slow_hot), 0.0004 % to 0.0009 % at the other corners | all four | model | model, extracted core and averager |
-| INL, stretch | at most 0.02 % FS | 0.0023 % FS at most, met | all four | model | model, extracted core and averager |
-| Model against transistors, sensitivity | at most 2 % | 0.29 % to 0.46 % | all four | model | model, extracted core and averager |
-| Sequencer bench, failed checks | 0 | 0 of 104,402 checks | | sequencer | RTL |
+| INL over ±40 mT | at most 0.05 % FS | 0.0024 % FS at most (slow_hot) | all four | model | model, extracted core and averager |
+| INL, stretch | at most 0.02 % FS | 0.0024 % FS at most, met | all four | model | model, extracted core and averager |
+| Model against transistors, sensitivity | at most 2 % | 0.17 % to 0.48 % | all four | model | model, extracted core and averager |
+| Sequencer bench, failed checks | 0 | 0 | | sequencer | RTL |
 | Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
-| Setup slack, slow and fast, 5 % derate | at least 0 | 2.196 ns | | flow | routed |
-| Hold slack, slow and fast, 5 % derate | at least 0 | 0.112 ns | | flow | routed |
+| Setup slack, slow and fast, 5 % derate | at least 0 | 2.056 ns | | flow | routed |
+| Hold slack, slow and fast, 5 % derate | at least 0 | 0.059 ns | | flow | routed |
 | Routing violations | 0 | 0 | | flow | routed |
 | Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0012 % to 0.073 % (worst at slow_hot) | all four | core (signoff/ccia.toml) | extracted core alone |
 | Averager gain against 64·Cs/Ci, ±112 mV input (averager_gain) | within ±1.0 % | +0.027 % to +0.061 % | all four | averager_gain (signoff/averager.toml) | extracted averager alone |
 | Averager offset, stretch (averager_offset) | at most 0.107 mT | 0.085 mT (sigma 0.026 mT), met | tt | averager_offset (signoff/averager.toml) | extracted averager alone |
 
-The noise bench holds the plate, spin matrix and core in one static phase,
-so its figure does not depend on the averager. The drawn averager lifted
-the sensitivity by about 0.3 % at every corner against the schematic one
-(11.251 V/T at tt before), inside the ±1 % that its gain budget allows. The
-model, which takes the averager's ratio from its unit counts, now agrees
-within 0.46 % against 0.12 % before.
+The plate-current loop now sets the plate current at code 0 to ten times
+the current into the iref pin within -0.19 % to +0.07 % over the corners
+(100.66 µA at slow_cold to 101.31 µA at fast_hot, against 99.16 µA to
+101.65 µA from the plate source before), so the sensitivity's spread over
+the corners narrowed from -1.0 % to +1.8 % of 11.2 V/T to +0.3 % to
++1.4 %. The loop added 0.040 mW at tt (0.959 mW against 0.919 mW), of
+which the PTAT reference draws about 21 µA. The residual offset read
+0.149 mT at worst against 0.144 mT before, with the mismatch samples now
+drawn over the loop's devices too.
 
-The drawn averager first read +2.95 % of gain and 0.855 mT of offset with
-nominal devices, from couplings of its layout, and the channel read
-0.195 mT until a chopper clock was parted from the output. Design errors 23
-to 26 give the causes and Pudspin design attempts and runs, section 9, the
-layout attempts. The averager's offset was then split by groups of its
-drawn devices: the bias devices of its OTA held the largest share (sigma
-0.061 mT of 0.072 mT), through the vbn reference of its CMFB, and the
-transfer switches the second (0.033 mT). Two attempts followed, a vbn
-mirror four times larger and transfer switches of NMOS alone, and they
-took the averager's own stretch row from 0.133 mT to 0.085 mT, met. The
-channel's stretch row stays missed at 0.144 mT. A channel run with the
-averager free of mismatch read 0.016 mT at worst (sigma 0.0035 mT), so the
-spread is the averager's own, but it is twice the spread of the averager's
-bench (0.058 mT against 0.026 mT sigma), and the cause of that difference
-was not found. A third attempt was not made. The earlier offset attempts
-and the offset budget are in section 2 of that document.
+The loop's own rows, printed by the same run, are given in the following
+table. None of them is locked. The real plate is the kit's n-well
+resistor with a sensitivity that falls by 400 ppm/K.
 
-The sensitivity over the four corners lies between -1.0 % and +1.8 % of
-11.2 V/T. The dynamic range is an estimate, and the estimate and its
-attempts toward 55 dB are recorded in section 3. The model's figures at
-each corner and the history of the model fault are in section 4, the
-sequencer's checks in section 5, the chain over mismatch and at a tight
-tolerance in section 6, and the core layout in section 7.
+| Loop row | Limit | Figure | Corner | Bench | Netlist |
+|---|---|---|---|---|---|
+| Plate current over ten times the iref pin current, code 0 (plate_current_corner) | within ±0.3 % | -0.191 % to +0.023 % | all four | plate_loop | schematic |
+| S_I·I_plate/I_pin, real plate, code 4, against 27 °C (plate_drift) | within ±0.6 % | -0.366 % to +0.182 % | slow_cold, slow_hot, fast_hot, and tt at -40 °C and 105 °C | plate_drift | schematic |
+| Plate current peak to peak over a half-period, real plate, code 7 (plate_ripple) | at most 0.1 % | 0.019 % at most | all four | plate_drift | schematic |
+| Plate current at the first cycle from the supply ramp, code 7 (plate_loop_settle_ramp) | within 0.05 % | 0.009 % at most | all four | plate_loop | schematic |
+| Plate current one cycle after a step from code 0 to 7 (plate_loop_settle_step) | within 0.05 % | 0.0002 % at most | all four | plate_loop | schematic |
+| Phase margin, regulated cascode (pm_plate_loop) | at least 55° | 85.0° to 86.0° | all four | stability_loop | schematic |
+| Phase margin, PTAT reference, dVBE amplifier and integrator in four switch states (pm_ptat_*) | at least 55° | 63.2° at least (pump phase, fast_hot) | all four | stability_ptat | schematic |
+| I_u against T/300.15 K (ptat_law) | within ±0.3 % | -0.167 % to +0.195 % | all four, tt at -40 °C and 105 °C | ptat_ref | schematic |
+| Chain with the real plate at code 4 (function_real_plate) | 10.64 V/T to 11.76 V/T | 11.321 V/T | tt | chain_real | extracted core and averager |
+| Source main device, V_DS less Vdsat, real plate, code 7 | at least 50 mV | 51.2 mV | slow_hot | plate_drift | schematic |
+| Source cascode, V_DS less Vdsat, real plate, code 7 | at least 50 mV | 38.9 mV, missed, out of reach | slow_hot | plate_drift | schematic |
+| Source reference device, V_DS less Vdsat, real plate, code 7 | at least 50 mV | 51.3 mV | slow_hot | plate_drift | schematic |
+| The three source margins at the crossings at 1.62 V and 105 °C | at least 50 mV | 28.6 mV, 42.5 mV and 28.7 mV at fs_hot, missed, out of reach | five crossings | plate_drift (signoff/crossings.toml) | schematic |
 
-The project's own rows, printed by the same run, are given in the following
-table. The crossing rows are those of signoff/crossings.toml, and their
-figures at every crossing are given in Pudspin block crossings, section 3.
+The headroom rows cannot be met with this plate and supply. With the real
+plate at code 7 at slow_hot the plate's top contact sits at 1.41 V, which
+leaves 0.21 V for the main device and its cascode, and each needs a Vdsat
+near 60 mV at 105 °C and 50 mV above it. The plan counted 1.30 V at that
+contact from 2,022 Ω/□ at res high, and the kit's models give 2,160 Ω/□.
+Three attempts balanced the two devices (Pudspin design attempts and runs,
+section 10.2, and the records under doc/attempts/), and the kept sizes give
+51.2 mV, 38.9 mV and 51.3 mV. At code 0 and with the specification's plate
+the source has its margin at every corner.
+
+`make drift` ran the whole channel with the real plate at code 4 at the
+ends of the temperature range and at 27 °C (extracted core and averager):
+its sensitivity drifts by -0.13 % to -0.47 %, with the channel's own gain
+drift included. `make loop-curves` gives the plate current of every code
+and the drift plot of the datasheet.
+
+The other project rows, printed by the same run, are given in the
+following table. The crossing rows are those of signoff/crossings.toml,
+and their figures at every crossing are given in Pudspin block crossings,
+section 3.
 
 | Own row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.002 mT to +0.034 mT | all four | chain | extracted core and averager |
-| Plate current over 16 mismatch samples, sigma over mean | at most 0.8 % | 0.37 % | tt | plate_current | schematic |
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.017 mT to +0.036 mT | all four | chain | extracted core and averager |
+| Plate current over 16 mismatch samples, sigma over mean, code 0 | at most 0.8 % | 0.54 % | tt | plate_current | schematic |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain | schematic |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain | schematic |
-| Crossing rows (stability at ten crossings, core A0 and f_c, start-up, plate headroom, bias-in drop) | as in signoff/crossings.toml | all 11 met | ten crossings | block benches | schematic |
+| INL from the model's block runs alone (inl_blocks) | at most 0.05 % FS | 0.0024 % FS at most | all four | model_inl | model |
+| Crossing rows (stability, core A0 and f_c, start-up, plate headroom at code 0, bias-in drop, loop margin) | as in signoff/crossings.toml | all 12 met | ten crossings | block benches | schematic |
 
-One item stands in signoff/pending, the project's own core-coupling: the
-coupling from each core output to its own virtual ground, which the
-extraction gives as 2.38 fF against the 0.5 fF of the gain budget and which
-is out of reach with the kit's extraction rules. The three attempts on one
-MIM unit that show this are recorded in Pudspin design attempts and runs,
-section 7.
+signoff/pending also holds the project's own core-coupling, the coupling
+from each core output to its own virtual ground, which the extraction gives
+as 2.38 fF against the 0.5 fF of the gain budget and which is out of reach
+with the kit's extraction rules (Pudspin design attempts and runs, section
+7). The offset stretch row, which gates nothing, stays missed, and its
+third attempt was not made here.
 
 ## 2 Set-up
 
