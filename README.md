@@ -313,3 +313,27 @@ The channel departs from the architecture in the following points.
 - The bridge capacitor that stores the core offset lies across Cf and
   empties onto vcm, and bridge2 holds its plates on vcm outside the settle
   phase (Pudspin design errors, entry 17).
+- The PTAT integrator is sampled from t = 0 to 1 µs, not at t = 4 µs, 13 µs
+  after its pump and on edges that every half-period already has (Pudspin
+  design errors, entry 30). The flying capacitor's refill (fill) is a
+  sequencer output of its own, the complement of pump, so that both have a
+  driver and break before make.
+- The loop's code bits reach plate_loop through two inverters each, not
+  drivers: they change only at a cycle start and steer currents that flow
+  at every code.
+- Each code unit steers both of its currents, a copy of I_u and a 0.3 µA
+  copy of the reference, into the reference branch or to a dump node, and
+  the branch's base is one copy of the reference diode, so code 0 holds no
+  unit current.
+- The source's main device and cascode are single devices of 300 and 100
+  fingers of the reference device's finger, not repeated instances (Pudspin
+  design errors, entry 27).
+- The stability bench of ptat_ref opens its two amplifier loops on a copy
+  of the cell's netlist that `make netlists` writes (tools/open_loop.tcl),
+  because the loops lie inside one flat leaf cell. The bench checks the
+  copy's operating point against an instance of the cell.
+- The combined models of the kit call the n-well resistor rnwell, and its
+  sizes are given in microns, as the models' scale=1u needs (Pudspin design
+  errors, entry 28).
+- The source headroom rows with the real plate at code 7 are out of reach
+  (section 1).
