@@ -276,9 +276,10 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        The loop's main device and cascode are single multi-finger devices
        and its code bits are driven by inverters (Pudspin design errors,
        entry 27), and the real-plate chain runs one cycle.
-     - The CPU time and the split by bench of the clean-clone runs of
-       commits 07b14ad and of this design on one machine (Pudspin design
-       attempts and runs, section 8).
+     - The CPU time of the clean-clone runs of commits 07b14ad and
+       9318462 on one machine, and the split of the latter by bench
+       (README, section 5). Not met: 16,032 CPU-s against 9,821 CPU-s,
+       because every channel run with the loop costs 40 % to 65 % more.
    * - R5-3
      - A charge-balance integrator pumped at 250 kHz ripples by 29 % of the
        PTAT part at the settling that the first cycle needs, 7.9 % of the

@@ -242,45 +242,45 @@ The folders of the project hold the files in the following table.
 
 One ngspice run has one thread. The figures of this section were measured
 on an AMD EPYC with 8 cores (nproc 8, one thread a core), with
-/usr/bin/time around the whole run. The following table gives the wall
-time of each configuration in the clean-clone run of commit 89eea50 of
-section 1, as signoff printed it. The per-process sampler of earlier runs
-was not run this time, so the split of the CPU time by bench is not
-measured for this commit. In the run of commit 5f779ce the offset bench
-held 60 % of the CPU time, the four chains 16 %, the model bench and the
-model fault 19 % (Pudspin design attempts and runs, section 8).
-
-| Part of the run | Wall |
-|---|---|
-| netlists, co-simulation model, layouts, extractions, unit tests | about 1 min |
-| signoff/pudspin.toml, rows (chain, offset, model, noise, stability, plate current, sequencer, flow) | 13.1 min |
-| signoff/pudspin.toml, faults miller_double, sense_early and averager_narrow_sink | 7.7 min |
-| signoff/crossings.toml, beside the channel | under 0.2 min |
-| signoff/ccia.toml: DRC, LVS, core bench at four corners, layout fault | 0.8 min |
-| signoff/averager.toml: DRC, LVS, gain at four corners, offset over 16 samples, layout fault | 1.2 min |
-| whole `bash .ci/run` (/usr/bin/time) | 22.8 min, 7,099 CPU-s (7,039 s user, 60 s system) |
-
-The whole runs measured on this machine are given in the following table.
+/usr/bin/time around the whole run, and the split by bench with
+tools/timed/ngspice first on PATH, which logs the CPU time of every ngspice
+run (`tclsh tools/cpu_split.tcl LOG`). The two clean-clone runs of the
+following table ran on the same machine within three hours, each with
+other simulations on one to three cores beside it for part of the run.
 
 | Run | CPU time | Wall |
 |---|---|---|
-| `bash .ci/run`, clean clone of commit ce811f4, empty HOME, 8 cores | 13,334 s | 43.8 min |
-| `bash .ci/run`, clean clone of commit 5f779ce, empty HOME, 8 cores | 10,106 s | 29.0 min |
-| `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | 6,459 s | 60.5 min |
-| `bash .ci/run`, clean clone of commit 89eea50, empty HOME, 8 cores | 7,099 s | 22.8 min |
-| `bash .ci/run`, the same, pinned to 2 cores (`taskset -c 0,1`, nproc 2) | 6,847 s | 64.8 min |
+| `bash .ci/run`, clean clone of commit 07b14ad (plate_source), empty HOME | 9,821 s (9,751 s user, 70 s system) | 31.3 min |
+| `bash .ci/run`, clean clone of commit 9318462 (plate-current loop), empty HOME | 16,032 s (15,940 s user, 92 s system) | 45.1 min |
 
-The offset deck took the xtrtol=5 of the other runs from commit 89eea50,
-once its samples agreed within 0.011 mT with a run at reltol=1e-4 and trtol
-1 (Pudspin design attempts and runs, section 6.1); at trtol 1 an offset
-sample took about a third longer. Every channel bench simulates both drawn
-blocks with their parallel fingers merged (73 transistors in the averager
-against Magic's 140, and 67 in the core against 348), and the other runs
-take xtrtol=5, whose figures stay within make numerics. A run with every
-core busy costs more CPU time than the same runs made two at a time, so
-the run pinned to 2 cores, which ended SIGNOFF PASS for all four
-configurations, took less CPU time and 64.8 minutes. For part of it an
-unrelated run of one fault shared the machine on the other six cores.
+The channel with the plate-current loop costs 63 % more CPU time than the
+commit before it, against the aim that a change raise no run's cost, and
+on a 2-core machine the run would come near or past CI's 120 minutes. This
+is not met. The split of the ngspice runs of commit 9318462 by bench is
+given in the following table (15,371 s of the 16,032 s; the rest is
+Verilator, the flow, xschem and Magic).
+
+| Bench | CPU time | Runs | Share |
+|---|---|---|---|
+| offset (16 mismatch samples) | 7,603 s | 16 | 49.5 % |
+| chain (four corners) | 3,242 s | 4 | 21.1 % |
+| model (block runs and one-cycle chain, four corners) | 2,223 s | 20 | 14.5 % |
+| plate_loop | 506 s | 4 | 3.3 % |
+| chain_real | 486 s | 1 | 3.2 % |
+| averager_offset | 354 s | 16 | 2.3 % |
+| plate_drift | 278 s | 14 | 1.8 % |
+| averager_gain | 175 s | 4 | 1.1 % |
+| every other bench and the four faults | 505 s | 134 | 3.3 % |
+
+The model fault now reruns only the model's block runs and sweep (50 s in
+all, where it reran a one-cycle chain at every corner before, some
+1,500 s), and the loop fault costs 53 s. The channel runs themselves
+became 40 % to 65 % dearer a run (an offset sample 475 s against about
+337 s, a chain 810 s against about 495 s, by the run folders' times of
+commit 07b14ad, which had no per-run log), while their time points grew by
+1 % to 13 %. ptat_ref's 70 MOSFETs and nine bipolars are evaluated at
+every iteration; Pudspin design attempts and runs, section 10.3, gives the
+runs that split this cost.
 
 ## 6 Deviations from the architecture
 
