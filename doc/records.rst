@@ -1328,3 +1328,13 @@ are given in the following table.
 
 S_I·I_plate/I_pin of the real plate against 27 C read -0.037 % at -40 C and
 -0.103 % at 105 C at code 4, against +2.66 % and -3.10 % at code 0.
+
+The whole-run cost did not follow these segments. In the clean-clone run
+of commit 9318462 an offset sample took 475 s and a chain 810 s, against
+about 337 s and 495 s in that of commit 07b14ad (README, section 5). A
+whole chain at tt with ptat_ref replaced by a current source then took
+997 s (176,706 iterations, 35,240 time points), and the same chain with
+ptat_ref had used 1,100 s when it was stopped before its end, both beside
+the release run and each other, so the machine's load sets these times as
+much as the circuit does. The cause of the extra cost of a whole channel
+run was not found, and no run was made alone on a quiet machine.
