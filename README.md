@@ -54,8 +54,13 @@ fault (averager_narrow_sink, on the INL of the model's block runs at all
 four corners), the loop fault (ptat_pair_four, the PNP pair drawn 1:4 in
 place of 1:8, caught by plate_drift), and the layout faults of the core
 (layout_feedback_link) and of the averager (averager_cs_side), both caught
-by LVS. The averager fault on the whole chain (averager_half_ci) runs only
-in a release run.
+by LVS. A release run (`signoff run --release` on each configuration of
+the same clone) ended the same way: SIGNOFF OPEN for signoff/pudspin.toml
+and signoff/crossings.toml on the same headroom rows, SIGNOFF PASS for the
+other two, and the averager fault on the whole chain (averager_half_ci),
+which runs only at a release, was caught with the other four (5 of 5). It
+took 20,548 CPU-s and 68.9 min, beside cost runs of up to three chains for
+part of it, and no release run of commit 07b14ad was made to compare.
 
 The following table gives each locked row with its limit, its figure, the
 corner, the bench and the netlist that the figure was read on. The chain,
@@ -252,6 +257,7 @@ other simulations on one to three cores beside it for part of the run.
 |---|---|---|
 | `bash .ci/run`, clean clone of commit 07b14ad (plate_source), empty HOME | 9,821 s (9,751 s user, 70 s system) | 31.3 min |
 | `bash .ci/run`, clean clone of commit 9318462 (plate-current loop), empty HOME | 16,032 s (15,940 s user, 92 s system) | 45.1 min |
+| `signoff run --release` on the four configurations, the same clone | 20,548 s (20,445 s user, 103 s system) | 68.9 min |
 
 The channel with the plate-current loop costs 63 % more CPU time than the
 commit before it, against the aim that a change raise no run's cost, and
