@@ -38,4 +38,16 @@ test empty {a log without figure lines fails} -body {
     loop_curves::parse "ngspice: error\n"
 } -returnCodes error -result {no plate_drift figure line at tt}
 
+test command_table {the command prints a row a code and writes codes 0 and 4 with 27 C} -body {
+    set here [file dirname [file normalize [info script]]]
+    set data [file join [tcltest::temporaryDirectory] loop_drift.txt]
+    set output [exec tclsh [file join $here .. tools loop_curves.tcl] \
+                    [file join $here cases loop_curves runs.txt] $data]
+    set channel [open $data r]
+    set points [split [string trim [read $channel]] \n]
+    close $channel
+    file delete $data
+    list [regexp -all -inline {\S+} [lindex [split $output \n] 2]] [llength $points] [lindex $points 2]
+} -result {{1 99.300 100.000 100.800 103.4} 6 {0 27.0 0.0}}
+
 cleanupTests
