@@ -30,7 +30,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 extractions: core-extraction averager-extraction
 core-extraction: $(BUILD)/merged/ccia.spice
-averager-extraction: $(BUILD)/merged/averager.spice
+averager-extraction: $(BUILD)/merged/averager.spice $(BUILD)/merged/averager_open.spice
 
 # Magic's extraction through signoff, with the fingers of each device merged,
 # is the netlist that the channel's benches simulate.
@@ -44,6 +44,15 @@ $(BUILD)/merged/averager.spice: $(BUILD)/layout/averager.gds spice/averager.spic
 	@mkdir -p $(@D)
 	signoff extract signoff/averager.toml averager
 	tclsh tools/merge_parallel.tcl $(BUILD)/extracted/averager.spice $@
+
+# The merged averager with the drains of the OTA's output cascodes on nets
+# of their own, for the loop breaks of bench/stability_avg.spice. The
+# virtual grounds and the CMFB nodes become ports for its DC ties.
+AVG_CUTS = @xota_vbpc:oa_p:amp_p @xota_vbnc:oa_p:amp_p @xota_vbpc:oa_n:amp_n @xota_vbnc:oa_n:amp_n
+
+$(BUILD)/merged/averager_open.spice: $(BUILD)/merged/averager.spice tools/open_loop.tcl
+	tclsh tools/open_loop.tcl $< $@ averager_open amp_p,oa_p,amp_n,oa_n,vgp,vgn,xota_vctrl,xota_vbn \
+	  $(AVG_CUTS)
 
 #------------------------------------------------------------------------------
 # DRC and LVS

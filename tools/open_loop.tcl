@@ -3,12 +3,15 @@
 #==============================================================================
 # A loop inside a flat leaf cell has no node where a bench can inject, so
 # the cell is copied under a new name with chosen device terminals moved to
-# new nets, which become ports.
+# new nets, which become ports. An extraction numbers its devices anew at
+# every layout change, so there a cut names the MOSFETs by their gate net.
 
 namespace eval open_loop {}
 
 # text: the netlist of one subcircuit; cuts: list of {element position old
-# new}, position counting the element's nodes from 0. Returns the copy.
+# new}, position counting the element's nodes from 0, or {@gate old new},
+# which moves the drain or source old of every MOSFET with that gate.
+# Returns the copy.
 proc open_loop::cut {text name ports cuts} {
     set joined [regsub -all {\n\+} $text " "]
     set lines {}
@@ -29,6 +32,21 @@ proc open_loop::cut {text name ports cuts} {
             continue
         }
         foreach item $cuts {
+            if {[string index [lindex $item 0] 0] eq "@"} {
+                lassign $item gate old new
+                if {![is_mosfet $words] || [lindex $words 2] ne [string range $gate 1 end]} {
+                    continue
+                }
+                set drain [expr {[lindex $words 1] eq $old}]
+                set source [expr {[lindex $words 3] eq $old}]
+                if {$drain && $source} {
+                    error "[lindex $words 0]: drain and source both on '$old'"
+                }
+                if {!$drain && !$source} continue
+                lset words [expr {$drain ? 1 : 3}] $new
+                dict set applied $gate$old 1
+                continue
+            }
             lassign $item element position old new
             if {$first ne [string tolower $element]} continue
             set index [expr {$position + 1}]
@@ -44,6 +62,13 @@ proc open_loop::cut {text name ports cuts} {
         error "no .subckt in the netlist"
     }
     foreach item $cuts {
+        if {[string index [lindex $item 0] 0] eq "@"} {
+            lassign $item gate old
+            if {![dict exists $applied $gate$old]} {
+                error "no MOSFET with gate [string range $gate 1 end] on '$old'"
+            }
+            continue
+        }
         lassign $item element position
         if {![dict exists $applied $element$position]} {
             error "no element $element in the netlist"
@@ -52,9 +77,15 @@ proc open_loop::cut {text name ports cuts} {
     return "[join $lines \n]\n"
 }
 
+# an X line of a kit MOSFET: drain, gate, source and body, then the model
+proc open_loop::is_mosfet {words} {
+    expr {[string tolower [string index [lindex $words 0] 0]] eq "x"
+          && [regexp {^sky130_fd_pr__[np]fet} [lindex $words 5]]}
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "open_loop.tcl"} {
     if {[llength $argv] < 5} {
-        puts stderr "usage: tclsh tools/open_loop.tcl IN OUT NAME PORTS ELEMENT:POSITION:OLD:NEW ..."
+        puts stderr "usage: tclsh tools/open_loop.tcl IN OUT NAME PORTS ELEMENT:POSITION:OLD:NEW|@GATE:OLD:NEW ..."
         exit 2
     }
     lassign $argv source target name ports
@@ -62,7 +93,11 @@ if {[info exists argv0] && [file tail $argv0] eq "open_loop.tcl"} {
         set cuts {}
         foreach word [lrange $argv 4 end] {
             set fields [split $word :]
-            if {[llength $fields] != 4 || ![string is integer -strict [lindex $fields 1]]} {
+            if {[string index $word 0] eq "@"} {
+                if {[llength $fields] != 3 || [string length [lindex $fields 0]] < 2} {
+                    error "cut '$word' is not @GATE:OLD:NEW"
+                }
+            } elseif {[llength $fields] != 4 || ![string is integer -strict [lindex $fields 1]]} {
                 error "cut '$word' is not ELEMENT:POSITION:OLD:NEW"
             }
             lappend cuts $fields
