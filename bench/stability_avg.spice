@@ -10,7 +10,9 @@ stability_avg: loop gains of the drawn averager in its four switch states
 * Supply, reference and bias
 *==============================================================================
 
+* The averager has its own supply, so that idd_ua is its current alone.
 vdd    vdd    0  {vdd}
+vdda   vdda   0  {vdd}
 iref   vdd    iref 10u
 rref   vdd    iref 10Meg
 
@@ -47,12 +49,13 @@ xd_hold    dump_n ghold ghold_b vdd 0 driver
 * every load of the OTA outputs (output chopper, CMFB sensing capacitors,
 * their wiring) stays on oa_p and oa_n. The core outputs sit at vcm_gain.
 xavg vcm_gain vcm_gain outp outn gs1e gs1e_b gs1ed gs1ed_b gs1 gs1_b gs2 gs2_b
-+ gachop_s gachop_s_b gachop_x gachop_x_b gdump gdump_b ghold ghold_b ib_avg vcm_avg vdd 0
++ gachop_s gachop_s_b gachop_x gachop_x_b gdump gdump_b ghold ghold_b ib_avg vcm_avg vdda 0
 + amp_p oa_p amp_n oa_n vgp vgn vctrl vbn averager_open
 
-* output load of the datasheet
-cloadp outp   0  2p
-cloadn outn   0  2p
+* output load, 2 pF a side as in the channel benches
+.param cload=2p
+cloadp outp   0  {cload}
+cloadn outn   0  {cload}
 
 * Series voltage and shunt current injection on each side, the load side
 * on the positive terminal
@@ -88,18 +91,20 @@ lk     vctrl  k  1T
 * Four switch states with achop straight: hold (every switch open, Ci in
 * feedback through the hold switches), sample (s1 and s1e, the CMFB
 * capacitors across its sensing capacitors), transfer (s2, Cs on the
-* virtual grounds) and dump (s1, s1e and dump, unity feedback). In each,
-* the differential and common-mode loops take a voltage and a current
-* injection; tools/loop_margin.tcl combines them.
+* virtual grounds) and dump (s1, s1e and dump, unity feedback). Each loop
+* takes a voltage and a current injection, which tools/loop_margin.tcl
+* combines.
 .control
 set noaskquit
 save v(amp_p) v(amp_n) v(oa_p) v(oa_n) v(outp) v(outn) v(vctrl) v(vbn) i(vbp) i(vbn)
++ i(vdda) v(xavg.xota_tail)
 
 * operating point in hold
 op
-let ocm_v = 0.5*(v(outp) + v(outn))
-let vctrl_v = v(vctrl)
-print ocm_v vctrl_v
+let idd_ua = -i(vdda)*1e6
+let tail_v = v(xavg.xota_tail)
+let ocm_v  = 0.5*(v(outp) + v(outn))
+print idd_ua tail_v ocm_v
 
 foreach config 0 1 2 3
   alter vs1e dc = 0
@@ -123,8 +128,13 @@ foreach config 0 1 2 3
     alter vdump dc = $&vdd_v
   end
 
-  * differential, then common mode
-  foreach sign -1 1
+  * differential, then common mode in the two states of the CMFB
+  * capacitors
+  set signs = ( -1 1 )
+  if $config > 1
+    set signs = ( -1 )
+  end
+  foreach sign $signs
     set mode = dm
     if $sign = 1
       set mode = cm
@@ -133,7 +143,7 @@ foreach config 0 1 2 3
     * voltage injection
     alter vbp acmag = 1
     alter vbn acmag = $sign
-    ac dec 20 10 1g
+    ac dec 20 1k 1g
     let tv = -(v(amp_p) + $sign*v(amp_n))/(v(oa_p) + $sign*v(oa_n))
     set voltage_plot = $curplot
     alter vbp acmag = 0
@@ -142,7 +152,7 @@ foreach config 0 1 2 3
     * current injection, 1 A a side
     alter ibp acmag = 1
     alter ibn acmag = $sign
-    ac dec 20 10 1g
+    ac dec 20 1k 1g
     let iret = -(i(vbp) + $sign*i(vbn))/2
     let tv = {$voltage_plot}.tv
     wrdata loop_{$name}_{$mode}.txt tv iret

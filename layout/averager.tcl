@@ -24,7 +24,7 @@ set sizes {
     M8    {nfet_01v8       16    2      4}
     M9    {nfet_01v8        4    1      2}
     M10   {nfet_01v8        4    1      2}
-    MB1   {pfet_01v8       16    1      2}
+    MB1   {pfet_01v8       64    1      8}
     MB2   {pfet_01v8       32    1      4}
     MB3   {nfet_01v8        8    1      4}
     MB4   {pfet_01v8        8    1      1}
@@ -274,12 +274,15 @@ set device_rows [list \
         [mos MB7 {s pbc d vbpc g vbpc b vdd}] \
         [mos MB2 {s vdd d vbn g ibias b vdd}]] \
     [list \
+        [resistor RB nbc nb1] [resistor RB nb2 nb1] \
+        [resistor RB nb2 nb3] [resistor RB vss nb3] \
+        [resistor RB vdd pb1] [resistor RB pb2 pb1] \
+        [resistor RB pb2 pb3] [resistor RB pbc pb3]] \
+    [list \
         [mim UNIT vctrl oa_p] [mim UNIT vctrl oa_p] \
         [mim UNIT cap_ctrl_p cap_out_p] [mim UNIT cap_ctrl_p cap_out_p] \
         [mim UNIT cap_ctrl_n cap_out_n] [mim UNIT cap_ctrl_n cap_out_n] \
-        [mim UNIT vctrl oa_n] [mim UNIT vctrl oa_n] \
-        [resistor RB nbc vss] \
-        [resistor RB vdd pbc]] \
+        [mim UNIT vctrl oa_n] [mim UNIT vctrl oa_n]] \
     [concat \
         [tg TSN oa_p cap_out_p s1 s1_b] \
         [tg TSN vcm cap_out_p s2 s2_b] \

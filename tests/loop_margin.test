@@ -117,8 +117,8 @@ test starts_below_one {a loop below 1 at the first point fails} -body {
 # pole at 10 MHz with a sqrt(2) gain; or at 17.32 MHz with fu = 11.55 MHz
 # for 60 degrees)
 proc write_folder {folder low_state low_mode} {
-    foreach state $loop_margin::configurations {
-        foreach mode $loop_margin::modes {
+    dict for {mode states} $loop_margin::states {
+        foreach state $states {
             if {$state eq $low_state && $mode eq $low_mode} {
                 set loop {known_loop}
                 set pole 10e6
@@ -157,9 +157,9 @@ test worst_first {the worst state comes first in the list} -body {
 
 test worst_last {the worst state comes last in the list} -body {
     set folder [makeDirectory worst_last]
-    write_folder $folder dump cm
+    write_folder $folder sample cm
     set lines [loop_margin::figures $folder]
-    lmap name {pm_dm_deg pm_cm_deg pm_cm_dump_deg ugf_cm_dump_mhz} {
+    lmap name {pm_dm_deg pm_cm_deg pm_cm_sample_deg ugf_cm_sample_mhz} {
         format %.0f [figure $lines $name]
     }
 } -result {60 45 45 10}
@@ -167,9 +167,9 @@ test worst_last {the worst state comes last in the list} -body {
 test missing_file {a state with no file fails} -body {
     set folder [makeDirectory missing]
     write_folder $folder hold dm
-    file delete [file join $folder loop_transfer_cm.txt]
+    file delete [file join $folder loop_transfer_dm.txt]
     loop_margin::figures $folder
-} -returnCodes error -match glob -result {missing file */loop_transfer_cm.txt}
+} -returnCodes error -match glob -result {missing file */loop_transfer_dm.txt}
 
 test garbled_line {a line without its six numbers fails} -body {
     loop_margin::read_probe [file join $here cases loop_margin garbled.txt]

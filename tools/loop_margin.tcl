@@ -6,9 +6,11 @@
 # current injection of 1 A at the same break. Middlebrook's combination of
 # the two removes the loading at the break.
 
+# Switch states by mode. The common-mode loop sees only the two states of
+# the CMFB capacitors: open (hold, transfer) and across the sensing
+# capacitors (sample, dump).
 namespace eval loop_margin {
-    variable configurations {hold sample transfer dump}
-    variable modes          {dm cm}
+    variable states {dm {hold sample transfer dump} cm {hold sample}}
 }
 
 #------------------------------------------------------------------------------
@@ -139,12 +141,11 @@ proc loop_margin::margins {rows} {
 # Figures of a run folder
 #------------------------------------------------------------------------------
 
-# Each configuration's margins by mode, then the worst of each mode.
+# Each state's margins by mode, then the worst of each mode.
 proc loop_margin::figures {folder} {
-    variable configurations
-    variable modes
+    variable states
     set lines {}
-    foreach mode $modes {
+    dict for {mode configurations} $states {
         set worst {}
         foreach configuration $configurations {
             set result [margins [read_probe [file join $folder loop_${configuration}_$mode.txt]]]

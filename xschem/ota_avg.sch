@@ -17,30 +17,32 @@ C {ipin.sym} -400 -140 0 0 {name=p_s2 lab=s2}
 C {ipin.sym} -400 -120 0 0 {name=p_s2_b lab=s2_b}
 C {iopin.sym} -400 -100 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=16 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=64 nf=8 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=lMB1d lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=lMB1g lab=ibias}
 C {lab_pin.sym} 20 -30 0 1 {name=lMB1s lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=lMB1b lab=vdd}
-T {diode on the 10 uA reference, two PMOS units of 8/1} 60 -10 0 0 0.2 0.2 {}
+T {diode on the 10 uA reference, eight PMOS units of 8/1. Every branch runs at a
+quarter of the reference, which puts the loop crossover near 5 MHz, below
+the poles of the switches in the averager's loop} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MB2 L=1 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=lMB2d lab=vbn}
 C {lab_pin.sym} -20 200 0 0 {name=lMB2g lab=ibias}
 C {lab_pin.sym} 20 170 0 1 {name=lMB2s lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=lMB2b lab=vdd}
-T {four units, 20 uA into the NMOS reference} 60 190 0 0 0.2 0.2 {}
+T {four units, 5 uA into the NMOS reference} 60 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB3 L=1 W=8 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=lMB3d lab=vbn}
 C {lab_pin.sym} -20 400 0 0 {name=lMB3g lab=vbn}
 C {lab_pin.sym} 20 430 0 1 {name=lMB3s lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=lMB3b lab=vss}
-T {four NMOS units at 20 uA, also the CMFB reference: its mismatch sets the output CM} 60 390 0 0 0.2 0.2 {}
+T {four NMOS units at 5 uA, also the CMFB reference: its mismatch sets the output CM} 60 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MB4 L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=lMB4d lab=vbnc}
 C {lab_pin.sym} -20 600 0 0 {name=lMB4g lab=ibias}
 C {lab_pin.sym} 20 570 0 1 {name=lMB4s lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=lMB4b lab=vdd}
-T {5 uA for the NMOS cascode bias} 60 590 0 0 0.2 0.2 {}
+T {1.25 uA for the NMOS cascode bias} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MB5 L=2 W=8 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=lMB5d lab=vbnc}
 C {lab_pin.sym} -20 800 0 0 {name=lMB5g lab=vbnc}
@@ -49,15 +51,27 @@ C {lab_pin.sym} 20 800 0 1 {name=lMB5b lab=vss}
 T {half of M7 at half its current} 60 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1000 0 0 {name=RB1 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 970 0 1 {name=lRB1p lab=nbc}
-C {lab_pin.sym} 0 1030 0 1 {name=lRB1m lab=vss}
+C {lab_pin.sym} 0 1030 0 1 {name=lRB1m lab=nb1}
 C {lab_pin.sym} -20 1000 0 0 {name=lRB1b lab=vss}
-T {5 uA through R puts about 0.25 V across the sinks} 40 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1000 0 0 {name=RB3 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 970 0 1 {name=lRB3p lab=nb1}
+C {lab_pin.sym} 200 1030 0 1 {name=lRB3m lab=nb2}
+C {lab_pin.sym} 180 1000 0 0 {name=lRB3b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1000 0 0 {name=RB4 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 970 0 1 {name=lRB4p lab=nb2}
+C {lab_pin.sym} 400 1030 0 1 {name=lRB4m lab=nb3}
+C {lab_pin.sym} 380 1000 0 0 {name=lRB4b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1000 0 0 {name=RB5 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 970 0 1 {name=lRB5p lab=nb3}
+C {lab_pin.sym} 600 1030 0 1 {name=lRB5m lab=vss}
+C {lab_pin.sym} 580 1000 0 0 {name=lRB5b lab=vss}
+T {1.25 uA through four R puts about 0.25 V across the sinks} 40 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MB6 L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=lMB6d lab=vbpc}
 C {lab_pin.sym} -20 1200 0 0 {name=lMB6g lab=vbn}
 C {lab_pin.sym} 20 1230 0 1 {name=lMB6s lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=lMB6b lab=vss}
-T {5 uA for the PMOS cascode bias} 60 1190 0 0 0.2 0.2 {}
+T {1.25 uA for the PMOS cascode bias} 60 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MB7 L=2 W=16 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=lMB7d lab=vbpc}
 C {lab_pin.sym} -20 1400 0 0 {name=lMB7g lab=vbpc}
@@ -66,15 +80,27 @@ C {lab_pin.sym} 20 1400 0 1 {name=lMB7b lab=vdd}
 T {half of M5 at half its current} 60 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=RB2 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=lRB2p lab=vdd}
-C {lab_pin.sym} 0 1630 0 1 {name=lRB2m lab=pbc}
+C {lab_pin.sym} 0 1630 0 1 {name=lRB2m lab=pb1}
 C {lab_pin.sym} -20 1600 0 0 {name=lRB2b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 1600 0 0 {name=RB6 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1570 0 1 {name=lRB6p lab=pb1}
+C {lab_pin.sym} 200 1630 0 1 {name=lRB6m lab=pb2}
+C {lab_pin.sym} 180 1600 0 0 {name=lRB6b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1600 0 0 {name=RB7 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1570 0 1 {name=lRB7p lab=pb2}
+C {lab_pin.sym} 400 1630 0 1 {name=lRB7m lab=pb3}
+C {lab_pin.sym} 380 1600 0 0 {name=lRB7b lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 1600 0 0 {name=RB8 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1570 0 1 {name=lRB8p lab=pb3}
+C {lab_pin.sym} 600 1630 0 1 {name=lRB8m lab=pbc}
+C {lab_pin.sym} 580 1600 0 0 {name=lRB8b lab=vss}
 T {same drop across the top sources} 40 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M0 L=1 W=12 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=lM0d lab=tail}
 C {lab_pin.sym} 580 0 0 0 {name=lM0g lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=lM0s lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=lM0b lab=vss}
-T {six NMOS units, 30 uA} 660 -10 0 0 0.2 0.2 {}
+T {six NMOS units, 7.5 uA} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M1 L=1 W=40 nf=8 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=lM1d lab=fold_n}
 C {lab_pin.sym} 580 200 0 0 {name=lM1g lab=inp}
@@ -91,7 +117,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=lM3d lab=fold_p}
 C {lab_pin.sym} 1180 0 0 0 {name=lM3g lab=ibias}
 C {lab_pin.sym} 1220 -30 0 1 {name=lM3s lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=lM3b lab=vdd}
-T {five PMOS units, 25 uA: 15 uA to the pair, 10 uA to the output} 1260 -10 0 0 0.2 0.2 {}
+T {five PMOS units, 6.25 uA: 3.75 uA to the pair, 2.5 uA to the output} 1260 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M4 L=1 W=40 nf=5 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=lM4d lab=fold_n}
 C {lab_pin.sym} 1180 200 0 0 {name=lM4g lab=ibias}
@@ -124,7 +150,7 @@ C {lab_pin.sym} 1220 1170 0 1 {name=lM9d lab=sink_p}
 C {lab_pin.sym} 1180 1200 0 0 {name=lM9g lab=vctrl}
 C {lab_pin.sym} 1220 1230 0 1 {name=lM9s lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=lM9b lab=vss}
-T {two NMOS units at 10 uA, so vctrl = vbn at balance} 1260 1190 0 0 0.2 0.2 {}
+T {two NMOS units at 2.5 uA, so vctrl = vbn at balance} 1260 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1400 0 0 {name=M10 L=1 W=4 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1370 0 1 {name=lM10d lab=sink_n}
 C {lab_pin.sym} 1180 1400 0 0 {name=lM10g lab=vctrl}
