@@ -50,7 +50,7 @@ xd_hold    dump_n ghold ghold_b vdd 0 driver
 * their wiring) stays on oa_p and oa_n. The core outputs sit at vcm_gain.
 xavg vcm_gain vcm_gain outp outn gs1e gs1e_b gs1ed gs1ed_b gs1 gs1_b gs2 gs2_b
 + gachop_s gachop_s_b gachop_x gachop_x_b gdump gdump_b ghold ghold_b ib_avg vcm_avg vdda 0
-+ amp_p oa_p amp_n oa_n vgp vgn vctrl vbn averager_open
++ amp_p oa_p amp_n oa_n vgp vgn vctrl vbn_ota averager_open
 
 * output load, 2 pF a side as in the channel benches
 .param cload=2p
@@ -78,7 +78,7 @@ ltn    vgn    outn  1T
 * through 1 TH to the level that the clocked CMFB settles to, vbn plus the
 * output common-mode error. The 0.3 V floor keeps the solver out of a
 * false state in which vctrl goes negative.
-bk     k      0  v = max(0.3, v(vbn) + 0.5*(v(oa_p) + v(oa_n)) - v(vcm_avg))
+bk     k      0  v = max(0.3, v(vbn_ota) + 0.5*(v(oa_p) + v(oa_n)) - v(vcm_avg))
 lk     vctrl  k  1T
 
 * Made by make averager-extraction from the merged extraction
@@ -96,7 +96,7 @@ lk     vctrl  k  1T
 * combines.
 .control
 set noaskquit
-save v(amp_p) v(amp_n) v(oa_p) v(oa_n) v(outp) v(outn) v(vctrl) v(vbn) i(vbp) i(vbn)
+save v(amp_p) v(amp_n) v(oa_p) v(oa_n) v(outp) v(outn) v(vctrl) v(vbn_ota) i(vbp) i(vbn)
 + i(vdda) v(xavg.xota_tail)
 
 * operating point in hold

@@ -10,9 +10,10 @@ resistance and capacitance and fast ones with low. The ranges of the
 specification (1.62 V to 1.98 V, -40 °C to 105 °C) also allow corners that
 cross these pairings, and every analog block must work there too. The
 configuration signoff/crossings.toml holds ten such crossings and runs the
-shortest bench of each block at every one of them. All figures are
-schematic figures, with junction areas from the kit's symbols and the
-estimated wire loads of the benches.
+shortest bench of each block at every one of them. The averager figures
+come from its extraction, and all others are schematic figures, with
+junction areas from the kit's symbols and the estimated wire loads of the
+benches.
 
 2 Crossings
 ===========
@@ -70,25 +71,31 @@ sf_hot                92.4       90.4   94.6   100.4         -5.8               
 3.2 Averager OTA
 ----------------
 
-The averager figures come from bench/stability_avg.spice, with the
-switched-capacitor CMFB in hold. pm_dm_deg is the smaller of the hold and
-dump margins, a0_swing_db is the gain with 0.23 V a side held on Ci, and
-tail_v is the voltage across the input pair's tail.
+The averager figures come from bench/stability_avg.spice. It opens the
+extracted averager at its OTA outputs and drives it from bias_gen and the
+channel's drivers, with 2 pF a side on the outputs. pm_dm_deg is the
+smallest margin of the differential loop over hold, sample, transfer and
+dump, which is the hold margin at every crossing, and pm_cm_deg that of the
+common-mode loop in hold and sample. ugf_mhz and gm_db are the crossover
+and gain margin of the differential loop in hold, tail_v is the voltage
+across the input pair's tail and idd_ua the averager's supply current.
+These figures were printed by the crossings run of the continuous
+integration on a clean clone of commit 7d4ef93.
 
-===============  =========  =========  =====  ===========  =======  ======  ======
-Crossing         pm_dm_deg  pm_cm_deg  a0_db  a0_swing_db  ugf_mhz  tail_v  idd_ua
-===============  =========  =========  =====  ===========  =======  ======  ======
-slow_cold             72.0       87.6   82.0         80.4     15.9   0.227      72
-fast_hot_low          82.3       87.0   74.6         72.4     13.7   0.346      73
-ss_rc_low_cold        74.7       87.9   78.2         77.1     16.0   0.227      72
-ss_rc_low_hot         80.4       87.7   73.5         71.5     13.3   0.303      72
-ff_rc_high_cold       80.5       86.4   82.0         80.3     17.3   0.270      72
-ff_rc_high_hot        81.2       86.5   78.6         74.3     13.7   0.346      73
-fs_cold               76.7       87.6   83.2         81.5     17.5   0.214      72
-fs_hot                79.3       87.5   79.4         75.6     13.9   0.290      73
-sf_cold               79.9       86.3   80.6         79.0     16.5   0.282      71
-sf_hot                81.0       86.4   77.5         73.6     13.3   0.358      73
-===============  =========  =========  =====  ===========  =======  ======  ======
+===============  =========  =========  =======  =====  ======  ======
+Crossing         pm_dm_deg  pm_cm_deg  ugf_mhz  gm_db  tail_v  idd_ua
+===============  =========  =========  =======  =====  ======  ======
+slow_cold             66.3      101.5     4.95   14.1   0.273    29.2
+fast_hot_low          76.5       89.2     3.83   20.2   0.399    29.9
+ss_rc_low_cold        66.9      100.2     4.88   14.4   0.274    29.1
+ss_rc_low_hot         74.8       91.2     3.74   18.6   0.362    29.8
+ff_rc_high_cold       75.5       90.4     5.07   18.9   0.309    29.3
+ff_rc_high_hot        76.4       89.3     3.89   20.1   0.398    29.9
+fs_cold               71.7       93.3     4.96   16.4   0.266    29.3
+fs_hot                75.5       90.5     3.81   19.0   0.355    29.9
+sf_cold               74.5       91.4     5.10   18.2   0.317    29.2
+sf_hot                75.9       89.8     3.89   19.6   0.405    29.9
+===============  =========  =========  =======  =====  ======  ======
 
 3.3 Plate bias path
 -------------------

@@ -72,7 +72,8 @@ Hall plate                 8 kΩ between opposite contacts, 140 V/(A·T),
                            5 mT raw offset, 0.2 pF a contact, code 0
 Real plate (section 5)     n-well ring of 4 kΩ a side at typical,
                            140 V/(A·T) · (1 − 400 ppm/K · (T − 27 °C))
-Output load                2 pF a side
+Output load                2 pF a side (the averager's loops keep their
+                           margin from 1.5 pF to 20 pF a side)
 =========================  ===================================================
 
 The process corners are those of the sign-off configuration.
@@ -92,7 +93,7 @@ fast_hot     ff       1.98 V  105 °C       low
 The following table gives the channel's characteristics over the four
 corners of section 3, with the specification's plate at loop code 0. Every
 figure was printed by one run of the project's continuous integration on a
-clean clone of commit 9318462, which runs the sign-off of every
+clean clone of commit 7d4ef93, which runs the sign-off of every
 configuration and has the circuits of this design. The
 source column says whether a figure comes from the real-number model, from
 the schematics, or from the extracted core and averager (with their
@@ -111,22 +112,22 @@ figures from the extracted averager alone.
      - Source (bench)
    * - Sensitivity
      - all four corners
-     - 11.239 V/T to 11.361 V/T (11.325 V/T at tt)
+     - 11.245 V/T to 11.364 V/T (11.327 V/T at tt)
      - 10.64 V/T to 11.76 V/T
      - extracted (chain)
    * - Differential output at +40 mT
      - tt
-     - 0.4533 V
+     - 0.4534 V
      - 0.4256 V to 0.4704 V
      - extracted (chain)
    * - Residual offset, untrimmed
      - tt, worst of 16 mismatch samples
-     - 0.149 mT (sample sigma 0.075 mT)
+     - 0.119 mT (sample sigma 0.058 mT)
      - at most 0.3 mT
      - extracted (offset)
    * - Offset with nominal devices
      - all four corners, ±40 mT
-     - -0.017 mT to +0.036 mT
+     - -0.017 mT to +0.049 mT
      -
      - extracted (chain)
    * - Dynamic range of one averaged output (estimate)
@@ -136,17 +137,17 @@ figures from the extracted averager alone.
      - extracted (noise)
    * - Supply power
      - tt
-     - 0.959 mW
+     - 0.854 mW
      - at most 2.0 mW
      - extracted (chain)
    * - INL over ±40 mT, in % of the 40 mT output
      - all four corners
-     - 0.0024 % at most (slow_hot)
+     - 0.0015 % at most (slow_hot)
      - at most 0.05 %
      - model (model)
    * - Model against transistors, sensitivity
      - all four corners
-     - 0.48 % at most
+     - 0.52 % at most
      - at most 2 %
      - model and extracted (model)
    * - Phase margin, core, differential and common-mode loops
@@ -155,10 +156,15 @@ figures from the extracted averager alone.
      - at least 55°
      - schematic (stability_gain)
    * - Phase margin, averager, differential and common-mode loops
-     - all four corners, CMFB in hold
-     - 71.5° and 86.6° at least
+     - all four corners, hold, sample, transfer and dump, 2 pF a side
+     - 66.3° and 88.4° at least
      - at least 55°
-     - schematic (stability_avg)
+     - extracted (stability_avg)
+   * - Phase margin, averager, differential and common-mode loops
+     - as above, 1.5 pF a side
+     - 61.7° and 87.8° at least
+     - at least 55°
+     - extracted (stability_avg)
    * - Core settling error at the end of a half-period
      - all four corners, 40 mT
      - 0.073 % at most (slow_hot)
@@ -208,19 +214,30 @@ figures from the extracted averager alone.
      - schematic (plate_drift)
    * - Sensitivity with the real plate at code 4
      - tt
-     - 11.321 V/T
+     - 11.325 V/T
      - 10.64 V/T to 11.76 V/T
      - extracted (chain_real)
    * - Averager gain against 64·Cs/Ci, ±112 mV input
      - all four corners
-     - +0.027 % to +0.061 %
+     - +0.053 % to +0.085 %
      - within ±1.0 %
      - extracted (averager_gain)
    * - Averager offset, referred to the field
      - tt, worst of 16 mismatch samples
-     - 0.085 mT (sigma 0.026 mT)
+     - 0.097 mT (sample sigma 0.036 mT)
      - at most 0.107 mT (stretch)
      - extracted (averager_offset)
+
+The averager's loops are measured on its extraction as they run in the
+channel, with bias_gen, the drivers and the output load around it, opened
+at the OTA outputs by a voltage and a current injection, in each of the
+four switch states. The differential loop is weakest in hold, where Ci lies
+in feedback through the hold switches, and its crossover is 3.7 MHz to
+5.1 MHz. The output load sets part of its compensation. One run of the
+bench at each of the four corners (``signoff sim`` with cload at 1 pF,
+1.5 pF, 10 pF and 20 pF, commit 7d4ef93's circuits) read 55.2° at 1 pF
+and 82.8° at 20 pF a side at slow_cold, the worst corner. The averager's
+gain and settling are characterised at 2 pF a side only.
 
 The sequencer's checks are given in the following table.
 
@@ -235,7 +252,7 @@ Routing violations                         0                0            routed
 =========================================  ===============  ===========  ===============
 
 The plots of this section were drawn by doc/plots.tcl (`make plots
-PLOT_CORNER=tt`) from the clean-clone run of commit 89eea50. The model's
+PLOT_CORNER=tt`) from the clean-clone run of commit 7d4ef93. The model's
 transfer curve at tt and its deviation from the line through the end
 points are shown below.
 
@@ -332,18 +349,18 @@ code 0 leaves the plate's own -3.1 % to +2.7 %.
 
 The whole channel with the real plate at code 4 was run at the ends of the
 temperature range and at 27 °C at the same process and supply (``make
-drift``, one cycle at +40 mT, extracted core and averager, commit
-260c201). Its sensitivity drift is given in the following table, and the
+drift``, one cycle at +40 mT, extracted core and averager, the circuits
+of commit 7d4ef93). Its sensitivity drift is given in the following table, and the
 channel's own gain drift is part of it.
 
 =================  ===========  ===========  =============  ========
 Process, supply    Temperature  Sensitivity  At 27 °C       Drift
 =================  ===========  ===========  =============  ========
-ss, 1.62 V         -40 °C       11.408 V/T   11.436 V/T     -0.25 %
-ss, 1.62 V         105 °C       11.420 V/T   11.436 V/T     -0.14 %
-ff, 1.98 V         105 °C       11.152 V/T   11.205 V/T     -0.47 %
-tt, 1.8 V          -40 °C       11.306 V/T   11.321 V/T     -0.13 %
-tt, 1.8 V          105 °C       11.285 V/T   11.321 V/T     -0.32 %
+ss, 1.62 V         -40 °C       11.405 V/T   11.445 V/T     -0.35 %
+ss, 1.62 V         105 °C       11.437 V/T   11.445 V/T     -0.07 %
+ff, 1.98 V         105 °C       11.158 V/T   11.208 V/T     -0.45 %
+tt, 1.8 V          -40 °C       11.303 V/T   11.325 V/T     -0.19 %
+tt, 1.8 V          105 °C       11.293 V/T   11.325 V/T     -0.28 %
 =================  ===========  ===========  =============  ========
 
 The loop is not drawn. Its largest devices are the source's main device
@@ -390,7 +407,8 @@ equal units with a dummy ring. Each side's 65 Ci units fill five rows whose
 distances above and below the centre row have equal sums, and each side's
 four Cs units are two pairs in the centre row placed symmetrically about
 the middle column, so Cs and Ci of a side share one centroid. The OTA's
-input pair is a cross-quad with dummies. The risers of the OTA inputs, the
+input pair is a cross-quad with dummies. The OTA's two cascode bias resistors are
+each four 50 µm strips in series, in a row of their own. The risers of the OTA inputs, the
 OTA outputs and the channel outputs run between grounded shields, and no
 control line couples more than 0.23 fF to a virtual ground, an OTA input,
 a Cs plate or an output.
@@ -400,9 +418,9 @@ The following table gives the size of each drawn block.
 =================  ================================  ==========================================================
 Item               Core (ccia)                       Averager
 =================  ================================  ==========================================================
-Area               88,549 µm² (214 µm by 413 µm)     46,891 µm² (138 µm by 339 µm)
+Area               88,549 µm² (214 µm by 413 µm)     48,455 µm² (138 µm by 350 µm)
 MIM units          506, of which 102 are dummies     203 in the array, 57 of them dummies, and 8 for the CMFB
-Transistors        348 fingers, 67 merged            140 fingers, 73 merged
+Transistors        348 fingers, 67 merged            146 fingers, 73 merged
 Extraction         Magic, capacitance only, 8 s      Magic, capacitance only, 2 s
 =================  ================================  ==========================================================
 
@@ -428,15 +446,19 @@ open items.
   estimate.
 - The whole channel over mismatch (chain, extracted core, `make
   mismatch`, 16 samples a corner) was run at tt (11.182 V/T to 11.336 V/T,
-  sigma 0.46 %) and slow_hot (11.101 V/T to 11.241 V/T, sigma 0.41 %) on
-  this design, but at fast_hot (11.341 V/T to 11.483 V/T) on the design
-  before the averager chopper's input switches were balanced, whose
-  sensitivity read 0.25 % higher there. The residual offset over 16
+  sigma 0.46 %) and slow_hot (11.101 V/T to 11.241 V/T, sigma 0.41 %)
+  before the averager OTA's branches were cut to a quarter of the
+  reference, and at fast_hot (11.341 V/T to 11.483 V/T) on a design before
+  the averager chopper's input switches were balanced, whose sensitivity
+  read 0.25 % higher there. It was not repeated with the present
+  averager, which moved the sensitivity at the four corners by less than
+  0.1 %. The residual offset over 16
   samples, the locked row, is from the offset bench of this design.
-- The offset stretch row (0.1 mT) is missed, at 0.144 mT. The spread is
-  the averager's own mismatch, but in the channel it is twice as wide as on
-  the averager's own bench, and the cause of that difference was not
-  found.
+- The offset stretch row (0.1 mT) is missed, at 0.119 mT. Runs with the
+  averager's earlier bias found its spread to be mostly the averager's own
+  mismatch, twice as wide in the channel as on the averager's own bench,
+  and the cause of that difference was not found. Those runs were not
+  repeated with the present bias.
 - The extracted coupling from each core output to its own virtual ground is
   2.38 fF against the 0.5 fF of the gain budget, and stays open as out of
   reach with the kit's extraction rules. Most of it is a term between the

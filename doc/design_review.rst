@@ -325,3 +325,9 @@ it. Figures named here are printed by the benches of signoff/pudspin.toml.
        edges that every half-period already has.
      - The sequencer bench (pump and sample timing, and their overlap) and
        the cost of the clean-clone run.
+   * - R5-9
+     - Opened in the channel, the averager's differential loop had 40.5° at
+       slow_cold.
+     - Major
+     - OTA branches at a quarter of the reference.
+     - stability_avg, extracted, four switch states, 2 pF and 1.5 pF a side.

@@ -41,7 +41,7 @@ and the sequencer runs as its RTL in ngspice's d_cosim.
 ## 1 Results
 
 The figures of this section were printed by `bash .ci/run` on a clean clone
-of commit 9318462 with an empty HOME, on the AMD machine of section 5. The
+of commit 7d4ef93 with an empty HOME, on the AMD machine of section 5. The
 script runs `signoff run` on signoff/pudspin.toml, signoff/crossings.toml,
 signoff/ccia.toml and signoff/averager.toml. signoff/ccia.toml and
 signoff/averager.toml ended SIGNOFF PASS. signoff/pudspin.toml and
@@ -54,21 +54,24 @@ fault (averager_narrow_sink, on the INL of the model's block runs at all
 four corners), the loop fault (ptat_pair_four, the PNP pair drawn 1:4 in
 place of 1:8, caught by plate_drift), and the layout faults of the core
 (layout_feedback_link) and of the averager (averager_cs_side), both caught
-by LVS. A release run (`signoff run --release` on each configuration of
-the same clone) ended the same way: SIGNOFF OPEN for signoff/pudspin.toml
-and signoff/crossings.toml on the same headroom rows, SIGNOFF PASS for the
-other two, and the averager fault on the whole chain (averager_half_ci),
-which runs only at a release, was caught with the other four (5 of 5). It
-took 20,548 CPU-s and 68.9 min, beside cost runs of up to three chains for
-part of it, and no release run of commit 07b14ad was made to compare.
+by LVS. No release run (`signoff run --release`) was made of commit
+7d4ef93. The last one, of commit 9318462, before the averager OTA's
+branches were cut to a quarter of the reference, ended the same way:
+SIGNOFF OPEN for signoff/pudspin.toml and signoff/crossings.toml on the
+same headroom rows, SIGNOFF PASS for the other two, and the averager fault
+on the whole chain (averager_half_ci), which runs only at a release, was
+caught with the other four (5 of 5).
 
 The following table gives each locked row with its limit, its figure, the
 corner, the bench and the netlist that the figure was read on. The chain,
 offset, noise and model figures come from the extracted core and the
 extracted averager, with the bias generator, the plate-current loop, the
 spin matrix and the drivers as schematics (signoff's own table calls these
-rows schematic, because those blocks are). The stability, plate-current
-and crossing figures come from block benches on schematics. The settling
+rows schematic, because those blocks are). The averager's stability
+figures come from its extraction opened at the OTA outputs, with the bias
+generator, its drivers and the output load as in the channel. The other
+stability, plate-current and crossing figures come from block benches on
+schematics. The settling
 figure comes from the extracted core alone and the averager's gain and
 offset from the extracted averager alone, each with bench sources and kit
 devices around it. The INL and agreement rows come from the real-number
@@ -77,40 +80,40 @@ loop code 0.
 
 | Row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4533 V | tt | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.325 V/T | tt | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.262 V/T | slow_cold | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.239 V/T | slow_hot | chain | extracted core and averager |
-| Sensitivity | 10.64 V/T to 11.76 V/T | 11.361 V/T | fast_hot | chain | extracted core and averager |
-| Power | at most 2.0 mW | 0.959 mW | tt | chain | extracted core and averager |
-| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.149 mT | tt | offset | extracted core and averager |
-| Residual offset, stretch | at most 0.1 mT | 0.149 mT, missed (3 samples of 16 over) | tt | offset | extracted core and averager |
+| Differential output at +40 mT (function_typical) | 0.4256 V to 0.4704 V | 0.4534 V | tt | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.327 V/T | tt | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.255 V/T | slow_cold | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.245 V/T | slow_hot | chain | extracted core and averager |
+| Sensitivity | 10.64 V/T to 11.76 V/T | 11.364 V/T | fast_hot | chain | extracted core and averager |
+| Power | at most 2.0 mW | 0.854 mW | tt | chain | extracted core and averager |
+| Residual offset, worst of 16 mismatch samples | at most 0.3 mT | 0.119 mT | tt | offset | extracted core and averager |
+| Residual offset, stretch | at most 0.1 mT | 0.119 mT, missed (2 samples of 16 over) | tt | offset | extracted core and averager |
 | Dynamic range of one averaged output (estimate) | at least 52 dB | 53.25 dB | slow_hot | noise | extracted core |
 | Phase margin, core, differential loop | at least 55° | 92.0° to 93.0° | all four | stability_gain | schematic |
 | Phase margin, core, common-mode loop | at least 55° | 72.7° to 99.3° | all four | stability_gain | schematic |
-| Phase margin, averager, differential loop (hold and dump) | at least 55° | 71.5° to 81.4° | all four | stability_avg | schematic |
-| Phase margin, averager, common-mode loop, CMFB in hold | at least 55° | 86.6° to 87.4° | all four | stability_avg | schematic |
-| INL over ±40 mT | at most 0.05 % FS | 0.0024 % FS at most (slow_hot) | all four | model | model, extracted core and averager |
-| INL, stretch | at most 0.02 % FS | 0.0024 % FS at most, met | all four | model | model, extracted core and averager |
-| Model against transistors, sensitivity | at most 2 % | 0.17 % to 0.48 % | all four | model | model, extracted core and averager |
+| Phase margin, averager, differential loop (hold, sample, transfer and dump, 2 pF a side) | at least 55° | 66.3° to 76.4° (hold) | all four | stability_avg | extracted averager, schematic bias generator and drivers |
+| Phase margin, averager, common-mode loop (CMFB capacitors open and across the sensing capacitors) | at least 55° | 88.4° to 101.5° | all four | stability_avg | extracted averager, schematic bias generator and drivers |
+| INL over ±40 mT | at most 0.05 % FS | 0.0015 % FS at most (slow_hot) | all four | model | model, extracted core and averager |
+| INL, stretch | at most 0.02 % FS | 0.0015 % FS at most, met | all four | model | model, extracted core and averager |
+| Model against transistors, sensitivity | at most 2 % | 0.27 % to 0.52 % | all four | model | model, extracted core and averager |
 | Sequencer bench, failed checks | 0 | 0 | | sequencer | RTL |
 | Reset test, unknown outputs | 0 | 0 | | reset_test | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | 2.056 ns | | flow | routed |
 | Hold slack, slow and fast, 5 % derate | at least 0 | 0.059 ns | | flow | routed |
 | Routing violations | 0 | 0 | | flow | routed |
 | Core settling error at the end of a half-period (core_settling) | at most 0.1 % | 0.0012 % to 0.073 % (worst at slow_hot) | all four | core (signoff/ccia.toml) | extracted core alone |
-| Averager gain against 64·Cs/Ci, ±112 mV input (averager_gain) | within ±1.0 % | +0.027 % to +0.061 % | all four | averager_gain (signoff/averager.toml) | extracted averager alone |
-| Averager offset, stretch (averager_offset) | at most 0.107 mT | 0.085 mT (sigma 0.026 mT), met | tt | averager_offset (signoff/averager.toml) | extracted averager alone |
+| Averager gain against 64·Cs/Ci, ±112 mV input (averager_gain) | within ±1.0 % | +0.053 % to +0.085 % | all four | averager_gain (signoff/averager.toml) | extracted averager alone |
+| Averager offset, stretch (averager_offset) | at most 0.107 mT | 0.097 mT (sample sigma 0.036 mT), met | tt | averager_offset (signoff/averager.toml) | extracted averager alone |
 
-The plate-current loop now sets the plate current at code 0 to ten times
-the current into the iref pin within -0.19 % to +0.07 % over the corners
-(100.66 µA at slow_cold to 101.31 µA at fast_hot, against 99.16 µA to
-101.65 µA from the plate source before), so the sensitivity's spread over
-the corners narrowed from -1.0 % to +1.8 % of 11.2 V/T to +0.3 % to
-+1.4 %. The loop added 0.040 mW at tt (0.959 mW against 0.919 mW), of
-which the PTAT reference draws about 21 µA. The residual offset read
-0.149 mT at worst against 0.144 mT before, with the mismatch samples now
-drawn over the loop's devices too.
+The plate-current loop sets the plate current at code 0 to ten times the
+current into the iref pin within -0.19 % to +0.07 % over the corners
+(100.66 µA at slow_cold to 101.31 µA at fast_hot), so the sensitivity
+spreads by +0.4 % to +1.5 % of 11.2 V/T over the corners. The averager
+draws 29 µA to 30 µA (stability_avg), its OTA's branches at a quarter of
+the reference, which sets the crossover of its differential loop at
+3.7 MHz to 5.1 MHz, below the poles that its switches form at mid-rail.
+Its loops keep 61.7° and 87.8° at least with 1.5 pF a side
+(pm_avg_dm_light_load and pm_avg_cm_light_load, below).
 
 The loop's own rows, printed by the same run, are given in the following
 table. None of them is locked. The real plate is the kit's n-well
@@ -126,7 +129,7 @@ resistor with a sensitivity that falls by 400 ppm/K.
 | Phase margin, regulated cascode (pm_plate_loop) | at least 55° | 85.0° to 86.0° | all four | stability_loop | schematic |
 | Phase margin, PTAT reference, dVBE amplifier and integrator in four switch states (pm_ptat_*) | at least 55° | 63.2° at least (pump phase, fast_hot) | all four | stability_ptat | schematic |
 | I_u against T/300.15 K (ptat_law) | within ±0.3 % | -0.167 % to +0.195 % | all four, tt at -40 °C and 105 °C | ptat_ref | schematic |
-| Chain with the real plate at code 4 (function_real_plate) | 10.64 V/T to 11.76 V/T | 11.321 V/T | tt | chain_real | extracted core and averager |
+| Chain with the real plate at code 4 (function_real_plate) | 10.64 V/T to 11.76 V/T | 11.325 V/T | tt | chain_real | extracted core and averager |
 | Source main device, V_DS less Vdsat, real plate, code 7 | at least 50 mV | 51.2 mV | slow_hot | plate_drift | schematic |
 | Source cascode, V_DS less Vdsat, real plate, code 7 | at least 50 mV | 38.9 mV, missed, out of reach | slow_hot | plate_drift | schematic |
 | Source reference device, V_DS less Vdsat, real plate, code 7 | at least 50 mV | 51.3 mV | slow_hot | plate_drift | schematic |
@@ -143,9 +146,9 @@ section 10.2, and the records under doc/attempts/), and the kept sizes give
 the source has its margin at every corner.
 
 `make drift` ran the whole channel with the real plate at code 4 at the
-ends of the temperature range and at 27 °C (extracted core and averager):
-its sensitivity drifts by -0.13 % to -0.47 %, with the channel's own gain
-drift included. `make loop-curves` gives the plate current of every code
+ends of the temperature range and at 27 °C (extracted core and averager,
+the circuits of commit 7d4ef93): its sensitivity drifts by -0.07 % to
+-0.45 %, with the channel's own gain drift included. `make loop-curves` gives the plate current of every code
 and the drift plot of the datasheet.
 
 The other project rows, printed by the same run, are given in the
@@ -155,12 +158,14 @@ section 3.
 
 | Own row | Limit | Figure | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.017 mT to +0.036 mT | all four | chain | extracted core and averager |
+| Offset of the ±40 mT chain, nominal devices (chain_offset) | within ±0.3 mT | -0.017 mT to +0.049 mT | all four | chain | extracted core and averager |
 | Plate current over 16 mismatch samples, sigma over mean, code 0 | at most 0.8 % | 0.54 % | tt | plate_current | schematic |
 | Core closed-loop bandwidth (core_fc) | at least 87 kHz | 99.8 kHz and 130.4 kHz | slow_hot, slow_cold | stability_gain | schematic |
 | Core closed-loop bandwidth, noise window (core_fc_noise) | at most 110 kHz | 99.8 kHz | slow_hot | stability_gain | schematic |
-| INL from the model's block runs alone (inl_blocks) | at most 0.05 % FS | 0.0024 % FS at most | all four | model_inl | model |
-| Crossing rows (stability, core A0 and f_c, start-up, plate headroom at code 0, bias-in drop, loop margin) | as in signoff/crossings.toml | all 12 met | ten crossings | block benches | schematic |
+| INL from the model's block runs alone (inl_blocks) | at most 0.05 % FS | 0.0015 % FS at most | all four | model_inl | model |
+| Phase margin, averager, differential loop, 1.5 pF a side (pm_avg_dm_light_load) | at least 55° | 61.7° to 73.5° | all four | stability_avg | extracted averager, schematic bias generator and drivers |
+| Phase margin, averager, common-mode loop, 1.5 pF a side (pm_avg_cm_light_load) | at least 55° | 87.8° to 100.1° | all four | stability_avg | extracted averager, schematic bias generator and drivers |
+| Crossing rows (stability, core A0 and f_c, start-up, plate headroom at code 0, bias-in drop, loop margin) | as in signoff/crossings.toml | all 12 met | ten crossings | block benches | schematic, the averager's stability on its extraction |
 
 signoff/pending also holds the project's own core-coupling, the coupling
 from each core output to its own virtual ground, which the extraction gives
@@ -238,7 +243,7 @@ The folders of the project hold the files in the following table.
 | flow/ | the OpenROAD flow script of the sequencer, its settings, constraints and report readers |
 | model/ | the real-number model, its block-run decks and its one-cycle chain |
 | bench/ | the Hall plate model, the ngspice benches, and the sequencer bench and reset test |
-| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, mismatch selection for the offset split, model bench and its figure and INL procedures, loop cuts of ptat_ref for its stability bench, drift and loop-curve tables, CPU split of a run) and tools/timed/ngspice, which logs each run's CPU time |
+| tools/ | Tcl scripts (bench launcher, figure reader, noise estimate, numerics comparison, finger merge of the extraction, mismatch selection for the offset split, model bench and its figure and INL procedures, loop cuts of ptat_ref and of the extracted averager for their stability benches, loop margins from a double injection, drift and loop-curve tables, CPU split of a run) and tools/timed/ngspice, which logs each run's CPU time |
 | tests/ | tcltest units, their cases, the sequencer phase log bench, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet and its plots, design review table, design errors, crossings, record of design attempts and runs, layout picture |
@@ -249,17 +254,26 @@ One ngspice run has one thread. The figures of this section were measured
 on an AMD EPYC with 8 cores (nproc 8, one thread a core), with
 /usr/bin/time around the whole run, and the split by bench with
 tools/timed/ngspice first on PATH, which logs the CPU time of every ngspice
-run (`tclsh tools/cpu_split.tcl LOG`). The two clean-clone runs of the
-following table ran on the same machine within three hours, each with
-other simulations on one to three cores beside it for part of the run.
+run (`tclsh tools/cpu_split.tcl LOG`). The first three runs of the
+following table ran on one machine within three hours, each with other
+simulations on one to three cores beside it for part of the run. The last
+two ran on another machine of the same kind and started 25 minutes apart,
+so each ran beside the other for about 37 minutes.
 
 | Run | CPU time | Wall |
 |---|---|---|
 | `bash .ci/run`, clean clone of commit 07b14ad (plate_source), empty HOME | 9,821 s (9,751 s user, 70 s system) | 31.3 min |
 | `bash .ci/run`, clean clone of commit 9318462 (plate-current loop), empty HOME | 16,032 s (15,940 s user, 92 s system) | 45.1 min |
 | `signoff run --release` on the four configurations, the same clone | 20,548 s (20,445 s user, 103 s system) | 68.9 min |
+| `bash .ci/run`, clean clone of commit 14993fd (the circuits of 9318462), empty HOME | 17,598 s (17,492 s user, 106 s system) | 62.5 min |
+| `bash .ci/run`, clean clone of commit 7d4ef93 (averager OTA at a quarter of the reference, its stability on the extraction), empty HOME | 17,611 s (17,503 s user, 109 s system) | 60.3 min |
 
-The channel with the plate-current loop costs 63 % more CPU time than the
+The averager's stability bench on its extraction costs about 3.1 s a run
+against 1.6 s for the bench on the OTA alone, and it now also runs at
+1.5 pF a side at the four corners, about 40 s more in all. The last two
+runs differ by 13 s (0.07 %), within what the machine's load moves a run.
+
+The channel with the plate-current loop cost 63 % more CPU time than the
 commit before it, against the aim that a change raise no run's cost, and
 on a 2-core machine the run would come near or past CI's 120 minutes. This
 is not met. The split of the ngspice runs of commit 9318462 by bench is
@@ -343,3 +357,10 @@ The channel departs from the architecture in the following points.
   errors, entry 28).
 - The source headroom rows with the real plate at code 7 are out of reach
   (section 1).
+- The averager's stability bench opens the drawn averager's extraction at
+  its OTA outputs (a copy made by `make averager-extraction` with
+  tools/open_loop.tcl) and combines a voltage and a current injection
+  there, in hold, sample, transfer and dump, with the bias generator, the
+  drivers and the output load around it. The plan measured the OTA alone
+  in hold and dump, which read the margin about 30° high at slow_cold (Pudspin
+  design errors, entry 33).
