@@ -402,28 +402,16 @@ out of reach.
 33. Averager loop margin read at the wrong node
 ===============================================
 
-The averager's stability bench measured its OTA alone, with 2.1 pF on the
-OTA outputs, Cs left on the virtual grounds and no hold switch, and
-injected a voltage at the OTA gates behind the input chopper. Near the
-14 MHz crossover the impedance behind that point (chopper switch, Ci, hold
-switch and load) is not small against the gates', so the bench read 71.5
-degrees at slow_cold. The drawn averager as it runs in the channel, opened
-at the OTA outputs with a voltage and a current injection, read 40.5
-degrees in hold (ugf 14.6 MHz, gain margin 8 dB), 43.1 degrees at
-ss_rc_low_cold and 54.4 degrees at fs_cold. The on-resistance of the
-output chopper, the hold switches and the input chopper at mid-rail and
--40 C puts a pole near the crossover at each node that they drive, and
-the margin also rested on the output load: 4 pF a side gave 57.5 degrees.
-Capacitance on the OTA outputs, ahead of the output chopper, made it worse
-(2 pF a side, 41.5 degrees), because it forms a second pole with the
-chopper switch and the load. Doubling the output chopper, the hold
-switches or the input chopper gained 4.8 to 6.5 degrees each. The OTA's
-bias fed all branches at the reference's density, and the transfer needs
-only about 1 MHz of closed-loop bandwidth, so the diode on the reference
-now has eight units in place of two and every branch runs at a quarter of
-its current, with four bias resistors in series so that the cascode bias
-keeps its 0.25 V. The crossover falls to 4.9 MHz and the differential loop
-reads 66.3 degrees at slow_cold (55.8 at half the current, 62.6 at a
-third), 61.7 degrees at 1.5 pF a side and 55.2 degrees at 1 pF. The
-stability bench now opens the extracted averager at its OTA outputs, with
-bias_gen, the drivers and the load, in hold, sample, transfer and dump.
+The averager's stability bench injected a voltage at the gates of its OTA
+alone, where the impedance behind the input chopper is not small near the
+14 MHz crossover, and read 71.5 degrees at slow_cold. Opened at the OTA
+outputs of the extraction, in the channel's bias, drivers and 2 pF load,
+the differential loop read 40.5 degrees in hold. The on-resistance of the
+output chopper, hold and input chopper switches at mid-rail and -40 C puts
+a pole near the crossover at each node that they drive. The OTA's branches
+now run at a quarter of the reference (eight diode units in place of two,
+four bias resistors in series), which moves the crossover to 4.9 MHz and
+gives 66.3 degrees. Trials on edited copies of the extraction at
+slow_cold: 2 pF on the OTA outputs 41.5 degrees, one switch doubled 45.4
+to 47.1 degrees, half and a third of the current 55.8 and 62.6 degrees.
+The bench now measures the extraction in this way in four switch states.
