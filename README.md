@@ -41,7 +41,9 @@ and the sequencer runs as its RTL in ngspice's d_cosim.
 ## 1 Results
 
 The figures of this section were printed by `bash .ci/run` on a clean clone
-of commit 7d4ef93 with an empty HOME, on the AMD machine of section 5. The
+of commit 7d4ef93 with an empty HOME, on the AMD machine of section 5. A
+clean clone of commit a414cb6, run under `env -i` with an empty HOME,
+printed the same figures. The
 script runs `signoff run` on signoff/pudspin.toml, signoff/crossings.toml,
 signoff/ccia.toml and signoff/averager.toml. signoff/ccia.toml and
 signoff/averager.toml ended SIGNOFF PASS. signoff/pudspin.toml and
@@ -257,8 +259,9 @@ tools/timed/ngspice first on PATH, which logs the CPU time of every ngspice
 run (`tclsh tools/cpu_split.tcl LOG`). The first three runs of the
 following table ran on one machine within three hours, each with other
 simulations on one to three cores beside it for part of the run. The last
-two ran on another machine of the same kind and started 25 minutes apart,
-so each ran beside the other for about 37 minutes.
+four ran on another machine of the same kind in two pairs, the runs of a
+pair started 25 and 14 minutes apart and ran beside each other for most of
+their time.
 
 | Run | CPU time | Wall |
 |---|---|---|
@@ -267,11 +270,14 @@ so each ran beside the other for about 37 minutes.
 | `signoff run --release` on the four configurations, the same clone | 20,548 s (20,445 s user, 103 s system) | 68.9 min |
 | `bash .ci/run`, clean clone of commit 14993fd (the circuits of 9318462), empty HOME | 17,598 s (17,492 s user, 106 s system) | 62.5 min |
 | `bash .ci/run`, clean clone of commit 7d4ef93 (averager OTA at a quarter of the reference, its stability on the extraction), empty HOME | 17,611 s (17,503 s user, 109 s system) | 60.3 min |
+| `bash .ci/run` under `env -i`, clean clone of commit 14993fd, empty HOME | 18,465 s (18,361 s user, 104 s system) | 70.5 min |
+| `bash .ci/run` under `env -i`, clean clone of commit a414cb6 (the circuits of 7d4ef93), empty HOME | 17,565 s (17,460 s user, 105 s system) | 67.6 min |
 
 The averager's stability bench on its extraction costs about 3.1 s a run
 against 1.6 s for the bench on the OTA alone, and it now also runs at
-1.5 pF a side at the four corners, about 40 s more in all. The last two
-runs differ by 13 s (0.07 %), within what the machine's load moves a run.
+1.5 pF a side at the four corners, about 40 s more in all. The first pair
+differs by +13 s (0.07 %) and the second by -900 s (4.9 %), so the change
+is within what the machine's load moves a run.
 
 The channel with the plate-current loop cost 63 % more CPU time than the
 commit before it, against the aim that a change raise no run's cost, and
